@@ -1,0 +1,114 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan.
+Each finding below was worked as a concrete case against the plan's own numbers. The plan was then
+fixed, and the last column names the bench or run that covers the case today. Findings 14 to 17 come
+from a second reading of the plan and were taken up with the first transistor-level cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With V_M far below the input range the discharge is almost linear and slightly expansive, so
+       the expanding TA can't cancel anything and the search sits at code 0. With the NOR armed by
+       TRK, a sample below V_M fires at the end of track.
+     - serious
+     - The NOR is armed by DISB. V_M is placed near 0.55 V so that the lower half at full scale sits
+       on a soft knee. Converter compression 3 to 6 % at every corner.
+     - ``discharge`` bench (compression and cubic residual) at tt, ss_cold and ff_hot.
+   * - 2
+     - With T_off of 107 to 149 ps and tau of 50 ps the late edge reaches the latch after 3 to 4 tau,
+       so the TA becomes a fixed delay.
+     - serious
+     - Loaded latch nodes for tau near 100 ps, and T_off (1 + x_FS) at most 1.5 tau.
+     - ``ta`` bench, tau and T_off fitted at codes 0, 16 and 31.
+   * - 3
+     - The span 4 tau artanh(x_FS) falls to 71.5 ps at ff with tau of 50 ps.
+     - serious
+     - tau at least 75 ps at ff and -40 C, compression floor of 3 %.
+     - Row ``span`` at every corner (``calibrate``). The ff at -40 C crossing is not run yet.
+   * - 4
+     - Zero conversions add 2M times the offset to one side of the comparison, which moves the code
+       by 4 to 11 steps on a 1-sigma die.
+     - serious
+     - No zero conversions. Both sides hold 2M conversions, the half-scale side with two of three
+       rotated unit cells.
+     - ``freta_search`` sequence (equal counts, exact 2:1 rotation). The 5-seed calibrate run is not
+       run yet.
+   * - 5
+     - Output intervals near zero make runt pulses, whose charge is a nonlinear function of width.
+     - serious
+     - Two long packets per conversion, from each output edge to the common REF edge.
+     - ``integ`` bench at ss_cold.
+   * - 6
+     - Mid-supply transmission gates (3.5 kOhm at 0.6 V, ss_cold) don't settle the FSN and HSN taps.
+     - serious
+     - Every path onto C_S is a bootstrapped switch.
+     - ``sampler`` bench at ss_cold.
+   * - 7
+     - The integrator swing exceeds a cascode's compliance, and the StrongARM offset is three code
+       steps.
+     - serious
+     - Net-charge packets, a StrongARM with offset cancellation, uneven decisions.
+     - ``strongarm`` bench (residual offset). The model with noise is not built yet.
+   * - 8
+     - Code step, checker ratio error and knee residual all peak at the sweep's ends and add
+       linearly, leaving no margin on the 0.3 % row.
+     - serious
+     - Linear budget of 0.05 + 0.1 + 0.1 %.
+     - ``make sweep32`` at tt, recorded in ``results/``.
+   * - 9
+     - The CPU estimate left out the extracted core's own offset run and the fault reruns.
+     - serious
+     - Faults aim at short benches, whole CI under 120 CPU minutes.
+     - CI log prints the signoff run's time.
+   * - 10
+     - Binary legs from one device each can give a negative T_off step at the 15 to 16 carry.
+     - minor
+     - Legs built from matched unit cells, each its own instance.
+     - ``delay`` bench (smallest step over 32 codes).
+   * - 11
+     - Minimum starving devices and NOR inputs bring the offset close to the 8 % row.
+     - minor
+     - Offset budget per block, larger starving and NOR input devices.
+     - Row ``offset`` (30 mismatch samples). The drawn core's row is not built yet.
+   * - 12
+     - The noise list left out the discharge NMOS's channel noise.
+     - minor
+     - Included in the noise budget.
+     - Not covered yet: the model's noise terms are not built.
+   * - 13
+     - At the start of track the switch sees VIN + VDD across gate and drain for tens of ps.
+     - minor
+     - Steady state within 1.32 V, transients recorded.
+     - ``sampler`` bench prints each device's largest terminal voltage.
+   * - 14
+     - Conversion noise flips an early decision in about 9 % of resets, and a plain binary search
+       can't recover, landing three codes from the best.
+     - serious
+     - The search has a redundant step (8, 4, 2, 2, 1, then keep or lower), so a wrong decision of up
+       to two codes is corrected later, in 134 cycles.
+     - Not covered yet: transients are noiseless, and the model with injected noise is not built.
+   * - 15
+     - Unequal delay lines give an even-order bend that the search can't remove and no bench measures.
+     - serious
+     - Not fixed yet.
+     - Not covered yet: the mismatch run measures offset only. Listed in ``signoff/pending``.
+   * - 16
+     - Nonlinearity and span are never judged on the extracted core.
+     - serious
+     - Not fixed yet: the core is not drawn.
+     - Listed in ``signoff/pending`` with the drawn core.
+   * - 17
+     - Swapping up and down sources doesn't cancel their mismatch on a single-ended capacitor.
+     - serious
+     - The integration capacitor's plates are reversed halfway through each decision, with the
+       conversion signs inverted and equal unit weight in each half.
+     - ``integ`` bench with a deliberate up/down mismatch, with and without the reversal.

@@ -1,0 +1,57 @@
+* Freta top level: core, checker, clocks, bias and the search logic
+.subckt freta_top VDD VSS CLK RST_N FORCE CF0 CF1 CF2 CF3 CF4 VINP VINN VREF IREF OUTP OUTN DONE C0 C1 C2 C3 C4
+
+* CLOCKS AND BIAS
+xclk VDD VSS CLK TRK DIS DISB REF freta_clkgen
+xbias VDD VSS IREF VBN VBP VBNI VBPI freta_bias
+
+* INPUT SWITCHES OFF WHILE CALIBRATING
+xtrkb TRKB TRK VDD VSS sg13g2_inv_1
+xtrkin TRKIN TRKB CAL VDD VSS sg13g2_nor2_1
+
+* CONVERTER AND CHECKER
+xcore VDD VSS TRKIN DIS DISB VINP VINN VSP VSN VBN VBP C0 C1 C2 C3 C4 OUTP OUTN freta_core
+xchk VDD VSS VREF CAL TRK T0 T1 T2 T3 VSP VSN VBNI VBPI OUTP OUTN REF IRST FLIP SGN U0 U1 U2 CMPCLK AZ DEC freta_checker
+
+* SEARCH LOGIC
+* Icarus runs the search inside ngspice. Its vectors are listed most significant bit first.
+.model freta_logic_in adc_bridge(in_low=0.6 in_high=0.6)
+.model freta_logic_out dac_bridge(out_low=0 out_high=1.2 t_rise=50p t_fall=50p)
+.model freta_search d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/freta_search.vvp"]
+asample [DEC CF4 CF3 CF2 CF1 CF0 FORCE RST_N CLK] [ddec dcf4 dcf3 dcf2 dcf1 dcf0 dforce drst dclk] freta_logic_in
+asearch [ddec dcf4 dcf3 dcf2 dcf1 dcf0 dforce drst dclk]
++ [dcmp daz dirst dflip du2 du1 du0 dsgn dt3 dt2 dt1 dt0 dcal ddone dc4 dc3 dc2 dc1 dc0] freta_search
+adrive [dcmp daz dirst dflip du2 du1 du0 dsgn dt3 dt2 dt1 dt0 dcal ddone dc4 dc3 dc2 dc1 dc0]
++ [lcmp laz lirst lflip lu2 lu1 lu0 lsgn lt3 lt2 lt1 lt0 lcal ldone lc4 lc3 lc2 lc1 lc0] freta_logic_out
+
+* Kit buffers give every analog pin a real edge.
+xbcmp CMPCLK lcmp VDD VSS sg13g2_buf_1
+xbaz AZ laz VDD VSS sg13g2_buf_1
+xbirst IRST lirst VDD VSS sg13g2_buf_1
+xbflip FLIP lflip VDD VSS sg13g2_buf_1
+xbu2 U2 lu2 VDD VSS sg13g2_buf_1
+xbu1 U1 lu1 VDD VSS sg13g2_buf_1
+xbu0 U0 lu0 VDD VSS sg13g2_buf_1
+xbsgn SGN lsgn VDD VSS sg13g2_buf_1
+xbt3 T3 lt3 VDD VSS sg13g2_buf_1
+xbt2 T2 lt2 VDD VSS sg13g2_buf_1
+xbt1 T1 lt1 VDD VSS sg13g2_buf_1
+xbt0 T0 lt0 VDD VSS sg13g2_buf_1
+xbcal CAL lcal VDD VSS sg13g2_buf_2
+xbdone DONE ldone VDD VSS sg13g2_buf_1
+xbc4 C4 lc4 VDD VSS sg13g2_buf_2
+xbc3 C3 lc3 VDD VSS sg13g2_buf_2
+xbc2 C2 lc2 VDD VSS sg13g2_buf_2
+xbc1 C1 lc1 VDD VSS sg13g2_buf_2
+xbc0 C0 lc0 VDD VSS sg13g2_buf_2
+
+* WIRE ESTIMATES
+cwtrk TRK VSS 8f
+cwdis DIS VSS 6f
+cwdisb DISB VSS 6f
+cwref REF VSS 4f
+cwoutp OUTP VSS 4f
+cwoutn OUTN VSS 4f
+cwvsp VSP VSS 3f
+cwvsn VSN VSS 3f
+.ends
