@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -26,8 +27,9 @@ def calibration(folder, vdd):
         "wrdata calibration.dat v(done) v(c0) v(c1) v(c2) v(c3) v(c4)",
         ".endc",
     ]
-    simulate(folder, "calibration", "\n".join(body))
-    columns = measure.read_wrdata(folder / "calibration.dat", ["done", "c0", "c1", "c2", "c3", "c4"])
+    work = folder / "calibration"
+    simulate(work, "calibration", "\n".join(body))
+    columns = measure.read_wrdata(work / "calibration.dat", ["done", "c0", "c1", "c2", "c3", "c4"])
     rises = measure.crossings(columns["time"], columns["done"], vdd / 2)
     rises = rises[rises > RELEASE]
     done = int(rises.size > 0 and columns["done"][-1] > vdd / 2)
@@ -37,16 +39,27 @@ def calibration(folder, vdd):
     return done, cycles, code
 
 
+def calibrate_then_sweep(folder, vdd):
+    done, cycles, code = calibration(folder, vdd)
+    return done, cycles, code, conversion_sweep(folder, vdd, code, "sweep_chosen")
+
+
 def main():
     folder = Path(environment("SIGNOFF_DIR"))
     vdd = float(environment("SIGNOFF_VDD"))
-    done, cycles, code = calibration(folder, vdd)
+
+    # The sweep at the reset code needs nothing from calibration, so it runs beside it, each in
+    # its own single-threaded ngspice.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        calibrated = pool.submit(calibrate_then_sweep, folder, vdd)
+        untrimmed = pool.submit(conversion_sweep, folder, vdd, RESET_CODE, "sweep_reset")
+        done, cycles, code, chosen = calibrated.result()
+        reset = untrimmed.result()
+
     print(f"done = {done}")
     print(f"cal_cycles = {cycles}")
     print(f"code = {code}")
-    chosen = sweep.figures(*conversion_sweep(folder, vdd, code, "sweep_chosen"))
-    reset = sweep.figures(*conversion_sweep(folder, vdd, RESET_CODE, "sweep_reset"), prefix="reset_")
-    for name, value in {**chosen, **reset}.items():
+    for name, value in {**sweep.figures(*chosen), **sweep.figures(*reset, prefix="reset_")}.items():
         print(f"{name} = {value:.6g}")
 
 

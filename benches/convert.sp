@@ -22,30 +22,30 @@ vcf4 cf4 0 {vdd}
 
 * INPUT
 * Four settling cycles at -FS, the 17 levels from -FS to +FS, then -1.5 FS and +1.5 FS.
-* Each level is applied 2.3 ns into the cycle before it, while the sampler holds.
+* Each level is applied 3 ns into the cycle before it, once the gated input switches are fully off.
 .param vcm_in={vcm}
 .param lsb=0.05
 .func lev(k) {k*lsb - 0.4}
 vinp vinps 0 pwl(0 {vcm_in+lev(0)/2}
-+ 14.3n {vcm_in+lev(0)/2}  14.35n {vcm_in+lev(1)/2}  18.3n {vcm_in+lev(1)/2}  18.35n {vcm_in+lev(2)/2}
-+ 22.3n {vcm_in+lev(2)/2}  22.35n {vcm_in+lev(3)/2}  26.3n {vcm_in+lev(3)/2}  26.35n {vcm_in+lev(4)/2}
-+ 30.3n {vcm_in+lev(4)/2}  30.35n {vcm_in+lev(5)/2}  34.3n {vcm_in+lev(5)/2}  34.35n {vcm_in+lev(6)/2}
-+ 38.3n {vcm_in+lev(6)/2}  38.35n {vcm_in+lev(7)/2}  42.3n {vcm_in+lev(7)/2}  42.35n {vcm_in+lev(8)/2}
-+ 46.3n {vcm_in+lev(8)/2}  46.35n {vcm_in+lev(9)/2}  50.3n {vcm_in+lev(9)/2}  50.35n {vcm_in+lev(10)/2}
-+ 54.3n {vcm_in+lev(10)/2} 54.35n {vcm_in+lev(11)/2} 58.3n {vcm_in+lev(11)/2} 58.35n {vcm_in+lev(12)/2}
-+ 62.3n {vcm_in+lev(12)/2} 62.35n {vcm_in+lev(13)/2} 66.3n {vcm_in+lev(13)/2} 66.35n {vcm_in+lev(14)/2}
-+ 70.3n {vcm_in+lev(14)/2} 70.35n {vcm_in+lev(15)/2} 74.3n {vcm_in+lev(15)/2} 74.35n {vcm_in+lev(16)/2}
-+ 78.3n {vcm_in+lev(16)/2} 78.35n {vcm_in-0.3} 82.3n {vcm_in-0.3} 82.35n {vcm_in+0.3})
++ 15n {vcm_in+lev(0)/2}  15.05n {vcm_in+lev(1)/2}  19n {vcm_in+lev(1)/2}  19.05n {vcm_in+lev(2)/2}
++ 23n {vcm_in+lev(2)/2}  23.05n {vcm_in+lev(3)/2}  27n {vcm_in+lev(3)/2}  27.05n {vcm_in+lev(4)/2}
++ 31n {vcm_in+lev(4)/2}  31.05n {vcm_in+lev(5)/2}  35n {vcm_in+lev(5)/2}  35.05n {vcm_in+lev(6)/2}
++ 39n {vcm_in+lev(6)/2}  39.05n {vcm_in+lev(7)/2}  43n {vcm_in+lev(7)/2}  43.05n {vcm_in+lev(8)/2}
++ 47n {vcm_in+lev(8)/2}  47.05n {vcm_in+lev(9)/2}  51n {vcm_in+lev(9)/2}  51.05n {vcm_in+lev(10)/2}
++ 55n {vcm_in+lev(10)/2} 55.05n {vcm_in+lev(11)/2} 59n {vcm_in+lev(11)/2} 59.05n {vcm_in+lev(12)/2}
++ 63n {vcm_in+lev(12)/2} 63.05n {vcm_in+lev(13)/2} 67n {vcm_in+lev(13)/2} 67.05n {vcm_in+lev(14)/2}
++ 71n {vcm_in+lev(14)/2} 71.05n {vcm_in+lev(15)/2} 75n {vcm_in+lev(15)/2} 75.05n {vcm_in+lev(16)/2}
++ 79n {vcm_in+lev(16)/2} 79.05n {vcm_in-0.3} 83n {vcm_in-0.3} 83.05n {vcm_in+0.3})
 vinn vinns 0 pwl(0 {vcm_in-lev(0)/2}
-+ 14.3n {vcm_in-lev(0)/2}  14.35n {vcm_in-lev(1)/2}  18.3n {vcm_in-lev(1)/2}  18.35n {vcm_in-lev(2)/2}
-+ 22.3n {vcm_in-lev(2)/2}  22.35n {vcm_in-lev(3)/2}  26.3n {vcm_in-lev(3)/2}  26.35n {vcm_in-lev(4)/2}
-+ 30.3n {vcm_in-lev(4)/2}  30.35n {vcm_in-lev(5)/2}  34.3n {vcm_in-lev(5)/2}  34.35n {vcm_in-lev(6)/2}
-+ 38.3n {vcm_in-lev(6)/2}  38.35n {vcm_in-lev(7)/2}  42.3n {vcm_in-lev(7)/2}  42.35n {vcm_in-lev(8)/2}
-+ 46.3n {vcm_in-lev(8)/2}  46.35n {vcm_in-lev(9)/2}  50.3n {vcm_in-lev(9)/2}  50.35n {vcm_in-lev(10)/2}
-+ 54.3n {vcm_in-lev(10)/2} 54.35n {vcm_in-lev(11)/2} 58.3n {vcm_in-lev(11)/2} 58.35n {vcm_in-lev(12)/2}
-+ 62.3n {vcm_in-lev(12)/2} 62.35n {vcm_in-lev(13)/2} 66.3n {vcm_in-lev(13)/2} 66.35n {vcm_in-lev(14)/2}
-+ 70.3n {vcm_in-lev(14)/2} 70.35n {vcm_in-lev(15)/2} 74.3n {vcm_in-lev(15)/2} 74.35n {vcm_in-lev(16)/2}
-+ 78.3n {vcm_in-lev(16)/2} 78.35n {vcm_in+0.3} 82.3n {vcm_in+0.3} 82.35n {vcm_in-0.3})
++ 15n {vcm_in-lev(0)/2}  15.05n {vcm_in-lev(1)/2}  19n {vcm_in-lev(1)/2}  19.05n {vcm_in-lev(2)/2}
++ 23n {vcm_in-lev(2)/2}  23.05n {vcm_in-lev(3)/2}  27n {vcm_in-lev(3)/2}  27.05n {vcm_in-lev(4)/2}
++ 31n {vcm_in-lev(4)/2}  31.05n {vcm_in-lev(5)/2}  35n {vcm_in-lev(5)/2}  35.05n {vcm_in-lev(6)/2}
++ 39n {vcm_in-lev(6)/2}  39.05n {vcm_in-lev(7)/2}  43n {vcm_in-lev(7)/2}  43.05n {vcm_in-lev(8)/2}
++ 47n {vcm_in-lev(8)/2}  47.05n {vcm_in-lev(9)/2}  51n {vcm_in-lev(9)/2}  51.05n {vcm_in-lev(10)/2}
++ 55n {vcm_in-lev(10)/2} 55.05n {vcm_in-lev(11)/2} 59n {vcm_in-lev(11)/2} 59.05n {vcm_in-lev(12)/2}
++ 63n {vcm_in-lev(12)/2} 63.05n {vcm_in-lev(13)/2} 67n {vcm_in-lev(13)/2} 67.05n {vcm_in-lev(14)/2}
++ 71n {vcm_in-lev(14)/2} 71.05n {vcm_in-lev(15)/2} 75n {vcm_in-lev(15)/2} 75.05n {vcm_in-lev(16)/2}
++ 79n {vcm_in-lev(16)/2} 79.05n {vcm_in+0.3} 83n {vcm_in+0.3} 83.05n {vcm_in-0.3})
 rinp vinps vinp 100
 rinn vinns vinn 100
 

@@ -13,14 +13,15 @@ xbp vbpi vbpi vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u p
 * Extra up current in unit 0 for the mismatch runs (5 uA is 5% of a unit)
 imm vdd xi.us0 {imm}
 
-* EDGES, 4 NS CYCLE, CONVERSIONS START AT 6 AND 10 NS
-voutn srcn 0 pwl(0 0 6.6n 0 6.63n {vdd} 8.5n {vdd} 8.53n 0 10.6n 0 10.63n {vdd} 12.5n {vdd} 12.53n 0)
-voutp srcp 0 pwl(0 0 {6.6n+dt} 0 {6.63n+dt} {vdd} 8.5n {vdd} 8.53n 0 {10.6n+dtb} 0 {10.63n+dtb} {vdd} 12.5n {vdd} 12.53n 0)
-vrefedge srcr 0 pwl(0 0 7.3n 0 7.33n {vdd} 8.5n {vdd} 8.53n 0 11.3n 0 11.33n {vdd} 12.5n {vdd} 12.53n 0)
-virst srci 0 pwl(0 {vdd} 4.1n {vdd} 4.13n 0)
-vu0 srcu 0 pwl(0 0 4.1n 0 4.13n {vdd})
-vsgn srcs 0 pwl(0 {sgna*vdd} 8.1n {sgna*vdd} 8.13n {sgnb*vdd})
-vflip srcf 0 pwl(0 0 8.1n 0 8.13n {flipb*vdd})
+* EDGES, 4 NS CYCLE, CONVERSIONS START AT 46 AND 50 NS
+* The first 40 ns let the integrator's bias start up.
+voutn srcn 0 pwl(0 0 46.6n 0 46.63n {vdd} 48.5n {vdd} 48.53n 0 50.6n 0 50.63n {vdd} 52.5n {vdd} 52.53n 0)
+voutp srcp 0 pwl(0 0 {46.6n+dt} 0 {46.63n+dt} {vdd} 48.5n {vdd} 48.53n 0 {50.6n+dtb} 0 {50.63n+dtb} {vdd} 52.5n {vdd} 52.53n 0)
+vrefedge srcr 0 pwl(0 0 47.3n 0 47.33n {vdd} 48.5n {vdd} 48.53n 0 51.3n 0 51.33n {vdd} 52.5n {vdd} 52.53n 0)
+virst srci 0 pwl(0 {vdd} 44.1n {vdd} 44.13n 0)
+vu0 srcu 0 pwl(0 0 44.1n 0 44.13n {vdd})
+vsgn srcs 0 pwl(0 {sgna*vdd} 48.1n {sgna*vdd} 48.13n {sgnb*vdd})
+vflip srcf 0 pwl(0 0 48.1n 0 48.13n {flipb*vdd})
 xb1 outn srcn vdd 0 sg13g2_buf_1
 xb2 outp srcp vdd 0 sg13g2_buf_1
 xb3 ref srcr vdd 0 sg13g2_buf_1
@@ -29,7 +30,7 @@ xb5 u0 srcu vdd 0 sg13g2_buf_1
 xb6 sgn srcs vdd 0 sg13g2_buf_1
 xb7 flip srcf vdd 0 sg13g2_buf_1
 
-xi vdd 0 vbni vbpi cm outp outn ref irst flip sgn u0 0 0 x freta_integ
+xi vdd 0 vdd vbni vbpi cm outp outn ref irst flip sgn u0 0 0 x freta_integ
 
 .control
 save v(x) v(cm)
@@ -52,10 +53,10 @@ while s < 2
     let t = dts[k]
     alterparam dt = $&t
     reset
-    tran 5p 8.2n
+    tran 5p 48.2n
     let vxc = v(x) - v(cm)
-    meas tran va find vxc at=5.9n
-    meas tran vb find vxc at=8.1n
+    meas tran va find vxc at=45.9n
+    meas tran vb find vxc at=48.1n
     if s = 0
       let dv0[k] = vb - va
     else
@@ -109,9 +110,9 @@ while j < 4
     alterparam imm = 0
   end
   reset
-  tran 5p 12.2n
+  tran 5p 52.2n
   let vxc = v(x) - v(cm)
-  meas tran vend find vxc at=12.1n
+  meas tran vend find vxc at=52.1n
   let pair[j] = vend
   let j = j + 1
 end
@@ -133,10 +134,10 @@ while q < 2
   let t = 60e-12 - 120e-12 * q
   alterparam dt = $&t
   reset
-  tran 5p 12.2n
+  tran 5p 52.2n
   let vxc = v(x) - v(cm)
-  meas tran vfirst find vxc at=8.1n
-  meas tran vsecond find vxc at=12.1n
+  meas tran vfirst find vxc at=48.1n
+  meas tran vsecond find vxc at=52.1n
   let lkfirst[q] = vfirst
   let lk[q] = vsecond - vfirst
   let q = q + 1

@@ -28,8 +28,8 @@ xb3 c3 c3s vdd 0 sg13g2_buf_2
 xb4 c4 c4s vdd 0 sg13g2_buf_2
 
 * INPUT: -FS until cycle 3, zero in cycle 4, +FS in cycle 5
-vinp vinps 0 pwl(0 {vcm-0.2} 14.3n {vcm-0.2} 14.35n {vcm} 18.3n {vcm} 18.35n {vcm+0.2})
-vinn vinns 0 pwl(0 {vcm+0.2} 14.3n {vcm+0.2} 14.35n {vcm} 18.3n {vcm} 18.35n {vcm-0.2})
+vinp vinps 0 pwl(0 {vcm-0.2} 15n {vcm-0.2} 15.05n {vcm} 19n {vcm} 19.05n {vcm+0.2})
+vinn vinns 0 pwl(0 {vcm+0.2} 15n {vcm+0.2} 15.05n {vcm} 19n {vcm} 19.05n {vcm-0.2})
 rinp vinps vinp 100
 rinn vinns vinn 100
 

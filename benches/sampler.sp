@@ -39,7 +39,7 @@ xcs cs 0 cap_cmim w=5.77e-6 l=5.77e-6 m=1
 xnor trip cs disb vdd 0 sg13g2_nor2_1
 xmdis cs dis 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-.save v(src) v(tsrc0) v(trk) v(cs) v(tap0) v(tap1) v(trkm) v(vdd) v(vin) v(xboot.boot) v(xboot.bot) v(xboot.dis1) v(xboot.gate) v(xboot.goff) v(xboot.trkb) v(xtap.boot0) v(xtap.boot1) v(xtap.bot0) v(xtap.bot1) v(xtap.dis0) v(xtap.dis1) v(xtap.en0) v(xtap.en1) v(xtap.enb0) v(xtap.enb1) v(xtap.gate0) v(xtap.gate1) v(xtap.goff0) v(xtap.goff1)
+.save v(src) v(tsrc0) v(trk) v(cs) v(tap0) v(tap1) v(sel0) v(sel1) v(trkm) v(vdd) v(vin) v(xboot.boot) v(xboot.bot) v(xboot.dis1) v(xboot.gate) v(xboot.goff) v(xboot.trkb) v(xtap.boot0) v(xtap.boot1) v(xtap.bot0) v(xtap.bot1) v(xtap.enb0) v(xtap.enb1) v(xtap.stack0) v(xtap.stack1) v(xtap.gate0) v(xtap.gate1)
 
 .control
 define max2(a, b) (a + b + abs(a - b))/2
@@ -120,58 +120,47 @@ foreach mode 0 1
     let bootb = max2(bootb, vb(v(xboot.trkb), v(trkm), 0, 0))
     let boot = max2(boot, vm(v(xboot.trkb), v(trkm), v(vdd)))
     let bootb = max2(bootb, vb(v(xboot.trkb), v(trkm), v(vdd), v(vdd)))
-    let tap = max2(tap, vm(v(xtap.en0), v(xtap.enb0), 0))
-    let tapb = max2(tapb, vb(v(xtap.en0), v(xtap.enb0), 0, 0))
-    let tap = max2(tap, vm(v(xtap.en0), v(xtap.enb0), v(vdd)))
-    let tapb = max2(tapb, vb(v(xtap.en0), v(xtap.enb0), v(vdd), v(vdd)))
-    let tap = max2(tap, vm(v(tap0), v(xtap.gate0), v(cs)))
-    let tapb = max2(tapb, vb(v(tap0), v(xtap.gate0), v(cs), 0))
-    let tap = max2(tap, vm(v(vdd), v(xtap.gate0), v(xtap.boot0)))
-    let tapb = max2(tapb, vb(v(vdd), v(xtap.gate0), v(xtap.boot0), v(xtap.boot0)))
+
+    let tap = max2(tap, vm(v(xtap.enb0), v(trk), v(vdd)))
+    let tapb = max2(tapb, vb(v(xtap.enb0), v(trk), v(vdd), v(vdd)))
+    let tap = max2(tap, vm(v(xtap.enb0), v(sel0), v(vdd)))
+    let tapb = max2(tapb, vb(v(xtap.enb0), v(sel0), v(vdd), v(vdd)))
+    let tap = max2(tap, vm(v(xtap.enb0), v(trk), v(xtap.stack0)))
+    let tapb = max2(tapb, vb(v(xtap.enb0), v(trk), v(xtap.stack0), 0))
+    let tap = max2(tap, vm(v(xtap.stack0), v(sel0), 0))
+    let tapb = max2(tapb, vb(v(xtap.stack0), v(sel0), 0, 0))
+    let tap = max2(tap, vm(v(xtap.bot0), v(xtap.enb0), v(vdd)))
+    let tapb = max2(tapb, vb(v(xtap.bot0), v(xtap.enb0), v(vdd), v(vdd)))
     let tap = max2(tap, vm(v(xtap.bot0), v(xtap.enb0), 0))
     let tapb = max2(tapb, vb(v(xtap.bot0), v(xtap.enb0), 0, 0))
-    let tap = max2(tap, vm(v(xtap.gate0), v(xtap.goff0), v(xtap.boot0)))
-    let tapb = max2(tapb, vb(v(xtap.gate0), v(xtap.goff0), v(xtap.boot0), v(xtap.boot0)))
-    let tap = max2(tap, vm(v(xtap.goff0), v(xtap.en0), v(vdd)))
-    let tapb = max2(tapb, vb(v(xtap.goff0), v(xtap.en0), v(vdd), v(vdd)))
-    let tap = max2(tap, vm(v(xtap.goff0), v(xtap.en0), v(xtap.bot0)))
-    let tapb = max2(tapb, vb(v(xtap.goff0), v(xtap.en0), v(xtap.bot0), 0))
-    let tap = max2(tap, vm(v(xtap.goff0), v(xtap.gate0), v(xtap.bot0)))
-    let tapb = max2(tapb, vb(v(xtap.goff0), v(xtap.gate0), v(xtap.bot0), 0))
-    let tap = max2(tap, vm(v(tap0), v(xtap.gate0), v(xtap.bot0)))
-    let tapb = max2(tapb, vb(v(tap0), v(xtap.gate0), v(xtap.bot0), 0))
-    let tap = max2(tap, vm(v(xtap.gate0), v(vdd), v(xtap.dis0)))
-    let tapb = max2(tapb, vb(v(xtap.gate0), v(vdd), v(xtap.dis0), 0))
-    let tap = max2(tap, vm(v(xtap.dis0), v(xtap.enb0), v(vdd)))
-    let tapb = max2(tapb, vb(v(xtap.dis0), v(xtap.enb0), v(vdd), v(vdd)))
-    let tap = max2(tap, vm(v(xtap.dis0), v(xtap.enb0), 0))
-    let tapb = max2(tapb, vb(v(xtap.dis0), v(xtap.enb0), 0, 0))
-    let tap = max2(tap, vm(v(xtap.en1), v(xtap.enb1), 0))
-    let tapb = max2(tapb, vb(v(xtap.en1), v(xtap.enb1), 0, 0))
-    let tap = max2(tap, vm(v(xtap.en1), v(xtap.enb1), v(vdd)))
-    let tapb = max2(tapb, vb(v(xtap.en1), v(xtap.enb1), v(vdd), v(vdd)))
-    let tap = max2(tap, vm(v(tap1), v(xtap.gate1), v(cs)))
-    let tapb = max2(tapb, vb(v(tap1), v(xtap.gate1), v(cs), 0))
-    let tap = max2(tap, vm(v(vdd), v(xtap.gate1), v(xtap.boot1)))
-    let tapb = max2(tapb, vb(v(vdd), v(xtap.gate1), v(xtap.boot1), v(xtap.boot1)))
+    let tap = max2(tap, vm(v(tap0), v(xtap.gate0), v(xtap.boot0)))
+    let tapb = max2(tapb, vb(v(tap0), v(xtap.gate0), v(xtap.boot0), v(xtap.boot0)))
+    let tap = max2(tap, vm(v(xtap.gate0), v(tap0), v(xtap.boot0)))
+    let tapb = max2(tapb, vb(v(xtap.gate0), v(tap0), v(xtap.boot0), v(xtap.boot0)))
+    let tap = max2(tap, vm(v(xtap.gate0), v(tap0), v(xtap.bot0)))
+    let tapb = max2(tapb, vb(v(xtap.gate0), v(tap0), v(xtap.bot0), 0))
+    let tap = max2(tap, vm(v(tap0), v(xtap.gate0), v(cs)))
+    let tapb = max2(tapb, vb(v(tap0), v(xtap.gate0), v(cs), 0))
+    let tap = max2(tap, vm(v(xtap.enb1), v(trk), v(vdd)))
+    let tapb = max2(tapb, vb(v(xtap.enb1), v(trk), v(vdd), v(vdd)))
+    let tap = max2(tap, vm(v(xtap.enb1), v(sel1), v(vdd)))
+    let tapb = max2(tapb, vb(v(xtap.enb1), v(sel1), v(vdd), v(vdd)))
+    let tap = max2(tap, vm(v(xtap.enb1), v(trk), v(xtap.stack1)))
+    let tapb = max2(tapb, vb(v(xtap.enb1), v(trk), v(xtap.stack1), 0))
+    let tap = max2(tap, vm(v(xtap.stack1), v(sel1), 0))
+    let tapb = max2(tapb, vb(v(xtap.stack1), v(sel1), 0, 0))
+    let tap = max2(tap, vm(v(xtap.bot1), v(xtap.enb1), v(vdd)))
+    let tapb = max2(tapb, vb(v(xtap.bot1), v(xtap.enb1), v(vdd), v(vdd)))
     let tap = max2(tap, vm(v(xtap.bot1), v(xtap.enb1), 0))
     let tapb = max2(tapb, vb(v(xtap.bot1), v(xtap.enb1), 0, 0))
-    let tap = max2(tap, vm(v(xtap.gate1), v(xtap.goff1), v(xtap.boot1)))
-    let tapb = max2(tapb, vb(v(xtap.gate1), v(xtap.goff1), v(xtap.boot1), v(xtap.boot1)))
-    let tap = max2(tap, vm(v(xtap.goff1), v(xtap.en1), v(vdd)))
-    let tapb = max2(tapb, vb(v(xtap.goff1), v(xtap.en1), v(vdd), v(vdd)))
-    let tap = max2(tap, vm(v(xtap.goff1), v(xtap.en1), v(xtap.bot1)))
-    let tapb = max2(tapb, vb(v(xtap.goff1), v(xtap.en1), v(xtap.bot1), 0))
-    let tap = max2(tap, vm(v(xtap.goff1), v(xtap.gate1), v(xtap.bot1)))
-    let tapb = max2(tapb, vb(v(xtap.goff1), v(xtap.gate1), v(xtap.bot1), 0))
-    let tap = max2(tap, vm(v(tap1), v(xtap.gate1), v(xtap.bot1)))
-    let tapb = max2(tapb, vb(v(tap1), v(xtap.gate1), v(xtap.bot1), 0))
-    let tap = max2(tap, vm(v(xtap.gate1), v(vdd), v(xtap.dis1)))
-    let tapb = max2(tapb, vb(v(xtap.gate1), v(vdd), v(xtap.dis1), 0))
-    let tap = max2(tap, vm(v(xtap.dis1), v(xtap.enb1), v(vdd)))
-    let tapb = max2(tapb, vb(v(xtap.dis1), v(xtap.enb1), v(vdd), v(vdd)))
-    let tap = max2(tap, vm(v(xtap.dis1), v(xtap.enb1), 0))
-    let tapb = max2(tapb, vb(v(xtap.dis1), v(xtap.enb1), 0, 0))
+    let tap = max2(tap, vm(v(tap1), v(xtap.gate1), v(xtap.boot1)))
+    let tapb = max2(tapb, vb(v(tap1), v(xtap.gate1), v(xtap.boot1), v(xtap.boot1)))
+    let tap = max2(tap, vm(v(xtap.gate1), v(tap1), v(xtap.boot1)))
+    let tapb = max2(tapb, vb(v(xtap.gate1), v(tap1), v(xtap.boot1), v(xtap.boot1)))
+    let tap = max2(tap, vm(v(xtap.gate1), v(tap1), v(xtap.bot1)))
+    let tapb = max2(tapb, vb(v(xtap.gate1), v(tap1), v(xtap.bot1), 0))
+    let tap = max2(tap, vm(v(tap1), v(xtap.gate1), v(cs)))
+    let tapb = max2(tapb, vb(v(tap1), v(xtap.gate1), v(cs), 0))
 
     meas tran boot_track max boot from=5.5n to=6.08n > /dev/null
     meas tran boot_hold max boot from=6.8n to=8.4n > /dev/null

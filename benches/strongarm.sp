@@ -16,7 +16,7 @@ vclk clksrc 0 pwl(0 0 8.1n 0 8.13n {vdd} 12.1n {vdd} 12.13n 0 16.1n 0 16.13n {vd
 xb1 az azsrc vdd 0 sg13g2_buf_1
 xb2 clk clksrc vdd 0 sg13g2_buf_1
 
-xdut vdd 0 inp inn clk az dec freta_strongarm
+xdut vdd 0 vdd inp inn clk az dec freta_strongarm
 
 .control
 save v(dec) v(clk)

@@ -48,6 +48,29 @@ PMOS-starved delay line saturated
    array went into triode and T_off stopped at 157 ps. The line now starves NMOS tails from a PMOS
    current DAC through a 1:6 mirror.
 
+Converter expansive inside the whole circuit
+   With the NOR armed from the clock generator's DISB, the core with its clock generator gave a
+   23 ps half span and 5.9 % expansion, against 35.9 ps and 4.2 % compression on the discharge
+   bench. DISB falls 22 ps after DIS there, which moves the knee. The NOR is now armed from DIS
+   through one inverter inside the cell, and the cell no longer uses DISB. The in-circuit converter
+   then gave 20.3 and 39.5 ps at half and full scale (2.6 % compression).
+
+Delay DAC saturated at ss_cold
+   A PMOS current DAC into a diode left the NMOS bit switches about 0.46 V of drop at ss_cold, and
+   the upper codes went flat or reversed. The code now sets the width of the starving tail, so
+   every bit switch gets full gate drive.
+
+Intrinsic delay limited the trim range
+   Four starved stages carried about 28 ps of intrinsic delay each at tt (55 ps at ss_cold), so
+   T_off could not go below 127 ps and hardly trimmed at ss_cold. The line is now one starved ramp
+   stage and an output inverter, and each latch's direct input passes through an unstarved copy of
+   the same stages, so that T_off is the starved delay less the reference. T_off now spans 159 to
+   69 ps at tt.
+
+Tail charge sharing
+   Long-channel tail legs put hundreds of fF on the tail node, which collapsed the ramp. The legs
+   use l = 1 um and the ramp has its own 40 fF MIM capacitor.
+
 Non-monotonic T_off steps
    With 2 ns per code the starving bias had not settled (1 ns needed), and the 4 to 5, 8 to 9 and
    16 to 17 steps reversed. The delay bench gives 3 ns per code, and the search leaves two reset
@@ -92,6 +115,21 @@ Comparator offset storage
 
 Whole circuit
 -------------
+
+Fold at +FS in the conversion bench
+   The input switches are gated off during calibration by an inverter and a NOR after TRK, so they
+   open about 0.3 ns after the clock falls at tt. The conversion bench changed its input at 2.3 ns
+   into the cycle, so the last level sampled part of the step to the next one and folded (and mid
+   scale moved by 5.9 ps). The benches now change their inputs 3 ns into the cycle. The clock
+   generator's non-overlap (215 ps at tt, 298 ps at ss_cold) still covers the gated switch's later
+   turn-off before DIS rises.
+
+Simulation cost of the whole circuit
+   The first whole-circuit cut had about 610 MOS, and an 88 ns conversion run took 8 to 10 CPU
+   minutes, so the calibrate bench would have needed over an hour per corner. The clock generator,
+   tap switches, delay lines, TA and checker were rebuilt with custom gates and fewer devices
+   (535 MOS). Loosening reltol to 1e-3, raising trtol or using trapezoidal integration each changed
+   the number of time points by 10 % or less, so they were not kept.
 
 Search logic clocked twice per cycle in ngspice
    The first adc_bridge had a band between its low and high thresholds, so every clock edge went

@@ -7,7 +7,7 @@ from freta import measure, sweep
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 4e-9
-RELEASE = 10.5e-9          # RST_N rises in the conversion half of cycle 2
+RELEASE = 30.5e-9          # RST_N rises in cycle 7, once the checker bias has started (25 ns)
 
 
 class BenchError(Exception):
@@ -28,7 +28,7 @@ def hand_written_levels():
 
 
 def simulate(folder, name, body):
-    """One ngspice run of the whole circuit in folder, with signoff's header and cells; returns its log."""
+    """One ngspice run of the whole circuit in its own folder, with signoff's header and cells; returns its log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
@@ -80,5 +80,6 @@ def conversion_sweep(folder, vdd, code, name):
         f"wrdata {name}.dat v(outp) v(outn)",
         ".endc",
     ]
-    simulate(folder, name, "\n".join(body))
-    return sweep.sweep_times(measure.read_wrdata(Path(folder) / f"{name}.dat", ["outp", "outn"]))
+    work = Path(folder) / name
+    simulate(work, name, "\n".join(body))
+    return sweep.sweep_times(measure.read_wrdata(work / f"{name}.dat", ["outp", "outn"]))

@@ -31,7 +31,7 @@ def residual_pct(times):
 
 def main(folder, output, title):
     folder = Path(folder)
-    reset, chosen = curve(folder / "sweep_reset.dat"), curve(folder / "sweep_chosen.dat")
+    reset, chosen = curve(folder / "sweep_reset" / "sweep_reset.dat"), curve(folder / "sweep_chosen" / "sweep_chosen.dat")
     levels = sweep.LEVELS * 1e3
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(5.5, 5.2), sharex=True, gridspec_kw={"height_ratios": [3, 2]})
     upper.plot(levels, reset, "o-", markersize=3, label="code 16, before trim")

@@ -10,9 +10,10 @@ xtapp VDD VSS TRK SEL0 SEL1 SEL2 SEL3 FSP HSP FSN HSN VSP freta_tapswitch
 xtapn VDD VSS TRK SEL0 SEL1 SEL2 SEL3 FSN HSN FSP HSP VSN freta_tapswitch
 
 * INTEGRATOR AND COMPARATOR
-* X is compared against the same CM tap that resets it.
-xinteg VDD VSS VBNI VBPI CM OUTP OUTN REF IRST FLIP SGN U0 U1 U2 X freta_integ
-xcomp VDD VSS X CM CMPCLK AZ DEC freta_strongarm
+* X is compared against the same CM tap that resets it. CM goes to INP, so DEC is 1 when X ends
+* below CM, which a compressive converter gives when the last pair of a decision has FLIP = 0.
+xinteg VDD VSS EN VBNI VBPI CM OUTP OUTN REF IRST FLIP SGN U0 U1 U2 X freta_integ
+xcomp VDD VSS EN CM X CMPCLK AZ DEC freta_strongarm
 
 * WIRE ESTIMATES
 * Taps run from the ladder to both halves' switch blocks, about 150 um each.

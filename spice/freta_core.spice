@@ -11,6 +11,8 @@ xdisn VDD VSS DIS DISB VSN TRIPN freta_discharge
 
 * DELAY LINES
 * Line 1 delays edge P toward latch B, line 2 delays edge N toward latch A.
+* The direct edges pass an unstarved copy of the line inside freta_ta, so the
+* stages' own delay cancels and T_off is set by the starving alone.
 xdelp VDD VSS VBN VBP TRIPP DELP C0 C1 C2 C3 C4 freta_delay
 xdeln VDD VSS VBN VBP TRIPN DELN C0 C1 C2 C3 C4 freta_delay
 
@@ -21,7 +23,7 @@ xta VDD VSS TRIPP TRIPN DELP DELN OUTP OUTN freta_ta
 * Schematic estimates at 0.2 fF/um, removed once the core is extracted.
 cwvsp VSP VSS 2f      $ wire estimate, 10 um switch to C_S
 cwvsn VSN VSS 2f      $ wire estimate, 10 um
-cwtripp TRIPP VSS 6f  $ wire estimate, 30 um to line 1 and latch A
+cwtripp TRIPP VSS 6f  $ wire estimate, 30 um to line 1 and the TA
 cwtripn TRIPN VSS 6f  $ wire estimate, 30 um
 cwdelp DELP VSS 4f    $ wire estimate, 20 um
 cwdeln DELN VSS 4f    $ wire estimate, 20 um

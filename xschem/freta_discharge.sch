@@ -27,14 +27,10 @@ T {gate driver} 680 40 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_4.sym} 980 0 0 0 {name=x2 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 940 0 0 0 {name=l9 lab=GATEB}
 C {lab_pin.sym} 1020 0 0 0 {name=l10 lab=GATE}
-C {sg13g2_stdcells/sg13g2_inv_4.sym} 1240 0 0 0 {name=x3 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 1200 0 0 0 {name=l11 lab=DISB}
-C {lab_pin.sym} 1280 0 0 0 {name=l12 lab=ARMB}
-T {arming delay} 1200 40 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_4.sym} 1500 0 0 0 {name=x4 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 1460 0 0 0 {name=l13 lab=ARMB}
-C {lab_pin.sym} 1540 0 0 0 {name=l14 lab=ARM}
-T {Arms the NOR just after the discharge gate rises. This delay places the knee.} 1460 40 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1240 0 0 0 {name=x3 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 1200 0 0 0 {name=l11 lab=DIS}
+C {lab_pin.sym} 1280 0 0 0 {name=l12 lab=ARM}
+T {Arms the NOR from DIS itself. inv_1 sets the arming edge near the gate edge, which places the knee. DISB is not used, because a DIS to DISB skew of 20 ps from the clock generator turned the compression expansive.} 1200 40 0 0 0.2 0.2 {}
 C {pmos_lv.sym} 200 220 0 0 {name=M2 w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 250 0 0 {name=l15 lab=NOR}
 C {lab_pin.sym} 180 220 0 0 {name=l16 lab=ARM}

@@ -6,11 +6,12 @@ S {}
 E {}
 C {iopin.sym} -600 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -600 40 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -600 80 0 0 {name=p3 lab=INP}
-C {ipin.sym} -600 120 0 0 {name=p4 lab=INN}
-C {ipin.sym} -600 160 0 0 {name=p5 lab=CLK}
-C {ipin.sym} -600 200 0 0 {name=p6 lab=AZ}
-C {opin.sym} -600 240 0 0 {name=p7 lab=DEC}
+C {ipin.sym} -600 80 0 0 {name=p3 lab=EN}
+C {ipin.sym} -600 120 0 0 {name=p4 lab=INP}
+C {ipin.sym} -600 160 0 0 {name=p5 lab=INN}
+C {ipin.sym} -600 200 0 0 {name=p6 lab=CLK}
+C {ipin.sym} -600 240 0 0 {name=p7 lab=AZ}
+C {opin.sym} -600 280 0 0 {name=p8 lab=DEC}
 T {INPUT AND OFFSET STORAGE SWITCHES} -40 -60 0 0 0.3 0.3 {}
 C {pmos_lv.sym} 0 0 0 0 {name=M1 w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=INP}
@@ -65,140 +66,159 @@ C {lab_pin.sym} 640 290 0 0 {name=l34 lab=VB}
 T {VB near 0.75 V for stage 2 and latch inputs} 580 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 960 260 0 0 {name=R9 w=1e-6 l=192.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 230 0 0 {name=l35 lab=VB}
-C {lab_pin.sym} 960 290 0 0 {name=l36 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1280 260 0 0 {name=C6 model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1280 230 0 0 {name=l37 lab=VB}
-C {lab_pin.sym} 1280 290 0 0 {name=l38 lab=VSS}
-T {0.5 pF holds VB through the releases} 1220 310 0 0 0.2 0.2 {}
+C {lab_pin.sym} 960 290 0 0 {name=l36 lab=VBF}
+C {nmos_lv.sym} 1280 260 0 0 {name=M22 w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 230 0 0 {name=l37 lab=VBF}
+C {lab_pin.sym} 1260 260 0 0 {name=l38 lab=EN}
+C {lab_pin.sym} 1300 290 0 0 {name=l39 lab=VSS}
+C {lab_pin.sym} 1300 260 0 0 {name=l40 lab=VSS}
+T {EN low opens every resistor path} 1220 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 260 0 0 {name=C6 model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 230 0 0 {name=l41 lab=VB}
+C {lab_pin.sym} 1600 290 0 0 {name=l42 lab=VSS}
+T {0.5 pF holds VB through the releases} 1540 310 0 0 0.2 0.2 {}
 T {PREAMPLIFIER STAGE 1} -40 460 0 0 0.3 0.3 {}
 C {nmos_lv.sym} 0 520 0 0 {name=M7 w=8u l=0.5u ng=4 m=1 ad=1.52p as=2.12p pd=9.52u ps=14.12u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 490 0 0 {name=l39 lab=A1P}
-C {lab_pin.sym} -20 520 0 0 {name=l40 lab=G1P}
-C {lab_pin.sym} 20 550 0 0 {name=l41 lab=T1}
-C {lab_pin.sym} 20 520 0 0 {name=l42 lab=VSS}
+C {lab_pin.sym} 20 490 0 0 {name=l43 lab=A1P}
+C {lab_pin.sym} -20 520 0 0 {name=l44 lab=G1P}
+C {lab_pin.sym} 20 550 0 0 {name=l45 lab=T1}
+C {lab_pin.sym} 20 520 0 0 {name=l46 lab=VSS}
 T {8u/0.5u near weak inversion for gain} -60 570 0 0 0.2 0.2 {}
 C {nmos_lv.sym} 320 520 0 0 {name=M8 w=8u l=0.5u ng=4 m=1 ad=1.52p as=2.12p pd=9.52u ps=14.12u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 490 0 0 {name=l43 lab=A1N}
-C {lab_pin.sym} 300 520 0 0 {name=l44 lab=INN}
-C {lab_pin.sym} 340 550 0 0 {name=l45 lab=T1}
-C {lab_pin.sym} 340 520 0 0 {name=l46 lab=VSS}
+C {lab_pin.sym} 340 490 0 0 {name=l47 lab=A1N}
+C {lab_pin.sym} 300 520 0 0 {name=l48 lab=INN}
+C {lab_pin.sym} 340 550 0 0 {name=l49 lab=T1}
+C {lab_pin.sym} 340 520 0 0 {name=l50 lab=VSS}
 C {sg13g2_pr/rppd.sym} 640 520 0 0 {name=R2 w=1e-6 l=46.15e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 640 490 0 0 {name=l47 lab=VDD}
-C {lab_pin.sym} 640 550 0 0 {name=l48 lab=A1P}
+C {lab_pin.sym} 640 490 0 0 {name=l51 lab=VDD}
+C {lab_pin.sym} 640 550 0 0 {name=l52 lab=A1P}
 T {12k at 40 uA, gain about 5} 580 570 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 960 520 0 0 {name=R3 w=1e-6 l=46.15e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 960 490 0 0 {name=l49 lab=VDD}
-C {lab_pin.sym} 960 550 0 0 {name=l50 lab=A1N}
+C {lab_pin.sym} 960 490 0 0 {name=l53 lab=VDD}
+C {lab_pin.sym} 960 550 0 0 {name=l54 lab=A1N}
 C {sg13g2_pr/rppd.sym} 1280 520 0 0 {name=R4 w=1e-6 l=15.38e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1280 490 0 0 {name=l51 lab=T1}
-C {lab_pin.sym} 1280 550 0 0 {name=l52 lab=VSS}
+C {lab_pin.sym} 1280 490 0 0 {name=l55 lab=T1}
+C {lab_pin.sym} 1280 550 0 0 {name=l56 lab=T1F}
 T {resistor tail, no bias pin} 1220 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 520 0 0 {name=C2 model=cap_cmim w=5.16e-6 l=5.16e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 490 0 0 {name=l53 lab=A1N}
-C {lab_pin.sym} 1600 550 0 0 {name=l54 lab=B2P}
-T {40 fF offset storage, four times the next gate} 1540 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1920 520 0 0 {name=C3 model=cap_cmim w=5.16e-6 l=5.16e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1920 490 0 0 {name=l55 lab=A1P}
-C {lab_pin.sym} 1920 550 0 0 {name=l56 lab=B2N}
+C {nmos_lv.sym} 1600 520 0 0 {name=M23 w=4u l=0.13u ng=2 m=1 ad=0.76p as=1.36p pd=4.76u ps=9.36u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 490 0 0 {name=l57 lab=T1F}
+C {lab_pin.sym} 1580 520 0 0 {name=l58 lab=EN}
+C {lab_pin.sym} 1620 550 0 0 {name=l59 lab=VSS}
+C {lab_pin.sym} 1620 520 0 0 {name=l60 lab=VSS}
+T {4u: 10 mV at 80 uA} 1540 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1920 520 0 0 {name=C2 model=cap_cmim w=5.16e-6 l=5.16e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1920 490 0 0 {name=l61 lab=A1N}
+C {lab_pin.sym} 1920 550 0 0 {name=l62 lab=B2P}
+T {40 fF offset storage, four times the next gate} 1860 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2240 520 0 0 {name=C3 model=cap_cmim w=5.16e-6 l=5.16e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2240 490 0 0 {name=l63 lab=A1P}
+C {lab_pin.sym} 2240 550 0 0 {name=l64 lab=B2N}
 T {PREAMPLIFIER STAGE 2} -40 720 0 0 0.3 0.3 {}
 C {nmos_lv.sym} 0 780 0 0 {name=M9 w=4u l=0.25u ng=2 m=1 ad=0.76p as=1.36p pd=4.76u ps=9.36u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 750 0 0 {name=l57 lab=A2P}
-C {lab_pin.sym} -20 780 0 0 {name=l58 lab=B2P}
-C {lab_pin.sym} 20 810 0 0 {name=l59 lab=T2}
-C {lab_pin.sym} 20 780 0 0 {name=l60 lab=VSS}
+C {lab_pin.sym} 20 750 0 0 {name=l65 lab=A2P}
+C {lab_pin.sym} -20 780 0 0 {name=l66 lab=B2P}
+C {lab_pin.sym} 20 810 0 0 {name=l67 lab=T2}
+C {lab_pin.sym} 20 780 0 0 {name=l68 lab=VSS}
 T {small gate, its offset is stored too} -60 830 0 0 0.2 0.2 {}
 C {nmos_lv.sym} 320 780 0 0 {name=M10 w=4u l=0.25u ng=2 m=1 ad=0.76p as=1.36p pd=4.76u ps=9.36u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 750 0 0 {name=l61 lab=A2N}
-C {lab_pin.sym} 300 780 0 0 {name=l62 lab=B2N}
-C {lab_pin.sym} 340 810 0 0 {name=l63 lab=T2}
-C {lab_pin.sym} 340 780 0 0 {name=l64 lab=VSS}
+C {lab_pin.sym} 340 750 0 0 {name=l69 lab=A2N}
+C {lab_pin.sym} 300 780 0 0 {name=l70 lab=B2N}
+C {lab_pin.sym} 340 810 0 0 {name=l71 lab=T2}
+C {lab_pin.sym} 340 780 0 0 {name=l72 lab=VSS}
 C {sg13g2_pr/rppd.sym} 640 780 0 0 {name=R5 w=1e-6 l=46.15e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 640 750 0 0 {name=l65 lab=VDD}
-C {lab_pin.sym} 640 810 0 0 {name=l66 lab=A2P}
+C {lab_pin.sym} 640 750 0 0 {name=l73 lab=VDD}
+C {lab_pin.sym} 640 810 0 0 {name=l74 lab=A2P}
 C {sg13g2_pr/rppd.sym} 960 780 0 0 {name=R6 w=1e-6 l=46.15e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 960 750 0 0 {name=l67 lab=VDD}
-C {lab_pin.sym} 960 810 0 0 {name=l68 lab=A2N}
+C {lab_pin.sym} 960 750 0 0 {name=l75 lab=VDD}
+C {lab_pin.sym} 960 810 0 0 {name=l76 lab=A2N}
 C {sg13g2_pr/rppd.sym} 1280 780 0 0 {name=R7 w=1e-6 l=15.38e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1280 750 0 0 {name=l69 lab=T2}
-C {lab_pin.sym} 1280 810 0 0 {name=l70 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1600 780 0 0 {name=C4 model=cap_cmim w=3.65e-6 l=3.65e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 750 0 0 {name=l71 lab=A2N}
-C {lab_pin.sym} 1600 810 0 0 {name=l72 lab=LP}
-T {20 fF, stage 2 settles in 0.3 ns while AZ holds LP} 1540 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1920 780 0 0 {name=C5 model=cap_cmim w=3.65e-6 l=3.65e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1920 750 0 0 {name=l73 lab=A2P}
-C {lab_pin.sym} 1920 810 0 0 {name=l74 lab=LN}
+C {lab_pin.sym} 1280 750 0 0 {name=l77 lab=T2}
+C {lab_pin.sym} 1280 810 0 0 {name=l78 lab=T2F}
+C {nmos_lv.sym} 1600 780 0 0 {name=M24 w=4u l=0.13u ng=2 m=1 ad=0.76p as=1.36p pd=4.76u ps=9.36u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 750 0 0 {name=l79 lab=T2F}
+C {lab_pin.sym} 1580 780 0 0 {name=l80 lab=EN}
+C {lab_pin.sym} 1620 810 0 0 {name=l81 lab=VSS}
+C {lab_pin.sym} 1620 780 0 0 {name=l82 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1920 780 0 0 {name=C4 model=cap_cmim w=3.65e-6 l=3.65e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1920 750 0 0 {name=l83 lab=A2N}
+C {lab_pin.sym} 1920 810 0 0 {name=l84 lab=LP}
+T {20 fF, stage 2 settles in 0.3 ns while AZ holds LP} 1860 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2240 780 0 0 {name=C5 model=cap_cmim w=3.65e-6 l=3.65e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2240 750 0 0 {name=l85 lab=A2P}
+C {lab_pin.sym} 2240 810 0 0 {name=l86 lab=LN}
 T {STRONGARM LATCH} -40 980 0 0 0.3 0.3 {}
 C {nmos_lv.sym} 0 1040 0 0 {name=M11 w=4u l=0.13u ng=2 m=1 ad=0.76p as=1.36p pd=4.76u ps=9.36u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1010 0 0 {name=l75 lab=TS}
-C {lab_pin.sym} -20 1040 0 0 {name=l76 lab=CLK}
-C {lab_pin.sym} 20 1070 0 0 {name=l77 lab=VSS}
-C {lab_pin.sym} 20 1040 0 0 {name=l78 lab=VSS}
+C {lab_pin.sym} 20 1010 0 0 {name=l87 lab=TS}
+C {lab_pin.sym} -20 1040 0 0 {name=l88 lab=CLK}
+C {lab_pin.sym} 20 1070 0 0 {name=l89 lab=VSS}
+C {lab_pin.sym} 20 1040 0 0 {name=l90 lab=VSS}
 C {nmos_lv.sym} 320 1040 0 0 {name=M12 w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 1010 0 0 {name=l79 lab=N1}
-C {lab_pin.sym} 300 1040 0 0 {name=l80 lab=LP}
-C {lab_pin.sym} 340 1070 0 0 {name=l81 lab=TS}
-C {lab_pin.sym} 340 1040 0 0 {name=l82 lab=VSS}
+C {lab_pin.sym} 340 1010 0 0 {name=l91 lab=N1}
+C {lab_pin.sym} 300 1040 0 0 {name=l92 lab=LP}
+C {lab_pin.sym} 340 1070 0 0 {name=l93 lab=TS}
+C {lab_pin.sym} 340 1040 0 0 {name=l94 lab=VSS}
 T {small, little kickback; falls first when INP is higher} 260 1090 0 0 0.2 0.2 {}
 C {nmos_lv.sym} 640 1040 0 0 {name=M13 w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 1010 0 0 {name=l83 lab=N2}
-C {lab_pin.sym} 620 1040 0 0 {name=l84 lab=LN}
-C {lab_pin.sym} 660 1070 0 0 {name=l85 lab=TS}
-C {lab_pin.sym} 660 1040 0 0 {name=l86 lab=VSS}
+C {lab_pin.sym} 660 1010 0 0 {name=l95 lab=N2}
+C {lab_pin.sym} 620 1040 0 0 {name=l96 lab=LN}
+C {lab_pin.sym} 660 1070 0 0 {name=l97 lab=TS}
+C {lab_pin.sym} 660 1040 0 0 {name=l98 lab=VSS}
 C {nmos_lv.sym} 960 1040 0 0 {name=M14 w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 1010 0 0 {name=l87 lab=ON}
-C {lab_pin.sym} 940 1040 0 0 {name=l88 lab=OP}
-C {lab_pin.sym} 980 1070 0 0 {name=l89 lab=N1}
-C {lab_pin.sym} 980 1040 0 0 {name=l90 lab=VSS}
+C {lab_pin.sym} 980 1010 0 0 {name=l99 lab=ON}
+C {lab_pin.sym} 940 1040 0 0 {name=l100 lab=OP}
+C {lab_pin.sym} 980 1070 0 0 {name=l101 lab=N1}
+C {lab_pin.sym} 980 1040 0 0 {name=l102 lab=VSS}
 C {nmos_lv.sym} 1280 1040 0 0 {name=M15 w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 1010 0 0 {name=l91 lab=OP}
-C {lab_pin.sym} 1260 1040 0 0 {name=l92 lab=ON}
-C {lab_pin.sym} 1300 1070 0 0 {name=l93 lab=N2}
-C {lab_pin.sym} 1300 1040 0 0 {name=l94 lab=VSS}
+C {lab_pin.sym} 1300 1010 0 0 {name=l103 lab=OP}
+C {lab_pin.sym} 1260 1040 0 0 {name=l104 lab=ON}
+C {lab_pin.sym} 1300 1070 0 0 {name=l105 lab=N2}
+C {lab_pin.sym} 1300 1040 0 0 {name=l106 lab=VSS}
 C {pmos_lv.sym} 1600 1040 0 0 {name=M16 w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 1010 0 0 {name=l95 lab=VDD}
-C {lab_pin.sym} 1580 1040 0 0 {name=l96 lab=OP}
-C {lab_pin.sym} 1620 1070 0 0 {name=l97 lab=ON}
-C {lab_pin.sym} 1620 1040 0 0 {name=l98 lab=VDD}
+C {lab_pin.sym} 1620 1010 0 0 {name=l107 lab=VDD}
+C {lab_pin.sym} 1580 1040 0 0 {name=l108 lab=OP}
+C {lab_pin.sym} 1620 1070 0 0 {name=l109 lab=ON}
+C {lab_pin.sym} 1620 1040 0 0 {name=l110 lab=VDD}
 C {pmos_lv.sym} 1920 1040 0 0 {name=M17 w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1940 1010 0 0 {name=l99 lab=VDD}
-C {lab_pin.sym} 1900 1040 0 0 {name=l100 lab=ON}
-C {lab_pin.sym} 1940 1070 0 0 {name=l101 lab=OP}
-C {lab_pin.sym} 1940 1040 0 0 {name=l102 lab=VDD}
+C {lab_pin.sym} 1940 1010 0 0 {name=l111 lab=VDD}
+C {lab_pin.sym} 1900 1040 0 0 {name=l112 lab=ON}
+C {lab_pin.sym} 1940 1070 0 0 {name=l113 lab=OP}
+C {lab_pin.sym} 1940 1040 0 0 {name=l114 lab=VDD}
 C {pmos_lv.sym} 2240 1040 0 0 {name=M18 w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2260 1010 0 0 {name=l103 lab=VDD}
-C {lab_pin.sym} 2220 1040 0 0 {name=l104 lab=CLK}
-C {lab_pin.sym} 2260 1070 0 0 {name=l105 lab=ON}
-C {lab_pin.sym} 2260 1040 0 0 {name=l106 lab=VDD}
+C {lab_pin.sym} 2260 1010 0 0 {name=l115 lab=VDD}
+C {lab_pin.sym} 2220 1040 0 0 {name=l116 lab=CLK}
+C {lab_pin.sym} 2260 1070 0 0 {name=l117 lab=ON}
+C {lab_pin.sym} 2260 1040 0 0 {name=l118 lab=VDD}
 C {pmos_lv.sym} 0 1300 0 0 {name=M19 w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1270 0 0 {name=l107 lab=VDD}
-C {lab_pin.sym} -20 1300 0 0 {name=l108 lab=CLK}
-C {lab_pin.sym} 20 1330 0 0 {name=l109 lab=OP}
-C {lab_pin.sym} 20 1300 0 0 {name=l110 lab=VDD}
+C {lab_pin.sym} 20 1270 0 0 {name=l119 lab=VDD}
+C {lab_pin.sym} -20 1300 0 0 {name=l120 lab=CLK}
+C {lab_pin.sym} 20 1330 0 0 {name=l121 lab=OP}
+C {lab_pin.sym} 20 1300 0 0 {name=l122 lab=VDD}
 C {pmos_lv.sym} 320 1300 0 0 {name=M20 w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 1270 0 0 {name=l111 lab=VDD}
-C {lab_pin.sym} 300 1300 0 0 {name=l112 lab=CLK}
-C {lab_pin.sym} 340 1330 0 0 {name=l113 lab=N1}
-C {lab_pin.sym} 340 1300 0 0 {name=l114 lab=VDD}
+C {lab_pin.sym} 340 1270 0 0 {name=l123 lab=VDD}
+C {lab_pin.sym} 300 1300 0 0 {name=l124 lab=CLK}
+C {lab_pin.sym} 340 1330 0 0 {name=l125 lab=N1}
+C {lab_pin.sym} 340 1300 0 0 {name=l126 lab=VDD}
 C {pmos_lv.sym} 640 1300 0 0 {name=M21 w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 1270 0 0 {name=l115 lab=VDD}
-C {lab_pin.sym} 620 1300 0 0 {name=l116 lab=CLK}
-C {lab_pin.sym} 660 1330 0 0 {name=l117 lab=N2}
-C {lab_pin.sym} 660 1300 0 0 {name=l118 lab=VDD}
+C {lab_pin.sym} 660 1270 0 0 {name=l127 lab=VDD}
+C {lab_pin.sym} 620 1300 0 0 {name=l128 lab=CLK}
+C {lab_pin.sym} 660 1330 0 0 {name=l129 lab=N2}
+C {lab_pin.sym} 660 1300 0 0 {name=l130 lab=VDD}
 T {OUTPUT LATCH} -40 1500 0 0 0.3 0.3 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 1560 0 0 {name=x3 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} -40 1560 0 0 {name=l119 lab=ON}
-C {lab_pin.sym} 40 1560 0 0 {name=l120 lab=SET}
-T {equal loads on ON and OP, whatever the latch holds} -60 1640 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 320 1560 0 0 {name=x4 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 280 1560 0 0 {name=l121 lab=OP}
-C {lab_pin.sym} 360 1560 0 0 {name=l122 lab=CLR}
+C {lab_pin.sym} -40 1560 0 0 {name=l131 lab=ON}
+C {lab_pin.sym} 40 1560 0 0 {name=l132 lab=SET}
+T {inverter and NAND load ON and OP about equally} -60 1640 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 320 1560 0 0 {name=x4 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 260 1540 0 0 {name=l133 lab=OP}
+C {lab_pin.sym} 260 1580 0 0 {name=l134 lab=AZB1}
+C {lab_pin.sym} 380 1560 0 0 {name=l135 lab=CLR}
+T {AZ clears DEC, so the latch never powers up half way} 260 1640 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} 640 1560 0 0 {name=x5 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 580 1540 0 0 {name=l123 lab=SET}
-C {lab_pin.sym} 580 1580 0 0 {name=l124 lab=DEC}
-C {lab_pin.sym} 700 1560 0 0 {name=l125 lab=QB}
+C {lab_pin.sym} 580 1540 0 0 {name=l136 lab=SET}
+C {lab_pin.sym} 580 1580 0 0 {name=l137 lab=DEC}
+C {lab_pin.sym} 700 1560 0 0 {name=l138 lab=QB}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} 960 1560 0 0 {name=x6 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 900 1540 0 0 {name=l126 lab=CLR}
-C {lab_pin.sym} 900 1580 0 0 {name=l127 lab=QB}
-C {lab_pin.sym} 1020 1560 0 0 {name=l128 lab=DEC}
+C {lab_pin.sym} 900 1540 0 0 {name=l139 lab=CLR}
+C {lab_pin.sym} 900 1580 0 0 {name=l140 lab=QB}
+C {lab_pin.sym} 1020 1560 0 0 {name=l141 lab=DEC}
 T {Multi-finger MOS: drains on inner strips 0.38u long, sources on the two outer strips 0.34u and the other inner ones} -600 -120 0 0 0.2 0.2 {}
