@@ -12,7 +12,13 @@ RTL := rtl/freta_search.sv rtl/freta_search_cosim.sv
 .DELETE_ON_ERROR:
 .PHONY: all netlists rtl convert pytest signoff test sweep32 clean
 
-all: netlists rtl
+all: build/python.stamp netlists rtl
+
+# The measurement code's packages, from PyPI.
+build/python.stamp:
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+	touch $@
 
 netlists: $(NETLISTS)
 
@@ -34,7 +40,7 @@ convert: all
 	signoff sim signoff/freta.toml convert --corner tt
 
 # TESTS
-pytest:
+pytest: build/python.stamp
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

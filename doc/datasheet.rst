@@ -63,9 +63,94 @@ Ports
 Performance
 -----------
 
-PERFORMANCE_TABLE
+All figures are from schematic simulations. "CI run" is the sign-off run of commit 7ed3ad2 in a
+fresh clone. Block figures come from each block's bench, run with ``signoff sim`` at the corner
+given, and are the project's own checks of the design review's findings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - tt
+     - ss_cold
+     - ff_hot
+     - Run
+   * - Output span at code 16 (whole circuit)
+     - 293.5 ps
+     - not run
+     - not run
+     - CI run, convert
+   * - Nonlinearity at code 16, before trim
+     - 0.72 %
+     - not run
+     - not run
+     - CI run, convert
+   * - Smallest step over mean step, code 16
+     - 0.960
+     - not run
+     - not run
+     - CI run, convert
+   * - Power while converting (checker off)
+     - 0.570 mW
+     - not run
+     - not run
+     - CI run, power
+   * - Start-up of the boosted gate drive
+     - 1 cycle
+     - 1 cycle
+     - 1 cycle
+     - CI run, startup
+   * - Zero-input offset, 30 samples
+     - mean 2.6 %, sigma 25.6 % of span
+     - not run
+     - not run
+     - CI run, offset
+   * - Converter half span / compression / cubic residual
+     - 38.1 ps / 2.90 % / 0.008 %
+     - 57.5 ps / 3.54 % / 0.046 %
+     - 27.7 ps / 2.02 % / 0.002 %
+     - discharge bench
+   * - Best code and its nonlinearity (converter path)
+     - code 10, 0.020 %
+     - not run
+     - not run
+     - ``make sweep32``
+   * - Sampler settling error after 1.6 ns (input, tap at 1.0 V)
+     - 5.1e-6, 8.2e-6
+     - 2e-7, 1.3e-6
+     - 2.3e-6, 2e-6
+     - sampler bench
+   * - Largest steady terminal voltage, sampler devices
+     - 1.20 V
+     - 1.14 V
+     - 1.26 V
+     - sampler bench
+   * - Integrator gain, up/down residual with plate reversal
+     - 0.075 mV/ps, 0.61 mV
+     - 0.061 mV/ps, 1.06 mV
+     - not run
+     - integ bench
+   * - StrongARM residual offset, no mismatch
+     - 0.062 mV
+     - 0.21 mV
+     - not run
+     - strongarm bench
+
+The checker does not meet its accuracy yet (about 110 code steps of error at tt with no signal,
+``checker`` bench), so the calibration rows are open. The sampler's largest transient is 1.59 V
+across the protection device at the end of track, for tens of ps.
 
 Curves
 ------
 
-PLOTS
+.. figure:: plots/transfer_tt.png
+
+   The 17-level curve of the whole circuit at tt with FORCE at code 16, from the CI run's convert
+   bench and from the calibrate bench's reset sweep (whose search logic was not loaded, so its delay
+   lines ran at code 0), with each curve's distance from its best line. Made by
+   ``scripts/plot_transfer.py``.
+
+.. figure:: plots/sweep32_tt.png
+
+   Nonlinearity and compression 1 - T(FS)/2T(HS) against the starving code at tt, converter path,
+   from ``make sweep32`` (``results/sweep32_tt.csv``). Made by ``scripts/plot_sweep32.py``.

@@ -113,6 +113,42 @@ Comparator offset storage
    They now use a local divider. A NAND output latch loaded the two sides unequally (about 1 mV of
    offset); inverter buffers and a NOR latch removed it.
 
+Checker accuracy, still open
+   The checker does not resolve one code step yet. With no signal, a whole M = 3 decision ends
+   about 110 code steps from zero at tt and about 3000 at ss_cold (``checker`` bench), so the
+   search's decisions follow the checker's own error and not the converter. The causes found so
+   far:
+
+   - each steering switch sits under a fixed cascode whose source node keeps draining into X for
+     nanoseconds after the switch opens, so the per-conversion error (2 to 6 mV, 25 to 70 ps of
+     one unit's current) depends on history and runs across the next plate reversal;
+   - the up source has only about 0.14 V across it with X at CM (0.8 V), so the steering switch
+     pushes it towards triode and the up/down ratio is 4.8 % off at tt, worse at ss_cold;
+   - the leak (2.2 % per conversion at tt, 8.7 % at ss_cold) adds with the signal's sign, because
+     the full-scale conversion always comes first in a pair; it must be below about 0.05 % per
+     conversion at M = 3.
+
+   With a PMOS up path and an NMOS down path on one plate, the two switching errors can only be
+   matched by sizing. The next cut will read the capacitor plate against plate, so that both
+   packets are identical source-and-sink bridges, and will integrate at a lower level for headroom.
+
+Cascode gates driven to the bias rails
+   Switching the cascode gates between bias rails gave 500 ps edges from a weak pull-up, and each
+   packet kicked the rails. Steering switches under fixed cascodes replaced them.
+
+Integrator bias start-up
+   10 uA charging about 1 pF of source gates took over 100 ns. 40 uA branches with 0.15 pF
+   decoupling start in about 25 ns, and the calibrate bench holds RST_N low for 30 ns after the
+   supply is up.
+
+Reset switch charge on X
+   An 8 um reset switch put 4 mV on X at release. A 4 um switch with a half-size dummy leaves about
+   0.1 mV.
+
+Comparator output latch at power-up
+   The SR output latch could sit metastable at the operating point with a 24 uA crowbar current.
+   AZ now clears DEC.
+
 Whole circuit
 -------------
 
@@ -134,3 +170,35 @@ Simulation cost of the whole circuit
 Search logic clocked twice per cycle in ngspice
    The first adc_bridge had a band between its low and high thresholds, so every clock edge went
    0 to X to 1 and Icarus saw two rising edges. The bridge now has a single threshold at VDD/2.
+
+Search logic not loaded in the calibrate bench
+   ngspice lowers the case of a .model's strings, so d_cosim could not open the compiled search
+   when the run folder's path had capital letters, and every logic output stayed low with only a
+   line in the log. The CI run of 7ed3ad2 hit this at tt, where calibration therefore ran at code 0
+   with DONE low. The calibrate bench now copies the compiled search into each run folder under a
+   lower-case name, and treats 'Unable to open' in a log as a failed run. Not rerun yet.
+
+Operating point of the whole circuit at ss_cold, still open
+   In the same run the whole circuit's operating point failed at ss_cold (gmin and source stepping
+   both fail), so the calibrate bench stopped there. The clock generator's loop and the floating
+   boot nodes have no defined state at DC. Starting the bench from a supply ramp with uic, as the
+   startup bench does, is the intended fix.
+
+A hung ngspice run at ff_hot, still open
+   In the same run the reset-code sweep at ff_hot stopped making progress after its operating
+   point, waiting in d_cosim with 4 s of CPU after 40 minutes. It ran beside the calibration, each
+   in its own folder, with the search logic not loaded (see above). The cause is not known yet.
+   The calibrate bench's time-out of 75 minutes bounds it.
+
+Offset far above its row
+   The 30-sample offset run gives a sigma of 25.6 % of span, against 8 % at 3 sigma. Both delay
+   lines now carry a long starved delay less a reference delay, so a few percent of mismatch in
+   either is tens of ps at the TA's input, and the NOR knee moves with its threshold. Neither was
+   sized for matching in this cut.
+
+Trim found on the converter path only
+   ``make sweep32`` at tt runs the converter path (core, clock generator and bias, code held static)
+   without the checker's tap switches on C_S. It finds the best code at 10 (0.020 %). The whole
+   circuit with FORCE gave 0.72 % at code 16 and 0.23 % at code 0 in the CI run, against 0.28 % and
+   0.35 % on the converter path, so the tap switches' load on C_S moves the curve. The 32-code sweep
+   will move to the whole circuit when its run time allows (about 6 CPU minutes a code today).

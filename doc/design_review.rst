@@ -22,7 +22,8 @@ from a second reading of the plan and were taken up with the first transistor-le
      - serious
      - The NOR is armed by DISB. V_M is placed near 0.55 V so that the lower half at full scale sits
        on a soft knee. Converter compression 3 to 6 % at every corner.
-     - ``discharge`` bench (compression and cubic residual) at tt, ss_cold and ff_hot.
+     - ``discharge`` bench at tt, ss_cold and ff_hot: 2.90, 3.54 and 2.02 % compression, so tt and
+       ff_hot are still under the 3 % floor.
    * - 2
      - With T_off of 107 to 149 ps and tau of 50 ps the late edge reaches the latch after 3 to 4 tau,
        so the TA becomes a fixed delay.
@@ -57,13 +58,15 @@ from a second reading of the plan and were taken up with the first transistor-le
        steps.
      - serious
      - Net-charge packets, a StrongARM with offset cancellation, uneven decisions.
-     - ``strongarm`` bench (residual offset). The model with noise is not built yet.
+     - ``strongarm`` and ``checker`` benches. The 30-sample offset run and the model with noise are
+       not run yet, and the checker does not resolve one code step yet (design notes).
    * - 8
      - Code step, checker ratio error and knee residual all peak at the sweep's ends and add
        linearly, leaving no margin on the 0.3 % row.
      - serious
      - Linear budget of 0.05 + 0.1 + 0.1 %.
-     - ``make sweep32`` at tt, recorded in ``results/``.
+     - ``make sweep32`` at tt, recorded in ``results/``. The search cannot round to the nearest
+       code yet, since its last decision keeps or lowers.
    * - 9
      - The CPU estimate left out the extracted core's own offset run and the fault reruns.
      - serious
@@ -78,7 +81,8 @@ from a second reading of the plan and were taken up with the first transistor-le
      - Minimum starving devices and NOR inputs bring the offset close to the 8 % row.
      - minor
      - Offset budget per block, larger starving and NOR input devices.
-     - Row ``offset`` (30 mismatch samples). The drawn core's row is not built yet.
+     - Row ``offset`` (30 mismatch samples): missed, sigma 25.6 % of span. The drawn core's row is
+       not built yet.
    * - 12
      - The noise list left out the discharge NMOS's channel noise.
      - minor
@@ -111,4 +115,5 @@ from a second reading of the plan and were taken up with the first transistor-le
      - serious
      - The integration capacitor's plates are reversed halfway through each decision, with the
        conversion signs inverted and equal unit weight in each half.
-     - ``integ`` bench with a deliberate up/down mismatch, with and without the reversal.
+     - ``integ`` bench with a deliberate 5 % up/down mismatch: 4.6 mV without the reversal and
+       0.6 mV with it at tt. The whole decision is not accurate yet (design notes).

@@ -30,24 +30,50 @@ output with twice the half-scale output, and a successive-approximation search p
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from schematic simulations (junction areas and estimated wire loads, no
+layout). "CI run" is `signoff run signoff/freta.toml` on commit 7ed3ad2 in a fresh clone; the other
+runs are the block benches run with `signoff sim` at the corner named, and `make sweep32` at tt.
+
+| Row | Limit | Result | Run | Status |
+|---|---|---|---|---|
+| convert: smallest step over mean step, code 16 | at least 0.5 | 0.960 (span 293.5 ps, 0.72 % from the best line) | CI run, tt | met |
+| power while converting | at most 2 mW | 0.570 mW | CI run, tt | met |
+| startup: cycles to boosted gate drive | at most 5 | 1 at tt, ss_cold and ff_hot | CI run | met |
+| offset, untrimmed, 3 sigma of span | within 8 % | mean 2.6 %, sigma 25.6 % (30 samples) | CI run, tt | missed |
+| calibration done, cycles | done, at most 150 | not measured (see below) | CI run | open |
+| nonlinearity after calibration | at most 0.3 % | not measured (see below) | CI run | open |
+| span at the calibrated code | at least 80 ps | not measured (see below) | CI run | open |
+| model span, SNDR | 5 %, 40 dB | model not built | none | open |
+
+The calibrate bench did not give its figures in that run. At ss_cold the whole circuit's operating
+point fails, at tt the search logic was not loaded (the run folder's path had capital letters, which
+ngspice lowers; this is mended since but not rerun), and at ff_hot one of its ngspice runs stopped
+making progress.
+
+The trim itself works on the converter path. `make sweep32` at tt (converter path: core, clock
+generator and bias, code held static through kit buffers) gives a nonlinearity of 0.020 % at code
+10, where the converter's compression and the TA's expansion cancel, rising to 0.35 % at code 0
+and 0.88 % at code 31 (`results/sweep32_tt.csv`, `doc/plots/sweep32_tt.png`). The checker does not
+yet resolve one code step, so calibration can't find that code by itself (`doc/design_notes.rst`).
+
 
 ## Using it
 
-Two commands do all the set-up on a fresh machine with the PDK and the tools below.
+Two commands do all the set-up on a fresh machine with the PDK and the tools below; both install the Python packages (numpy, scipy, pytest) from PyPI first.
 
 | Command | What it does |
 |---|---|
 | `make convert` | Builds the netlists and the search logic, then runs the conversion bench at typical and prints the 17-level curve (t_00_ps to t_16_ps), its span, nonlinearity and smallest step. |
-| `bash .ci/run` | Installs the Python packages, prints the open items, builds everything, runs the unit tests and then `signoff run signoff/freta.toml` (the README's test command is `make test`). |
+| `make test` | Builds everything, runs the unit tests of the measurement code, then `signoff run signoff/freta.toml` with every bench at every corner (about an hour on 8 cores). CI runs it through `.ci/run`, which also checks the tools and prints `signoff/pending`. |
 
 The project needs `signoff`, the sign-off command installed on the machine, together with ngspice,
 xschem, Icarus Verilog and the IHP SG13G2 PDK under `$PDK_ROOT`. The last line of `signoff run` is
 its verdict, and only SIGNOFF PASS is signed off. While rows of the specification are open, the
 run ends in SIGNOFF OPEN, and `signoff/pending` lists each open row with its reason.
 
-`make sweep32 CORNER=tt` runs the 17-level sweep at all 32 codes with FORCE (about an hour of CPU
-on four workers) and writes `results/sweep32_tt.csv`.
+`make sweep32 CORNER=tt` runs the 17-level sweep at all 32 codes on the converter path, with the code
+held static as FORCE holds it (about 80 CPU minutes; `FRETA_WORKERS` sets the number of parallel
+ngspice runs, 4 by default), and writes `results/sweep32_tt.csv`.
 
 ## Layout of the project
 
