@@ -182,7 +182,8 @@ Operating point of the whole circuit at ss_cold, still open
    In the same run the whole circuit's operating point failed at ss_cold (gmin and source stepping
    both fail), so the calibrate bench stopped there. The clock generator's loop and the floating
    boot nodes have no defined state at DC. Starting the bench from a supply ramp with uic, as the
-   startup bench does, is the intended fix.
+   startup bench does, is the intended fix: a 12 ns trial of the ss_cold calibration deck with VDD
+   ramped over 5 ns and uic ran without error. It is not yet in the benches.
 
 A hung ngspice run at ff_hot, still open
    In the same run the reset-code sweep at ff_hot stopped making progress after its operating
