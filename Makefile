@@ -22,7 +22,7 @@ build/python.stamp:
 
 netlists: $(NETLISTS)
 
-rtl: build/rtl/freta_search.vvp
+rtl: build/rtl/freta_search.vvp build/rtl/freta_search.so
 
 # xschem comments out the top cell's .subckt line, so it is restored for plain ngspice decks.
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym)
@@ -34,6 +34,18 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym)
 build/rtl/freta_search.vvp: $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $(RTL)
+
+# The search runs in ngspice's d_cosim through Verilator, whose shim steps the logic in ngspice's
+# own thread. vlnggen names its library after the first .v file, hence the link.
+VLNGGEN ?= $(firstword $(wildcard /usr/local/share/ngspice/scripts/vlnggen /usr/share/ngspice/scripts/vlnggen))
+build/rtl/freta_search.so: $(RTL)
+	@test -n "$(VLNGGEN)" || { echo "error: ngspice's vlnggen script is not installed"; exit 1; }
+	rm -rf build/rtl/verilator && mkdir -p build/rtl/verilator
+	ln -s $(CURDIR)/rtl/freta_search_cosim.sv build/rtl/verilator/freta_search.v
+	cd build/rtl/verilator && ngspice -b $(VLNGGEN) freta_search.v $(CURDIR)/rtl/freta_search.sv > vlnggen.log 2>&1 \
+		|| { tail -20 vlnggen.log; exit 1; }
+	@test -f build/rtl/verilator/freta_search.so || { tail -20 build/rtl/verilator/vlnggen.log; echo "error: vlnggen wrote no library"; exit 1; }
+	mv build/rtl/verilator/freta_search.so $@
 
 # MAIN JOB: the 17-level conversion curve at typical
 convert: all

@@ -4,16 +4,19 @@
 .include ../spice/freta_checker.spice
 
 * SUPPLIES AND BENCH REFERENCES
-vdd vdd 0 {vdd}
+* The supply ramps and the run starts with uic, because the clock generator's loop and the
+* floating boot nodes have no operating point at ss_cold.
+vdd vdd 0 pwl(0 0 2n {vdd})
 vddref vddref 0 {vdd}
 iref vddref iref {iref}
 vref vrefs 0 {vref}
 rref vrefs vref 10
 
 * CLOCK AND CONTROL
-vclk clks 0 pulse(0 {vdd} 0 50p 50p 1.95n 4n)
+vclkunit clkunit 0 pulse(0 1 0 50p 50p 1.95n 4n)
+bclk clks 0 v = v(vdd)*v(clkunit)
 rclk clks clk 50
-vrst rst_n 0 pwl(0 0 1n 0 1.05n {vdd})
+vrst rst_n 0 pwl(0 0 3n 0 3.05n {vdd})
 vforce force 0 {vdd}
 vcf0 cf0 0 0
 vcf1 cf1 0 0
@@ -34,7 +37,7 @@ xloadn tdcn outn vdd 0 sg13g2_buf_1
 
 .control
 save v(vdd) i(vdd) i(vddref)
-tran 5p 88n
+tran 5p 108n uic
 let idd = -i(vdd)
 let ireference = -i(vddref)
 wrdata power.dat v(vdd) idd ireference

@@ -8,13 +8,13 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from freta import measure, sweep  # noqa: E402
-from freta.runs import BenchError, converter_path_sweep, environment  # noqa: E402
+from freta.runs import BenchError, conversion_sweep, environment  # noqa: E402
 
 CODES = range(32)
 
 
 def one_code(folder, vdd, code):
-    curve, over = converter_path_sweep(folder / f"code_{code:02d}", vdd, code, "sweep")
+    curve, over = conversion_sweep(folder / f"code_{code:02d}", vdd, code, "sweep")
     return code, sweep.figures(curve, over)
 
 
@@ -29,7 +29,7 @@ def main():
     names = ["code", "span_ps", "inl_pct", "compression_pct", "min_step_ratio", "fold_ps"]
     with (folder / "sweep32.csv").open("w", newline="") as output:
         writer = csv.writer(output)
-        writer.writerow([f"# made by benches/sweep32.py (make sweep32) at corner {environment('SIGNOFF_CORNER')}, schematic, converter path with the code held static"])
+        writer.writerow([f"# made by benches/sweep32.py (make sweep32) at corner {environment('SIGNOFF_CORNER')}, schematic, core with the checker's tap switches and ladder idle on C_S, clock generator and bias, code held static as FORCE holds it"])
         writer.writerow(names)
         for code in CODES:
             writer.writerow([code] + [f"{results[code][name]:.5g}" for name in names[1:]])

@@ -175,21 +175,47 @@ Search logic not loaded in the calibrate bench
    ngspice lowers the case of a .model's strings, so d_cosim could not open the compiled search
    when the run folder's path had capital letters, and every logic output stayed low with only a
    line in the log. The CI run of 7ed3ad2 hit this at tt, where calibration therefore ran at code 0
-   with DONE low. The calibrate bench now copies the compiled search into each run folder under a
-   lower-case name, and treats 'Unable to open' in a log as a failed run. Not rerun yet.
+   with DONE low. The calibrate bench copied the compiled search into each run folder under a
+   lower-case name, and treats 'Unable to open' in a log as a failed run. With Verilator (see below)
+   the library is named in the model's simulation parameter, whose case ngspice keeps.
 
-Operating point of the whole circuit at ss_cold, still open
-   In the same run the whole circuit's operating point failed at ss_cold (gmin and source stepping
-   both fail), so the calibrate bench stopped there. The clock generator's loop and the floating
-   boot nodes have no defined state at DC. Starting the bench from a supply ramp with uic, as the
-   startup bench does, is the intended fix: a 12 ns trial of the ss_cold calibration deck with VDD
-   ramped over 5 ns and uic ran without error. It is not yet in the benches.
+Operating point of the whole circuit at ss_cold
+   The whole circuit's operating point failed at ss_cold (gmin and source stepping both fail),
+   because the clock generator's loop and the floating boot nodes have no defined state at DC. Every
+   whole-circuit run (calibrate, convert, power and the sweeps) now starts from a 2 ns supply ramp
+   with uic, and the bench clock swings with the ramping supply. The convert bench then ran at
+   ss_cold for the first time (``signoff sim signoff/freta.toml convert --corner ss_cold``,
+   schematic): span 482.3 ps, 0.64 % from the best line and a smallest step of 0.963 of the mean at
+   code 16.
 
-A hung ngspice run at ff_hot, still open
-   In the same run the reset-code sweep at ff_hot stopped making progress after its operating
-   point, waiting in d_cosim with 4 s of CPU after 40 minutes. It ran beside the calibration, each
-   in its own folder, with the search logic not loaded (see above). The cause is not known yet.
-   The calibrate bench's time-out of 75 minutes bounds it.
+Bias settling after the supply ramp
+   With the ramp, the first levels of the sweep came out wrong: -69.7 ps instead of -146.8 ps in
+   cycle 3, 2.4 ps off in cycle 6, 0.13 ps in cycle 8 and 0.005 ps in cycle 10 (convert bench at tt
+   against the run from an operating point). The delay lines' bias node charges about 300 fF of gate
+   and decoupling from 10 uA and then settles with a time constant of a few ns. The sweep now holds
+   -FS for ten cycles and converts the 17 levels in cycles 10 to 26, which costs a third more
+   simulation per sweep. The power bench averages over the 20 cycles from 28 ns.
+
+Output edges after the next clock edge at ss_cold
+   At ss_cold the output edges come 4.04 to 4.34 ns into the cycle, after the next CLK rise and
+   about 2 ns after DIS, where they come at 3.43 to 3.65 ns at tt. The measuring windows ended at the
+   cycle's end and found no edge. A window now runs from the conversion half of its cycle to that of
+   the next, since both outputs reset about 1.4 ns into the next cycle and the next conversion starts
+   later.
+
+A hung ngspice run at ff_hot
+   In the CI run of 7ed3ad2 the reset-code sweep at ff_hot stopped making progress after its
+   operating point, waiting in d_cosim with 4 s of CPU after 40 minutes. A 20 ns deck whose d_cosim
+   logic file is missing runs to its end, so the missing file alone does not hang. The Icarus shim of
+   d_cosim passes control between ngspice and the Verilog thread through condition waits that have
+   no state flag of their own, so an early or spurious wake-up can leave both threads waiting, which
+   matches a process that uses no CPU and never ends. We did not reproduce the hang, so this cause is
+   inferred from the shim and the symptom. The search now runs through Verilator's d_cosim shim
+   (built by ngspice's vlnggen), which steps the logic in ngspice's own thread. The convert bench at
+   tt gave the same 17 output times as with Icarus, to the printed digit. Sweeps that hold a static
+   code no longer run the logic at all. Every ngspice run of the calibrate and sweep benches is
+   watched, and a run whose CPU time stops moving for 24 polls 5 s apart is killed and fails its
+   bench, long before the bench's time-out.
 
 Offset far above its row
    The 30-sample offset run gives a sigma of 25.6 % of span, against 8 % at 3 sigma. Both delay

@@ -30,7 +30,8 @@ def offset(folder):
 
 def power(folder):
     columns = measure.read_wrdata(folder / "power.dat", ["vdd", "idd", "iref"])
-    start, stop = 8e-9, 88e-9
+    # Twenty cycles, once the bias has settled after the supply ramp.
+    start, stop = 28e-9, 108e-9
     supply = measure.mean_power(columns["time"], columns["vdd"], columns["idd"], start, stop)
     reference = measure.mean_power(columns["time"], columns["vdd"], columns["iref"], start, stop)
     return {"power_mw": (supply + reference) * 1e3, "supply_mw": supply * 1e3, "reference_mw": reference * 1e3}

@@ -1,6 +1,5 @@
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -8,7 +7,14 @@ from freta import measure, sweep
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 4e-9
+RAMP = 2e-9                # supply ramp, every whole-circuit run starts from it with uic
 RELEASE = 30.5e-9          # RST_N rises in cycle 7, once the checker bias has started (25 ns)
+SWEEP_STOP = 118e-9
+
+# A run whose CPU time has not moved for this many polls is stalled. The Icarus shim of d_cosim
+# could leave ngspice and the Verilog thread both waiting, with no CPU used and no end.
+POLL_SECONDS = 5
+STALL_POLLS = 24
 
 
 class BenchError(Exception):
@@ -22,101 +28,141 @@ def environment(name):
     return value
 
 
-def hand_written_levels(folder):
-    """The SPICE levels above the leaf cells. ngspice lowers the case of a .model's strings, so the
-    compiled search is copied into the run folder under a lower-case name for d_cosim."""
-    logic = ROOT / "build" / "rtl" / "freta_search.vvp"
+def hand_written_levels():
+    """The SPICE levels above the leaf cells, with the compiled search logic at its absolute path."""
+    logic = ROOT / "build" / "rtl" / "freta_search.so"
     if not logic.is_file():
         raise BenchError(f"{logic} is missing: run make first")
-    shutil.copyfile(logic, Path(folder) / "search.vvp")
     text = "\n".join((ROOT / "spice" / name).read_text()
-                      for name in ("freta_top.spice", "freta_core.spice", "freta_checker.spice"))
-    return text.replace("$ROOT/build/rtl/freta_search.vvp", "./search.vvp")
+                     for name in ("freta_top.spice", "freta_core.spice", "freta_checker.spice"))
+    return text.replace("$ROOT/", f"{ROOT}/")
 
 
-def simulate(folder, name, body):
-    """One ngspice run of the whole circuit in its own folder, with signoff's header and cells; returns its log."""
+def cpu_ticks(pid):
+    """User plus system clock ticks of a running process, or None once it has gone."""
+    try:
+        fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+    except (OSError, IndexError):
+        return None
+    return int(fields[11]) + int(fields[12])
+
+
+def run_watched(command, folder, log):
+    """Runs a command in folder with its output in log; fails it once it stops using CPU before it ends."""
+    with Path(log).open("w") as output:
+        process = subprocess.Popen(command, cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        last, idle = None, 0
+        while True:
+            try:
+                return process.wait(timeout=POLL_SECONDS)
+            except subprocess.TimeoutExpired:
+                pass
+            ticks = cpu_ticks(process.pid)
+            idle = idle + 1 if ticks is not None and ticks == last else 0
+            last = ticks
+            if idle >= STALL_POLLS:
+                process.kill()
+                process.wait()
+                raise BenchError(f"{command[0]} stalled in {folder}: no CPU used over {STALL_POLLS} polls")
+
+
+def simulate(folder, name, body, logic=False):
+    """One ngspice run in its own folder with signoff's header and cells; returns its log. With logic,
+    the hand-written levels and the compiled search come along."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     header = Path(environment("SIGNOFF_HEADER")).read_text()
     netlist = Path(environment("SIGNOFF_NETLIST")).read_text()
-    deck.write_text(f"* Freta {name}\n{header}\n{netlist}\n{hand_written_levels(folder)}\n{body}\n.end\n")
+    levels = hand_written_levels() if logic else (ROOT / "spice" / "freta_core.spice").read_text()
+    deck.write_text(f"* Freta {name}\n{header}\n{netlist}\n{levels}\n{body}\n.end\n")
     log = folder / f"{name}.log"
-    with log.open("w") as output:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    code = run_watched(["ngspice", "-b", deck.name], folder, log)
     text = log.read_text(errors="replace")
     bad = [line.strip() for line in text.splitlines()
-           if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|Unable to open", line)]
-    if done.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed in {folder / name} (exit {done.returncode}): {' | '.join(bad[:3]) or 'see its log'}")
+           if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|Unable to open|"
+                        r"mismatched XSPICE/co-simulator", line)]
+    if code != 0 or bad:
+        raise BenchError(f"ngspice failed in {folder / name} (exit {code}): {' | '.join(bad[:3]) or 'see its log'}")
     return text
 
 
-def bench_sources(vdd, code=None):
-    """Supplies, clock, reset and FORCE. With a code, FORCE holds it; without, the search runs."""
-    bits = [0] * 5 if code is None else [(code >> bit) & 1 for bit in range(5)]
-    lines = [
-        f"vdd vdd 0 {vdd}",
+def supplies(vdd):
+    """Supply ramp, bench references and the 250 MHz clock, which swings to the ramping supply."""
+    return [
+        f"vdd vdd 0 pwl(0 0 {RAMP:.4g} {vdd})",
         f"vddref vddref 0 {vdd}",
         "iref vddref iref {iref}",
         "vref vrefs 0 {vref}",
         "rref vrefs vref 10",
-        f"vclk clks 0 pulse(0 {vdd} 0 50p 50p 1.95n 4n)",
+        "vclkunit clkunit 0 pulse(0 1 0 50p 50p 1.95n 4n)",
+        "bclk clks 0 v = v(vdd)*v(clkunit)",
         "rclk clks clk 50",
+    ]
+
+
+def top_sources(vdd, code=None):
+    """Reset and FORCE of the top level. With a code, FORCE holds it; without, the search runs."""
+    bits = [0] * 5 if code is None else [(code >> bit) & 1 for bit in range(5)]
+    lines = [
         f"vrst rst_n 0 pwl(0 0 {RELEASE:.4g} 0 {RELEASE + 50e-12:.4g} {vdd})",
         f"vforce force 0 {vdd if code is not None else 0}",
     ]
-    return lines + [f"vcf{bit} cf{bit} 0 {vdd * value}" for bit, value in enumerate(bits)]
+    return supplies(vdd) + lines + [f"vcf{bit} cf{bit} 0 {vdd * value}" for bit, value in enumerate(bits)]
 
 
 def sweep_lines():
-    """The convert bench's input, device and load lines, less its own supplies, clock, code and control."""
-    skip = re.compile(r"(?i)^\s*(\.include|\.end\b|v(dd|ref|clk|rst|force|cf\d)\w*\s|r(ref|clk)\s|iref\s|\*|$)")
+    """The input section of the convert bench: its 17 levels, the over-range levels and the source impedance."""
     text = (ROOT / "benches" / "convert.sp").read_text()
-    text = re.sub(r"(?ims)^\.control\b.*?^\.endc\b", "", text)
-    return [line for line in text.splitlines()[1:] if not skip.match(line)]
+    found = re.search(r"(?ms)^\* INPUT\n(.*?)^\* DEVICE UNDER TEST", text)
+    if not found:
+        raise BenchError("benches/convert.sp has no INPUT section before DEVICE UNDER TEST")
+    return found.group(1).splitlines()
+
+
+def converter_lines(vdd, code):
+    """The converter as the top level holds it with FORCE: core, clock generator, bias, input gating,
+    and the checker's ladder and tap switches idle on C_S. The search logic, integrator and comparator
+    are left out, since they are idle and do not shape the curve; the code comes through kit buffers."""
+    bits = [(code >> bit) & 1 for bit in range(5)]
+    lines = supplies(vdd) + [
+        "xbias vdd 0 iref vbn vbp vbni vbpi freta_bias",
+        "xclk vdd 0 clk trk dis disb ref freta_clkgen",
+        "vcalsrc calsrc 0 0",
+        "xbcal cal calsrc vdd 0 sg13g2_buf_2",
+        "xtrkb trkb trk vdd 0 sg13g2_inv_1",
+        "xtrkin trkin trkb cal vdd 0 sg13g2_nor2_1",
+        "xcore vdd 0 trkin dis disb vinp vinn vsp vsn vbn vbp c0 c1 c2 c3 c4 outp outn freta_core",
+        "xladder vdd 0 vref cal fsp hsp cm hsn fsn freta_ladder",
+        "xtapp vdd 0 trk t0 t1 t2 t3 fsp hsp fsn hsn vsp freta_tapswitch",
+        "xtapn vdd 0 trk t0 t1 t2 t3 fsn hsn fsp hsp vsn freta_tapswitch",
+        "cwire_fsp fsp 0 15f",
+        "cwire_hsp hsp 0 15f",
+        "cwire_hsn hsn 0 15f",
+        "cwire_fsn fsn 0 15f",
+        "cwire_outp outp 0 12f",
+        "cwire_outn outn 0 12f",
+        "cwire_vsp vsp 0 3f",
+        "cwire_vsn vsn 0 3f",
+        "xloadp tdcp outp vdd 0 sg13g2_buf_1",
+        "xloadn tdcn outn vdd 0 sg13g2_buf_1",
+    ]
+    lines += [f"vt{tap} t{tap}s 0 0" for tap in range(4)]
+    lines += [f"xbt{tap} t{tap} t{tap}s vdd 0 sg13g2_buf_1" for tap in range(4)]
+    lines += [f"vc{bit} c{bit}s 0 {vdd * value}" for bit, value in enumerate(bits)]
+    lines += [f"xbc{bit} c{bit} c{bit}s vdd 0 sg13g2_buf_2" for bit in range(5)]
+    return lines
 
 
 def conversion_sweep(folder, vdd, code, name):
-    """Output times of the 17-level sweep and the two over-range levels with FORCE at code."""
-    return _sweep_run(folder, name, bench_sources(vdd, code) + sweep_lines())
-
-
-def _sweep_run(folder, name, lines):
-    """Simulates the sweep's 89 ns and returns the 17 level times and the two over-range times."""
-    body = lines + [
+    """Output times of the 17-level sweep and the two over-range levels at a static code."""
+    body = converter_lines(vdd, code) + sweep_lines() + [
         ".control",
         "save v(outp) v(outn)",
-        "tran 5p 89n",
+        f"tran 5p {SWEEP_STOP:.4g} uic",
         f"wrdata {name}.dat v(outp) v(outn)",
         ".endc",
     ]
     work = Path(folder) / name
     simulate(work, name, "\n".join(body))
     return sweep.sweep_times(measure.read_wrdata(work / f"{name}.dat", ["outp", "outn"]))
-
-
-
-def converter_path_sweep(folder, vdd, code, name):
-    """The same sweep on the converter path alone (core, clock generator, bias), with the code held
-    static through kit buffers as FORCE holds it. The checker's tap switches are not on C_S here."""
-    bits = [(code >> bit) & 1 for bit in range(5)]
-    inputs = [line for line in sweep_lines() if not re.match(r"(?i)^\s*x(dut|load)", line)]
-    body = [
-        f"vdd vdd 0 {vdd}",
-        f"vddref vddref 0 {vdd}",
-        "iref vddref iref {iref}",
-        f"vclk clks 0 pulse(0 {vdd} 0 50p 50p 1.95n 4n)",
-        "rclk clks clk 50",
-        "xbias vdd 0 iref vbn vbp vbni vbpi freta_bias",
-        "xclk vdd 0 clk trk dis disb ref freta_clkgen",
-    ]
-    body += [f"vc{bit} c{bit}s 0 {vdd * value}" for bit, value in enumerate(bits)]
-    body += [f"xb{bit} c{bit} c{bit}s vdd 0 sg13g2_buf_2" for bit in range(5)]
-    body += inputs + [
-        "xcore vdd 0 trk dis disb vinp vinn vsp vsn vbn vbp c0 c1 c2 c3 c4 outp outn freta_core",
-        "xloadp tdcp outp vdd 0 sg13g2_buf_1",
-        "xloadn tdcn outn vdd 0 sg13g2_buf_1",
-    ]
-    return _sweep_run(folder, name, body)

@@ -3,16 +3,18 @@ import numpy as np
 from freta import measure
 
 # Timing of the 17-level sweep deck (benches/convert.sp): a 4 ns cycle whose conversion
-# half starts at 2 ns; level j is converted in cycle j + 3, the over-range levels in 20 and 21.
+# half starts at 2 ns; level j is converted in cycle j + 10, the over-range levels in 27 and 28.
 PERIOD = 4e-9
-FIRST_LEVEL_CYCLE = 3
+FIRST_LEVEL_CYCLE = 10
 LEVELS = np.linspace(-0.4, 0.4, 17)
 OVER_RANGE = (-0.6, 0.6)
 LEVEL_VOLTS = 0.6
 
 
 def conversion_windows(cycles):
-    return [(k * PERIOD + PERIOD / 2, (k + 1) * PERIOD) for k in cycles]
+    # At ss_cold the output edges come up to 0.4 ns after the next clock edge, before the latches
+    # reset, so a window runs on to the next conversion half.
+    return [(k * PERIOD + PERIOD / 2, (k + 1) * PERIOD + PERIOD / 2) for k in cycles]
 
 
 def sweep_times(columns):

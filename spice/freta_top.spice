@@ -14,10 +14,10 @@ xcore VDD VSS TRKIN DIS DISB VINP VINN VSP VSN VBN VBP C0 C1 C2 C3 C4 OUTP OUTN 
 xchk VDD VSS VREF CAL TRK T0 T1 T2 T3 VSP VSN VBNI VBPI OUTP OUTN REF IRST FLIP SGN U0 U1 U2 CMPCLK AZ DEC freta_checker
 
 * SEARCH LOGIC
-* Icarus runs the search inside ngspice. Its vectors are listed most significant bit first.
+* Verilator runs the search inside ngspice. Its vectors are listed most significant bit first.
 .model freta_logic_in adc_bridge(in_low=0.6 in_high=0.6)
 .model freta_logic_out dac_bridge(out_low=0 out_high=1.2 t_rise=50p t_fall=50p)
-.model freta_search d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/freta_search.vvp"]
+.model freta_search d_cosim simulation="$ROOT/build/rtl/freta_search.so"
 asample [DEC CF4 CF3 CF2 CF1 CF0 FORCE RST_N CLK] [ddec dcf4 dcf3 dcf2 dcf1 dcf0 dforce drst dclk] freta_logic_in
 asearch [ddec dcf4 dcf3 dcf2 dcf1 dcf0 dforce drst dclk]
 + [dcmp daz dirst dflip du2 du1 du0 dsgn dt3 dt2 dt1 dt0 dcal ddone dc4 dc3 dc2 dc1 dc0] freta_search

@@ -1,18 +1,20 @@
+import os
+
 import numpy as np
 import pytest
 
-from freta import measure, post, sweep
+from freta import measure, post, runs, sweep
 from freta.measure import MeasurementError
 from freta.runs import BenchError, environment
 
 from test_measure import edge_wave, write_wrdata
 
 
-def sweep_columns(intervals):
-    """OUTP and OUTN edges of the sweep deck's cycles, OUTN 0.8 ns after each conversion starts."""
-    time = np.linspace(0, 90e-9, 180001)
+def sweep_columns(intervals, delay=0.8e-9):
+    """OUTP and OUTN edges of the sweep deck's cycles, OUTN a delay after each conversion starts."""
+    time = np.linspace(0, 120e-9, 240001)
     cycles = range(sweep.FIRST_LEVEL_CYCLE, sweep.FIRST_LEVEL_CYCLE + len(intervals))
-    starts = [k * sweep.PERIOD + sweep.PERIOD / 2 + 0.8e-9 for k in cycles]
+    starts = [k * sweep.PERIOD + sweep.PERIOD / 2 + delay for k in cycles]
     outn = edge_wave(time, starts, width=0.8e-9)
     outp = edge_wave(time, [start + interval for start, interval in zip(starts, intervals)], width=0.8e-9)
     return {"time": time, "outp": outp, "outn": outn}
@@ -28,6 +30,14 @@ def test_sweep_reads_levels_in_order():
     assert found["span_ps"] == pytest.approx(100, abs=0.2)
     assert found["min_step_ratio"] == pytest.approx(1, abs=0.01)
     assert found["fold_ps"] == pytest.approx(10, abs=0.2)
+
+
+def test_edges_after_the_next_clock_edge_stay_in_their_cycle():
+    intervals = list(np.linspace(-50e-12, 50e-12, 17)) + [-60e-12, 60e-12]
+    curve, over = sweep.sweep_times(sweep_columns(intervals, delay=2.3e-9))
+    assert curve[0] == pytest.approx(-50e-12, abs=0.1e-12)
+    assert curve[16] == pytest.approx(50e-12, abs=0.1e-12)
+    assert over[1] == pytest.approx(60e-12, abs=0.1e-12)
 
 
 def test_a_fold_at_full_scale_shows():
@@ -88,8 +98,32 @@ def test_bench_environment_must_be_set(monkeypatch):
 
 
 def test_power_adds_the_reference_current(monkeypatch, tmp_path, capsys):
-    time = np.linspace(0, 90e-9, 9001)
+    time = np.linspace(0, 110e-9, 11001)
     write_wrdata(tmp_path / "power.dat", time, np.full_like(time, 1.2), np.full_like(time, 0.5e-3), np.full_like(time, 10e-6))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["power"]) == 0
     assert "power_mw = 0.612" in capsys.readouterr().out
+
+
+def test_cpu_ticks_of_this_process_and_of_none():
+    assert runs.cpu_ticks(os.getpid()) >= 0
+    assert runs.cpu_ticks(2 ** 31) is None
+
+
+def test_a_run_that_stops_using_cpu_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(runs, "POLL_SECONDS", 0.05)
+    monkeypatch.setattr(runs, "STALL_POLLS", 4)
+    with pytest.raises(BenchError, match="stalled"):
+        runs.run_watched(["sleep", "30"], tmp_path, tmp_path / "sleep.log")
+
+
+def test_a_run_that_ends_gives_its_exit_code(tmp_path):
+    assert runs.run_watched(["sh", "-c", "echo done; exit 3"], tmp_path, tmp_path / "sh.log") == 3
+    assert (tmp_path / "sh.log").read_text() == "done\n"
+
+
+def test_the_sweep_input_comes_from_the_convert_bench():
+    lines = runs.sweep_lines()
+    assert any(line.startswith("vinp ") for line in lines)
+    assert any(line.startswith("rinn ") for line in lines)
+    assert not any(line.lower().startswith(("xdut", "vdd", ".control")) for line in lines)
