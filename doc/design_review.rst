@@ -117,3 +117,102 @@ from a second reading of the plan and were taken up with the first transistor-le
        conversion signs inverted and equal unit weight in each half.
      - ``integ`` bench with a deliberate 5 % up/down mismatch: 4.6 mV without the reversal and
        0.6 mV with it at tt. The whole decision is not accurate yet (design notes).
+
+Second review
+-------------
+
+The first transistor-level circuit was read as a designer would (netlists, the CI run of its
+landing and the block benches), and the revised plan was then reviewed once more against the
+measured facts. Its findings continue the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - With no signal a whole M = 3 decision of the first checker ends 110 code steps off at tt and
+       3000 at ss_cold on its bench, while the whole circuit's decisions at tt imply 2 to 3 steps.
+     - serious
+     - Integrator rules: sign from plate orientation or bridge polarity, plates read against each
+       other, source-and-sink bridges, currents steered and never stopped, balanced signs in an
+       ABBA order.
+     - CHECKER_18
+   * - 19
+     - Offset sigma 25.6 % of span at tt. T_off is a long starved delay less an unstarved copy, each
+       line has its own small mirror, and every matched device has L = 0.13 um.
+     - serious
+     - T_off as one starved ramp from large common-centroid mirrors, L of 0.3 um or more on matched
+       devices.
+     - OFFSET_19
+   * - 20
+     - The trim range was centred on the converter path, and nothing ties T_off to the converter's
+       time scale over the corners.
+     - serious
+     - Starving current from a scaled replica of the discharge device.
+     - Not fixed yet. ``make sweep32`` now runs the converter with the checker's tap switches on
+       C_S (``results/sweep32_tt.csv``); the other corners are not swept yet.
+   * - 21
+     - The whole circuit has no operating point at ss_cold, so calibration never ran there.
+     - serious
+     - Whole-circuit benches start from a supply ramp with uic.
+     - ``calibrate`` and ``convert`` at ss_cold (design notes, Operating point of the whole circuit
+       at ss_cold).
+   * - 22
+     - Plates reset to 0.8 V leave 0.14 V of headroom at ss_cold, and a 5 % source-sink ratio
+       drifts the common mode by 0.1 to 0.26 V over an M = 12 decision.
+     - serious
+     - Reset to a low tap, common-mode correction between conversions.
+     - CHECKER_22
+   * - 23
+     - P and N packets overlap, so three bridges can't carry four opposite-sign unit currents in a
+       half-scale conversion.
+     - serious
+     - Three rotated pairs of bridges, one bridge per packet.
+     - CHECKER_23
+   * - 24
+     - 17 s of CPU per cycle at 535 MOS: calibration alone 39 CPU minutes per corner, and CI 61
+       minutes on 8 cores.
+     - serious
+     - Leaner checker, calibration run ends at DONE, sweeps on the core with its tap switches,
+       clocks and bias.
+     - CPU_24
+   * - 25
+     - An ngspice run under d_cosim at ff_hot stopped making progress after its operating point.
+     - serious
+     - The search runs through Verilator's d_cosim shim, which has no second thread, and a run
+       that stops using CPU fails within about two minutes.
+     - ``calibrate`` at ff_hot in CI, and the watchdog's unit test (``tests/test_sweep.py``).
+   * - 26
+     - The boot's protection device sees 1.59 V for tens of ps at the end of track.
+     - minor
+     - Compared with the kit's rating.
+     - SAMPLER_26
+   * - 27
+     - The checker limit was stated in tt steps, which are twice the ff_hot step in ps.
+     - minor
+     - Steps measured at each corner.
+     - CHECKER_27
+   * - 28
+     - 1 mV rms of input noise moves the last decision by 0.7 to 1.1 steps rms, and the transient
+       shows none of it.
+     - minor
+     - Search with noise in the model, landing spread in the nonlinearity budget.
+     - Not covered yet: the model is not built.
+   * - 29
+     - With tau of 100 ps the TA window fails above T_off of 115 ps, and the voltage rule read as
+       "any two terminals" fails on every bootstrapped switch.
+     - minor
+     - Tau budgeted per corner at the codes it uses, voltage rule as Vgs, Vgd, Vds and gate to
+       channel.
+     - SAMPLER_29
+   * - 30
+     - The TA bench took T_off as the raw line delay and derived tau from the gain, so its tau
+       moved from 92 to 308 ps. A two-parameter fit gives a different pair.
+     - serious
+     - Tau and T_off fitted together at each code.
+     - TA_30

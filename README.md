@@ -66,14 +66,16 @@ Two commands do all the set-up on a fresh machine with the PDK and the tools bel
 | `make convert` | Builds the netlists and the search logic, then runs the conversion bench at typical and prints the 17-level curve (t_00_ps to t_16_ps), its span, nonlinearity and smallest step. |
 | `make test` | Builds everything, runs the unit tests of the measurement code, then `signoff run signoff/freta.toml` with every bench at every corner (about an hour on 8 cores). CI runs it through `.ci/run`, which also checks the tools and prints `signoff/pending`. |
 
-The project needs `signoff`, the sign-off command installed on the machine, together with ngspice,
-xschem, Icarus Verilog and the IHP SG13G2 PDK under `$PDK_ROOT`. The last line of `signoff run` is
+The project needs `signoff`, the sign-off command installed on the machine, together with ngspice
+(with its vlnggen script), xschem, Verilator and a C++ compiler (the search runs inside ngspice
+through Verilator's d_cosim shim), Icarus Verilog and the IHP SG13G2 PDK under `$PDK_ROOT`. The last line of `signoff run` is
 its verdict, and only SIGNOFF PASS is signed off. While rows of the specification are open, the
 run ends in SIGNOFF OPEN, and `signoff/pending` lists each open row with its reason.
 
-`make sweep32 CORNER=tt` runs the 17-level sweep at all 32 codes on the converter path, with the code
-held static as FORCE holds it (about 80 CPU minutes; `FRETA_WORKERS` sets the number of parallel
-ngspice runs, 4 by default), and writes `results/sweep32_tt.csv`.
+`make sweep32 CORNER=tt` runs the 17-level sweep at all 32 codes, with the code held static as
+FORCE holds it, on what shapes the curve: the core with the checker's ladder and tap switches idle
+on C_S, the clock generator and the bias (about 6 CPU minutes a code; `FRETA_WORKERS` sets the
+number of parallel ngspice runs, 4 by default). It writes `results/sweep32_tt.csv`.
 
 ## Layout of the project
 
