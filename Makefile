@@ -10,7 +10,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 RTL := rtl/freta_search.sv rtl/freta_search_cosim.sv
 
 .DELETE_ON_ERROR:
-.PHONY: all netlists rtl convert pytest signoff test sweep32 clean
+.PHONY: all netlists rtl convert pytest signoff test sweep32 checker_mismatch clean
 
 all: build/python.stamp netlists rtl
 
@@ -53,6 +53,15 @@ test: all pytest signoff
 sweep32: all
 	signoff sim signoff/freta.toml sweep32 --corner $(CORNER) --out build/sweep32_$(CORNER)
 	cp build/sweep32_$(CORNER)/spec/sweep32/*/sweep32.csv results/sweep32_$(CORNER).csv
+
+# CHECKER WITH A PLANTED 5 % SOURCE-SINK MISMATCH, outside CI
+# The patch goes to a copy of the project in build/mismatch, never to the cells themselves.
+checker_mismatch: all
+	rm -rf build/mismatch && mkdir -p build/mismatch
+	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C build/mismatch
+	cd build/mismatch && patch -p1 < ../../tests/cases/checker_mismatch.patch
+	$(MAKE) -C build/mismatch netlists rtl
+	cd build/mismatch && signoff sim signoff/freta.toml checker --corner ss_cold --out build/sim/checker_mismatch -j 1
 
 clean:
 	rm -rf build

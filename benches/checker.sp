@@ -1,182 +1,439 @@
-Freta checker: one M = 3 decision with bench edges, DEC for three compression levels
-.param d=0 en=1
+Freta checker: whole decisions of the calibration sequence, zero-signal residue and one-step decisions
 
-* SUPPLIES, LADDER AND BIAS DIODES
-* The integrator and comparator run on their own supply so that their EN-low current can be read.
-vdd vdd 0 {vdd}
-vddc vddc 0 {vdd}
-vref vref 0 {vref}
-ven ensrc 0 pwl(0 0 1n 0 1.03n {en*vdd})
-xladder vdd 0 vref en fsp hsp cm hsn fsn freta_ladder
-ibn vdd vbni {iref}
-xbn vbni vbni 0 0 sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-ibp vbpi 0 {iref}
-xbp vbpi vbpi vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* CORNER
+* Edges as the whole circuit gives them, in the PWL sources ahead of the TA's sg13g2_buf_2: tdel is
+* the mean output time after CLK less the buffer, tout the output pulse width, and tlate the latest
+* edge seen (+1.5 FS at code 16). They come from whole-circuit runs with FORCE (tt at code 2, ss_cold
+* and ff_hot at code 16 from a supply ramp). tfs is T(+FS) near the optimum code, and one code step is
+* that much of [T(+FS) - T(-FS)] - 2[T(+HS) - T(-HS)] per set of four conversions: 0.45 ps at tt,
+* half of it at ff_hot, and at ss_cold the ff_hot figure scaled by the converter's time scale (2.1).
+.param slow={vdd < 1.17} fast={vdd > 1.23}
+.param tdel={slow ? 4.09n : (fast ? 3.06n : 3.41n)}
+.param tout={slow ? 1.26n : (fast ? 1.6n : 1.53n)}
+.param tlate={slow ? 4.435n : (fast ? 3.209n : 3.62n)}
+.param tfs={slow ? 95p : (fast ? 45p : 90p)}
+.param step={slow ? 0.47p : (fast ? 0.225p : 0.45p)}
 
-* SEQUENCE
-* EN rises at 1 ns, R1 starts at 40 ns, conversions run from 48 ns
-* and the strobe is at 96.08 ns. T(+FS) = 50 ps, T(+HS) = 25 ps + d.
-vdrive_outp outpsrc 0 pwl(0 0 {2.0000e-09+0.65e-9+0.5*(0)} 0 {2.0300e-09+0.65e-9+0.5*(0)} {vdd}
-+ 4.3000e-09 {vdd} 4.3300e-09 0 {6.0000e-09+0.65e-9+0.5*(0)} 0 {6.0300e-09+0.65e-9+0.5*(0)} {vdd}
-+ 8.3000e-09 {vdd} 8.3300e-09 0 {1.0000e-08+0.65e-9+0.5*(0)} 0 {1.0030e-08+0.65e-9+0.5*(0)} {vdd}
-+ 1.2300e-08 {vdd} 1.2330e-08 0 {1.4000e-08+0.65e-9+0.5*(0)} 0 {1.4030e-08+0.65e-9+0.5*(0)} {vdd}
-+ 1.6300e-08 {vdd} 1.6330e-08 0 {1.8000e-08+0.65e-9+0.5*(0)} 0 {1.8030e-08+0.65e-9+0.5*(0)} {vdd}
-+ 2.0300e-08 {vdd} 2.0330e-08 0 {2.2000e-08+0.65e-9+0.5*(0)} 0 {2.2030e-08+0.65e-9+0.5*(0)} {vdd}
-+ 2.4300e-08 {vdd} 2.4330e-08 0 {2.6000e-08+0.65e-9+0.5*(0)} 0 {2.6030e-08+0.65e-9+0.5*(0)} {vdd}
-+ 2.8300e-08 {vdd} 2.8330e-08 0 {3.0000e-08+0.65e-9+0.5*(0)} 0 {3.0030e-08+0.65e-9+0.5*(0)} {vdd}
-+ 3.2300e-08 {vdd} 3.2330e-08 0 {3.4000e-08+0.65e-9+0.5*(0)} 0 {3.4030e-08+0.65e-9+0.5*(0)} {vdd}
-+ 3.6300e-08 {vdd} 3.6330e-08 0 {3.8000e-08+0.65e-9+0.5*(0)} 0 {3.8030e-08+0.65e-9+0.5*(0)} {vdd}
-+ 4.0300e-08 {vdd} 4.0330e-08 0 {4.2000e-08+0.65e-9+0.5*(0)} 0 {4.2030e-08+0.65e-9+0.5*(0)} {vdd}
-+ 4.4300e-08 {vdd} 4.4330e-08 0 {4.6000e-08+0.65e-9+0.5*(0)} 0 {4.6030e-08+0.65e-9+0.5*(0)} {vdd}
-+ 4.8300e-08 {vdd} 4.8330e-08 0 {5.0000e-08+0.65e-9+0.5*(50e-12)} 0
-+ {5.0030e-08+0.65e-9+0.5*(50e-12)} {vdd} 5.2300e-08 {vdd} 5.2330e-08 0
-+ {5.4000e-08+0.65e-9+0.5*(-(25e-12+d))} 0 {5.4030e-08+0.65e-9+0.5*(-(25e-12+d))} {vdd} 5.6300e-08
-+ {vdd} 5.6330e-08 0 {5.8000e-08+0.65e-9+0.5*(-50e-12)} 0 {5.8030e-08+0.65e-9+0.5*(-50e-12)} {vdd}
-+ 6.0300e-08 {vdd} 6.0330e-08 0 {6.2000e-08+0.65e-9+0.5*((25e-12+d))} 0
-+ {6.2030e-08+0.65e-9+0.5*((25e-12+d))} {vdd} 6.4300e-08 {vdd} 6.4330e-08 0
-+ {6.6000e-08+0.65e-9+0.5*(50e-12)} 0 {6.6030e-08+0.65e-9+0.5*(50e-12)} {vdd} 6.8300e-08 {vdd}
-+ 6.8330e-08 0 {7.0000e-08+0.65e-9+0.5*(-(25e-12+d))} 0 {7.0030e-08+0.65e-9+0.5*(-(25e-12+d))} {vdd}
-+ 7.2300e-08 {vdd} 7.2330e-08 0 {7.4000e-08+0.65e-9+0.5*(-50e-12)} 0
-+ {7.4030e-08+0.65e-9+0.5*(-50e-12)} {vdd} 7.6300e-08 {vdd} 7.6330e-08 0
-+ {7.8000e-08+0.65e-9+0.5*((25e-12+d))} 0 {7.8030e-08+0.65e-9+0.5*((25e-12+d))} {vdd} 8.0300e-08
-+ {vdd} 8.0330e-08 0 {8.2000e-08+0.65e-9+0.5*(50e-12)} 0 {8.2030e-08+0.65e-9+0.5*(50e-12)} {vdd}
-+ 8.4300e-08 {vdd} 8.4330e-08 0 {8.6000e-08+0.65e-9+0.5*(-(25e-12+d))} 0
-+ {8.6030e-08+0.65e-9+0.5*(-(25e-12+d))} {vdd} 8.8300e-08 {vdd} 8.8330e-08 0
-+ {9.0000e-08+0.65e-9+0.5*(-50e-12)} 0 {9.0030e-08+0.65e-9+0.5*(-50e-12)} {vdd} 9.2300e-08 {vdd}
-+ 9.2330e-08 0 {9.4000e-08+0.65e-9+0.5*((25e-12+d))} 0 {9.4030e-08+0.65e-9+0.5*((25e-12+d))} {vdd}
-+ 9.6300e-08 {vdd} 9.6330e-08 0 {9.8000e-08+0.65e-9+0.5*(0)} 0 {9.8030e-08+0.65e-9+0.5*(0)} {vdd}
-+ 1.0030e-07 {vdd} 1.0033e-07 0)
-vdrive_outn outnsrc 0 pwl(0 0 {2.0000e-09+0.65e-9-0.5*(0)} 0 {2.0300e-09+0.65e-9-0.5*(0)} {vdd}
-+ 4.3000e-09 {vdd} 4.3300e-09 0 {6.0000e-09+0.65e-9-0.5*(0)} 0 {6.0300e-09+0.65e-9-0.5*(0)} {vdd}
-+ 8.3000e-09 {vdd} 8.3300e-09 0 {1.0000e-08+0.65e-9-0.5*(0)} 0 {1.0030e-08+0.65e-9-0.5*(0)} {vdd}
-+ 1.2300e-08 {vdd} 1.2330e-08 0 {1.4000e-08+0.65e-9-0.5*(0)} 0 {1.4030e-08+0.65e-9-0.5*(0)} {vdd}
-+ 1.6300e-08 {vdd} 1.6330e-08 0 {1.8000e-08+0.65e-9-0.5*(0)} 0 {1.8030e-08+0.65e-9-0.5*(0)} {vdd}
-+ 2.0300e-08 {vdd} 2.0330e-08 0 {2.2000e-08+0.65e-9-0.5*(0)} 0 {2.2030e-08+0.65e-9-0.5*(0)} {vdd}
-+ 2.4300e-08 {vdd} 2.4330e-08 0 {2.6000e-08+0.65e-9-0.5*(0)} 0 {2.6030e-08+0.65e-9-0.5*(0)} {vdd}
-+ 2.8300e-08 {vdd} 2.8330e-08 0 {3.0000e-08+0.65e-9-0.5*(0)} 0 {3.0030e-08+0.65e-9-0.5*(0)} {vdd}
-+ 3.2300e-08 {vdd} 3.2330e-08 0 {3.4000e-08+0.65e-9-0.5*(0)} 0 {3.4030e-08+0.65e-9-0.5*(0)} {vdd}
-+ 3.6300e-08 {vdd} 3.6330e-08 0 {3.8000e-08+0.65e-9-0.5*(0)} 0 {3.8030e-08+0.65e-9-0.5*(0)} {vdd}
-+ 4.0300e-08 {vdd} 4.0330e-08 0 {4.2000e-08+0.65e-9-0.5*(0)} 0 {4.2030e-08+0.65e-9-0.5*(0)} {vdd}
-+ 4.4300e-08 {vdd} 4.4330e-08 0 {4.6000e-08+0.65e-9-0.5*(0)} 0 {4.6030e-08+0.65e-9-0.5*(0)} {vdd}
-+ 4.8300e-08 {vdd} 4.8330e-08 0 {5.0000e-08+0.65e-9-0.5*(50e-12)} 0
-+ {5.0030e-08+0.65e-9-0.5*(50e-12)} {vdd} 5.2300e-08 {vdd} 5.2330e-08 0
-+ {5.4000e-08+0.65e-9-0.5*(-(25e-12+d))} 0 {5.4030e-08+0.65e-9-0.5*(-(25e-12+d))} {vdd} 5.6300e-08
-+ {vdd} 5.6330e-08 0 {5.8000e-08+0.65e-9-0.5*(-50e-12)} 0 {5.8030e-08+0.65e-9-0.5*(-50e-12)} {vdd}
-+ 6.0300e-08 {vdd} 6.0330e-08 0 {6.2000e-08+0.65e-9-0.5*((25e-12+d))} 0
-+ {6.2030e-08+0.65e-9-0.5*((25e-12+d))} {vdd} 6.4300e-08 {vdd} 6.4330e-08 0
-+ {6.6000e-08+0.65e-9-0.5*(50e-12)} 0 {6.6030e-08+0.65e-9-0.5*(50e-12)} {vdd} 6.8300e-08 {vdd}
-+ 6.8330e-08 0 {7.0000e-08+0.65e-9-0.5*(-(25e-12+d))} 0 {7.0030e-08+0.65e-9-0.5*(-(25e-12+d))} {vdd}
-+ 7.2300e-08 {vdd} 7.2330e-08 0 {7.4000e-08+0.65e-9-0.5*(-50e-12)} 0
-+ {7.4030e-08+0.65e-9-0.5*(-50e-12)} {vdd} 7.6300e-08 {vdd} 7.6330e-08 0
-+ {7.8000e-08+0.65e-9-0.5*((25e-12+d))} 0 {7.8030e-08+0.65e-9-0.5*((25e-12+d))} {vdd} 8.0300e-08
-+ {vdd} 8.0330e-08 0 {8.2000e-08+0.65e-9-0.5*(50e-12)} 0 {8.2030e-08+0.65e-9-0.5*(50e-12)} {vdd}
-+ 8.4300e-08 {vdd} 8.4330e-08 0 {8.6000e-08+0.65e-9-0.5*(-(25e-12+d))} 0
-+ {8.6030e-08+0.65e-9-0.5*(-(25e-12+d))} {vdd} 8.8300e-08 {vdd} 8.8330e-08 0
-+ {9.0000e-08+0.65e-9-0.5*(-50e-12)} 0 {9.0030e-08+0.65e-9-0.5*(-50e-12)} {vdd} 9.2300e-08 {vdd}
-+ 9.2330e-08 0 {9.4000e-08+0.65e-9-0.5*((25e-12+d))} 0 {9.4030e-08+0.65e-9-0.5*((25e-12+d))} {vdd}
-+ 9.6300e-08 {vdd} 9.6330e-08 0 {9.8000e-08+0.65e-9-0.5*(0)} 0 {9.8030e-08+0.65e-9-0.5*(0)} {vdd}
-+ 1.0030e-07 {vdd} 1.0033e-07 0)
-vdrive_ref refsrc 0 pwl(0 0 {2.0000e-09+1.3e-9} 0 {2.0300e-09+1.3e-9} {vdd} 4.3000e-09 {vdd}
-+ 4.3300e-09 0 {6.0000e-09+1.3e-9} 0 {6.0300e-09+1.3e-9} {vdd} 8.3000e-09 {vdd} 8.3300e-09 0
-+ {1.0000e-08+1.3e-9} 0 {1.0030e-08+1.3e-9} {vdd} 1.2300e-08 {vdd} 1.2330e-08 0 {1.4000e-08+1.3e-9}
-+ 0 {1.4030e-08+1.3e-9} {vdd} 1.6300e-08 {vdd} 1.6330e-08 0 {1.8000e-08+1.3e-9} 0
-+ {1.8030e-08+1.3e-9} {vdd} 2.0300e-08 {vdd} 2.0330e-08 0 {2.2000e-08+1.3e-9} 0 {2.2030e-08+1.3e-9}
-+ {vdd} 2.4300e-08 {vdd} 2.4330e-08 0 {2.6000e-08+1.3e-9} 0 {2.6030e-08+1.3e-9} {vdd} 2.8300e-08
-+ {vdd} 2.8330e-08 0 {3.0000e-08+1.3e-9} 0 {3.0030e-08+1.3e-9} {vdd} 3.2300e-08 {vdd} 3.2330e-08 0
-+ {3.4000e-08+1.3e-9} 0 {3.4030e-08+1.3e-9} {vdd} 3.6300e-08 {vdd} 3.6330e-08 0 {3.8000e-08+1.3e-9}
-+ 0 {3.8030e-08+1.3e-9} {vdd} 4.0300e-08 {vdd} 4.0330e-08 0 {4.2000e-08+1.3e-9} 0
-+ {4.2030e-08+1.3e-9} {vdd} 4.4300e-08 {vdd} 4.4330e-08 0 {4.6000e-08+1.3e-9} 0 {4.6030e-08+1.3e-9}
-+ {vdd} 4.8300e-08 {vdd} 4.8330e-08 0 {5.0000e-08+1.3e-9} 0 {5.0030e-08+1.3e-9} {vdd} 5.2300e-08
-+ {vdd} 5.2330e-08 0 {5.4000e-08+1.3e-9} 0 {5.4030e-08+1.3e-9} {vdd} 5.6300e-08 {vdd} 5.6330e-08 0
-+ {5.8000e-08+1.3e-9} 0 {5.8030e-08+1.3e-9} {vdd} 6.0300e-08 {vdd} 6.0330e-08 0 {6.2000e-08+1.3e-9}
-+ 0 {6.2030e-08+1.3e-9} {vdd} 6.4300e-08 {vdd} 6.4330e-08 0 {6.6000e-08+1.3e-9} 0
-+ {6.6030e-08+1.3e-9} {vdd} 6.8300e-08 {vdd} 6.8330e-08 0 {7.0000e-08+1.3e-9} 0 {7.0030e-08+1.3e-9}
-+ {vdd} 7.2300e-08 {vdd} 7.2330e-08 0 {7.4000e-08+1.3e-9} 0 {7.4030e-08+1.3e-9} {vdd} 7.6300e-08
-+ {vdd} 7.6330e-08 0 {7.8000e-08+1.3e-9} 0 {7.8030e-08+1.3e-9} {vdd} 8.0300e-08 {vdd} 8.0330e-08 0
-+ {8.2000e-08+1.3e-9} 0 {8.2030e-08+1.3e-9} {vdd} 8.4300e-08 {vdd} 8.4330e-08 0 {8.6000e-08+1.3e-9}
-+ 0 {8.6030e-08+1.3e-9} {vdd} 8.8300e-08 {vdd} 8.8330e-08 0 {9.0000e-08+1.3e-9} 0
-+ {9.0030e-08+1.3e-9} {vdd} 9.2300e-08 {vdd} 9.2330e-08 0 {9.4000e-08+1.3e-9} 0 {9.4030e-08+1.3e-9}
-+ {vdd} 9.6300e-08 {vdd} 9.6330e-08 0 {9.8000e-08+1.3e-9} 0 {9.8030e-08+1.3e-9} {vdd} 1.0030e-07
-+ {vdd} 1.0033e-07 0)
-vdrive_irst irstsrc 0 pwl(0 0 4.0050e-08 0 4.0080e-08 {vdd} 4.8050e-08 {vdd} 4.8080e-08 0)
-vdrive_flip flipsrc 0 pwl(0 0 5.6050e-08 0 5.6080e-08 {vdd} 6.4050e-08 {vdd} 6.4080e-08 0 7.2050e-08
-+ 0 7.2080e-08 {vdd} 8.8050e-08 {vdd} 8.8080e-08 0)
-vdrive_sgn sgnsrc 0 pwl(0 0 8.0050e-08 0 8.0080e-08 {vdd} 9.6050e-08 {vdd} 9.6080e-08 0)
-vdrive_u0 u0src 0 pwl(0 0 4.8050e-08 0 4.8080e-08 {vdd} 5.6050e-08 {vdd} 5.6080e-08 0 6.8050e-08 0
-+ 6.8080e-08 {vdd} 8.0050e-08 {vdd} 8.0080e-08 0 9.2050e-08 0 9.2080e-08 {vdd} 9.6050e-08 {vdd}
-+ 9.6080e-08 0)
-vdrive_u1 u1src 0 pwl(0 0 5.2050e-08 0 5.2080e-08 {vdd} 6.4050e-08 {vdd} 6.4080e-08 0 7.6050e-08 0
-+ 7.6080e-08 {vdd} 8.8050e-08 {vdd} 8.8080e-08 0)
-vdrive_u2 u2src 0 pwl(0 0 6.0050e-08 0 6.0080e-08 {vdd} 7.2050e-08 {vdd} 7.2080e-08 0 8.4050e-08 0
-+ 8.4080e-08 {vdd} 9.6050e-08 {vdd} 9.6080e-08 0)
-vdrive_cmpclk cmpclksrc 0 pwl(0 0 9.6050e-08 0 9.6080e-08 {vdd} 1.0005e-07 {vdd} 1.0008e-07 0)
-vaz azsrc 0 pwl(0 0 4.0050e-08 0 4.0080e-08 {vdd} 4.6000e-08 {vdd} 4.6030e-08 0)
+* DECISIONS
+* b: M = 3, one step compressive; c: M = 3, one step expansive; d: M = 12, no signal. The M = 3
+* residue with no signal is the mean of b and c.
+.param sig_b=1 sig_c=-1 sig_d=0
+.param ths_b={tfs/2 + sig_b*step/4} ths_c={tfs/2 + sig_c*step/4} ths_d={tfs/2 + sig_d*step/4}
+
+* SUPPLY, BIAS AND CLOCK
+* The supply ramps with uic because the clock generator's loop has no operating point at ss_cold.
+vdd vdd 0 pwl(0 0 5n {vdd})
+iref vdd iref {iref}
+xbias vdd 0 iref vbn vbp vbni vbpi freta_bias
+vclk clks 0 pulse(0 {vdd} 8n 50p 50p 1.95n 4n)
+rclk clks clk 50
+xclk vdd 0 clk trk dis disb ref freta_clkgen
+* two boots and two tap switches on TRK, a discharge cell on DIS and DISB
+ctrk trk 0 40f
+* the corner's figures, for the control section
+vpstep pstep 0 {step*1e12}
+vplate plate 0 {tlate*1e9}
+cdis dis 0 30f
+cdisb disb 0 30f
+
+* OUTPUT EDGES FROM THE TA
+voutp outpsrc 0 pwl(0 0 {8.0n+tdel+0.5*0} 0 {8.0n+tdel+30p+0.5*0} {vdd} {8.0n+tdel+tout} {vdd}
++ {8.0n+tdel+tout+30p} 0 {12.0n+tdel+0.5*0} 0 {12.0n+tdel+30p+0.5*0} {vdd} {12.0n+tdel+tout} {vdd}
++ {12.0n+tdel+tout+30p} 0 {16.0n+tdel+0.5*0} 0 {16.0n+tdel+30p+0.5*0} {vdd} {16.0n+tdel+tout} {vdd}
++ {16.0n+tdel+tout+30p} 0 {20.0n+tdel+0.5*0} 0 {20.0n+tdel+30p+0.5*0} {vdd} {20.0n+tdel+tout} {vdd}
++ {20.0n+tdel+tout+30p} 0 {24.0n+tdel+0.5*0} 0 {24.0n+tdel+30p+0.5*0} {vdd} {24.0n+tdel+tout} {vdd}
++ {24.0n+tdel+tout+30p} 0 {28.0n+tdel+0.5*0} 0 {28.0n+tdel+30p+0.5*0} {vdd} {28.0n+tdel+tout} {vdd}
++ {28.0n+tdel+tout+30p} 0 {32.0n+tdel+0.5*0} 0 {32.0n+tdel+30p+0.5*0} {vdd} {32.0n+tdel+tout} {vdd}
++ {32.0n+tdel+tout+30p} 0 {36.0n+tdel+0.5*0} 0 {36.0n+tdel+30p+0.5*0} {vdd} {36.0n+tdel+tout} {vdd}
++ {36.0n+tdel+tout+30p} 0 {40.0n+tdel+0.5*tfs} 0 {40.0n+tdel+30p+0.5*tfs} {vdd} {40.0n+tdel+tout} {vdd}
++ {40.0n+tdel+tout+30p} 0 {44.0n+tdel+0.5*(-ths_b)} 0 {44.0n+tdel+30p+0.5*(-ths_b)} {vdd} {44.0n+tdel+tout} {vdd}
++ {44.0n+tdel+tout+30p} 0 {48.0n+tdel+0.5*ths_b} 0 {48.0n+tdel+30p+0.5*ths_b} {vdd} {48.0n+tdel+tout} {vdd}
++ {48.0n+tdel+tout+30p} 0 {52.0n+tdel+0.5*(-tfs)} 0 {52.0n+tdel+30p+0.5*(-tfs)} {vdd} {52.0n+tdel+tout} {vdd}
++ {52.0n+tdel+tout+30p} 0 {56.0n+tdel+0.5*ths_b} 0 {56.0n+tdel+30p+0.5*ths_b} {vdd} {56.0n+tdel+tout} {vdd}
++ {56.0n+tdel+tout+30p} 0 {60.0n+tdel+0.5*(-tfs)} 0 {60.0n+tdel+30p+0.5*(-tfs)} {vdd} {60.0n+tdel+tout} {vdd}
++ {60.0n+tdel+tout+30p} 0 {64.0n+tdel+0.5*tfs} 0 {64.0n+tdel+30p+0.5*tfs} {vdd} {64.0n+tdel+tout} {vdd}
++ {64.0n+tdel+tout+30p} 0 {68.0n+tdel+0.5*(-ths_b)} 0 {68.0n+tdel+30p+0.5*(-ths_b)} {vdd} {68.0n+tdel+tout} {vdd}
++ {68.0n+tdel+tout+30p} 0 {72.0n+tdel+0.5*tfs} 0 {72.0n+tdel+30p+0.5*tfs} {vdd} {72.0n+tdel+tout} {vdd}
++ {72.0n+tdel+tout+30p} 0 {76.0n+tdel+0.5*(-ths_b)} 0 {76.0n+tdel+30p+0.5*(-ths_b)} {vdd} {76.0n+tdel+tout} {vdd}
++ {76.0n+tdel+tout+30p} 0 {80.0n+tdel+0.5*ths_b} 0 {80.0n+tdel+30p+0.5*ths_b} {vdd} {80.0n+tdel+tout} {vdd}
++ {80.0n+tdel+tout+30p} 0 {84.0n+tdel+0.5*(-tfs)} 0 {84.0n+tdel+30p+0.5*(-tfs)} {vdd} {84.0n+tdel+tout} {vdd}
++ {84.0n+tdel+tout+30p} 0 {88.0n+tdel+0.5*0} 0 {88.0n+tdel+30p+0.5*0} {vdd} {88.0n+tdel+tout} {vdd}
++ {88.0n+tdel+tout+30p} 0 {92.0n+tdel+0.5*0} 0 {92.0n+tdel+30p+0.5*0} {vdd} {92.0n+tdel+tout} {vdd}
++ {92.0n+tdel+tout+30p} 0 {96.0n+tdel+0.5*0} 0 {96.0n+tdel+30p+0.5*0} {vdd} {96.0n+tdel+tout} {vdd}
++ {96.0n+tdel+tout+30p} 0 {100.0n+tdel+0.5*tfs} 0 {100.0n+tdel+30p+0.5*tfs} {vdd} {100.0n+tdel+tout} {vdd}
++ {100.0n+tdel+tout+30p} 0 {104.0n+tdel+0.5*(-ths_c)} 0 {104.0n+tdel+30p+0.5*(-ths_c)} {vdd} {104.0n+tdel+tout} {vdd}
++ {104.0n+tdel+tout+30p} 0 {108.0n+tdel+0.5*ths_c} 0 {108.0n+tdel+30p+0.5*ths_c} {vdd} {108.0n+tdel+tout} {vdd}
++ {108.0n+tdel+tout+30p} 0 {112.0n+tdel+0.5*(-tfs)} 0 {112.0n+tdel+30p+0.5*(-tfs)} {vdd} {112.0n+tdel+tout} {vdd}
++ {112.0n+tdel+tout+30p} 0 {116.0n+tdel+0.5*ths_c} 0 {116.0n+tdel+30p+0.5*ths_c} {vdd} {116.0n+tdel+tout} {vdd}
++ {116.0n+tdel+tout+30p} 0 {120.0n+tdel+0.5*(-tfs)} 0 {120.0n+tdel+30p+0.5*(-tfs)} {vdd} {120.0n+tdel+tout} {vdd}
++ {120.0n+tdel+tout+30p} 0 {124.0n+tdel+0.5*tfs} 0 {124.0n+tdel+30p+0.5*tfs} {vdd} {124.0n+tdel+tout} {vdd}
++ {124.0n+tdel+tout+30p} 0 {128.0n+tdel+0.5*(-ths_c)} 0 {128.0n+tdel+30p+0.5*(-ths_c)} {vdd} {128.0n+tdel+tout} {vdd}
++ {128.0n+tdel+tout+30p} 0 {132.0n+tdel+0.5*tfs} 0 {132.0n+tdel+30p+0.5*tfs} {vdd} {132.0n+tdel+tout} {vdd}
++ {132.0n+tdel+tout+30p} 0 {136.0n+tdel+0.5*(-ths_c)} 0 {136.0n+tdel+30p+0.5*(-ths_c)} {vdd} {136.0n+tdel+tout} {vdd}
++ {136.0n+tdel+tout+30p} 0 {140.0n+tdel+0.5*ths_c} 0 {140.0n+tdel+30p+0.5*ths_c} {vdd} {140.0n+tdel+tout} {vdd}
++ {140.0n+tdel+tout+30p} 0 {144.0n+tdel+0.5*(-tfs)} 0 {144.0n+tdel+30p+0.5*(-tfs)} {vdd} {144.0n+tdel+tout} {vdd}
++ {144.0n+tdel+tout+30p} 0 {148.0n+tdel+0.5*0} 0 {148.0n+tdel+30p+0.5*0} {vdd} {148.0n+tdel+tout} {vdd}
++ {148.0n+tdel+tout+30p} 0 {152.0n+tdel+0.5*0} 0 {152.0n+tdel+30p+0.5*0} {vdd} {152.0n+tdel+tout} {vdd}
++ {152.0n+tdel+tout+30p} 0 {156.0n+tdel+0.5*0} 0 {156.0n+tdel+30p+0.5*0} {vdd} {156.0n+tdel+tout} {vdd}
++ {156.0n+tdel+tout+30p} 0 {160.0n+tdel+0.5*tfs} 0 {160.0n+tdel+30p+0.5*tfs} {vdd} {160.0n+tdel+tout} {vdd}
++ {160.0n+tdel+tout+30p} 0 {164.0n+tdel+0.5*(-ths_d)} 0 {164.0n+tdel+30p+0.5*(-ths_d)} {vdd} {164.0n+tdel+tout} {vdd}
++ {164.0n+tdel+tout+30p} 0 {168.0n+tdel+0.5*ths_d} 0 {168.0n+tdel+30p+0.5*ths_d} {vdd} {168.0n+tdel+tout} {vdd}
++ {168.0n+tdel+tout+30p} 0 {172.0n+tdel+0.5*(-tfs)} 0 {172.0n+tdel+30p+0.5*(-tfs)} {vdd} {172.0n+tdel+tout} {vdd}
++ {172.0n+tdel+tout+30p} 0 {176.0n+tdel+0.5*ths_d} 0 {176.0n+tdel+30p+0.5*ths_d} {vdd} {176.0n+tdel+tout} {vdd}
++ {176.0n+tdel+tout+30p} 0 {180.0n+tdel+0.5*(-tfs)} 0 {180.0n+tdel+30p+0.5*(-tfs)} {vdd} {180.0n+tdel+tout} {vdd}
++ {180.0n+tdel+tout+30p} 0 {184.0n+tdel+0.5*tfs} 0 {184.0n+tdel+30p+0.5*tfs} {vdd} {184.0n+tdel+tout} {vdd}
++ {184.0n+tdel+tout+30p} 0 {188.0n+tdel+0.5*(-ths_d)} 0 {188.0n+tdel+30p+0.5*(-ths_d)} {vdd} {188.0n+tdel+tout} {vdd}
++ {188.0n+tdel+tout+30p} 0 {192.0n+tdel+0.5*tfs} 0 {192.0n+tdel+30p+0.5*tfs} {vdd} {192.0n+tdel+tout} {vdd}
++ {192.0n+tdel+tout+30p} 0 {196.0n+tdel+0.5*(-ths_d)} 0 {196.0n+tdel+30p+0.5*(-ths_d)} {vdd} {196.0n+tdel+tout} {vdd}
++ {196.0n+tdel+tout+30p} 0 {200.0n+tdel+0.5*ths_d} 0 {200.0n+tdel+30p+0.5*ths_d} {vdd} {200.0n+tdel+tout} {vdd}
++ {200.0n+tdel+tout+30p} 0 {204.0n+tdel+0.5*(-tfs)} 0 {204.0n+tdel+30p+0.5*(-tfs)} {vdd} {204.0n+tdel+tout} {vdd}
++ {204.0n+tdel+tout+30p} 0 {208.0n+tdel+0.5*(-tfs)} 0 {208.0n+tdel+30p+0.5*(-tfs)} {vdd} {208.0n+tdel+tout} {vdd}
++ {208.0n+tdel+tout+30p} 0 {212.0n+tdel+0.5*ths_d} 0 {212.0n+tdel+30p+0.5*ths_d} {vdd} {212.0n+tdel+tout} {vdd}
++ {212.0n+tdel+tout+30p} 0 {216.0n+tdel+0.5*(-ths_d)} 0 {216.0n+tdel+30p+0.5*(-ths_d)} {vdd} {216.0n+tdel+tout} {vdd}
++ {216.0n+tdel+tout+30p} 0 {220.0n+tdel+0.5*tfs} 0 {220.0n+tdel+30p+0.5*tfs} {vdd} {220.0n+tdel+tout} {vdd}
++ {220.0n+tdel+tout+30p} 0 {224.0n+tdel+0.5*(-ths_d)} 0 {224.0n+tdel+30p+0.5*(-ths_d)} {vdd} {224.0n+tdel+tout} {vdd}
++ {224.0n+tdel+tout+30p} 0 {228.0n+tdel+0.5*tfs} 0 {228.0n+tdel+30p+0.5*tfs} {vdd} {228.0n+tdel+tout} {vdd}
++ {228.0n+tdel+tout+30p} 0 {232.0n+tdel+0.5*(-tfs)} 0 {232.0n+tdel+30p+0.5*(-tfs)} {vdd} {232.0n+tdel+tout} {vdd}
++ {232.0n+tdel+tout+30p} 0 {236.0n+tdel+0.5*ths_d} 0 {236.0n+tdel+30p+0.5*ths_d} {vdd} {236.0n+tdel+tout} {vdd}
++ {236.0n+tdel+tout+30p} 0 {240.0n+tdel+0.5*(-tfs)} 0 {240.0n+tdel+30p+0.5*(-tfs)} {vdd} {240.0n+tdel+tout} {vdd}
++ {240.0n+tdel+tout+30p} 0 {244.0n+tdel+0.5*ths_d} 0 {244.0n+tdel+30p+0.5*ths_d} {vdd} {244.0n+tdel+tout} {vdd}
++ {244.0n+tdel+tout+30p} 0 {248.0n+tdel+0.5*(-ths_d)} 0 {248.0n+tdel+30p+0.5*(-ths_d)} {vdd} {248.0n+tdel+tout} {vdd}
++ {248.0n+tdel+tout+30p} 0 {252.0n+tdel+0.5*tfs} 0 {252.0n+tdel+30p+0.5*tfs} {vdd} {252.0n+tdel+tout} {vdd}
++ {252.0n+tdel+tout+30p} 0 {256.0n+tdel+0.5*tfs} 0 {256.0n+tdel+30p+0.5*tfs} {vdd} {256.0n+tdel+tout} {vdd}
++ {256.0n+tdel+tout+30p} 0 {260.0n+tdel+0.5*(-ths_d)} 0 {260.0n+tdel+30p+0.5*(-ths_d)} {vdd} {260.0n+tdel+tout} {vdd}
++ {260.0n+tdel+tout+30p} 0 {264.0n+tdel+0.5*ths_d} 0 {264.0n+tdel+30p+0.5*ths_d} {vdd} {264.0n+tdel+tout} {vdd}
++ {264.0n+tdel+tout+30p} 0 {268.0n+tdel+0.5*(-tfs)} 0 {268.0n+tdel+30p+0.5*(-tfs)} {vdd} {268.0n+tdel+tout} {vdd}
++ {268.0n+tdel+tout+30p} 0 {272.0n+tdel+0.5*ths_d} 0 {272.0n+tdel+30p+0.5*ths_d} {vdd} {272.0n+tdel+tout} {vdd}
++ {272.0n+tdel+tout+30p} 0 {276.0n+tdel+0.5*(-tfs)} 0 {276.0n+tdel+30p+0.5*(-tfs)} {vdd} {276.0n+tdel+tout} {vdd}
++ {276.0n+tdel+tout+30p} 0 {280.0n+tdel+0.5*tfs} 0 {280.0n+tdel+30p+0.5*tfs} {vdd} {280.0n+tdel+tout} {vdd}
++ {280.0n+tdel+tout+30p} 0 {284.0n+tdel+0.5*(-ths_d)} 0 {284.0n+tdel+30p+0.5*(-ths_d)} {vdd} {284.0n+tdel+tout} {vdd}
++ {284.0n+tdel+tout+30p} 0 {288.0n+tdel+0.5*tfs} 0 {288.0n+tdel+30p+0.5*tfs} {vdd} {288.0n+tdel+tout} {vdd}
++ {288.0n+tdel+tout+30p} 0 {292.0n+tdel+0.5*(-ths_d)} 0 {292.0n+tdel+30p+0.5*(-ths_d)} {vdd} {292.0n+tdel+tout} {vdd}
++ {292.0n+tdel+tout+30p} 0 {296.0n+tdel+0.5*ths_d} 0 {296.0n+tdel+30p+0.5*ths_d} {vdd} {296.0n+tdel+tout} {vdd}
++ {296.0n+tdel+tout+30p} 0 {300.0n+tdel+0.5*(-tfs)} 0 {300.0n+tdel+30p+0.5*(-tfs)} {vdd} {300.0n+tdel+tout} {vdd}
++ {300.0n+tdel+tout+30p} 0 {304.0n+tdel+0.5*(-tfs)} 0 {304.0n+tdel+30p+0.5*(-tfs)} {vdd} {304.0n+tdel+tout} {vdd}
++ {304.0n+tdel+tout+30p} 0 {308.0n+tdel+0.5*ths_d} 0 {308.0n+tdel+30p+0.5*ths_d} {vdd} {308.0n+tdel+tout} {vdd}
++ {308.0n+tdel+tout+30p} 0 {312.0n+tdel+0.5*(-ths_d)} 0 {312.0n+tdel+30p+0.5*(-ths_d)} {vdd} {312.0n+tdel+tout} {vdd}
++ {312.0n+tdel+tout+30p} 0 {316.0n+tdel+0.5*tfs} 0 {316.0n+tdel+30p+0.5*tfs} {vdd} {316.0n+tdel+tout} {vdd}
++ {316.0n+tdel+tout+30p} 0 {320.0n+tdel+0.5*(-ths_d)} 0 {320.0n+tdel+30p+0.5*(-ths_d)} {vdd} {320.0n+tdel+tout} {vdd}
++ {320.0n+tdel+tout+30p} 0 {324.0n+tdel+0.5*tfs} 0 {324.0n+tdel+30p+0.5*tfs} {vdd} {324.0n+tdel+tout} {vdd}
++ {324.0n+tdel+tout+30p} 0 {328.0n+tdel+0.5*(-tfs)} 0 {328.0n+tdel+30p+0.5*(-tfs)} {vdd} {328.0n+tdel+tout} {vdd}
++ {328.0n+tdel+tout+30p} 0 {332.0n+tdel+0.5*ths_d} 0 {332.0n+tdel+30p+0.5*ths_d} {vdd} {332.0n+tdel+tout} {vdd}
++ {332.0n+tdel+tout+30p} 0 {336.0n+tdel+0.5*(-tfs)} 0 {336.0n+tdel+30p+0.5*(-tfs)} {vdd} {336.0n+tdel+tout} {vdd}
++ {336.0n+tdel+tout+30p} 0 {340.0n+tdel+0.5*ths_d} 0 {340.0n+tdel+30p+0.5*ths_d} {vdd} {340.0n+tdel+tout} {vdd}
++ {340.0n+tdel+tout+30p} 0 {344.0n+tdel+0.5*(-ths_d)} 0 {344.0n+tdel+30p+0.5*(-ths_d)} {vdd} {344.0n+tdel+tout} {vdd}
++ {344.0n+tdel+tout+30p} 0 {348.0n+tdel+0.5*tfs} 0 {348.0n+tdel+30p+0.5*tfs} {vdd} {348.0n+tdel+tout} {vdd}
++ {348.0n+tdel+tout+30p} 0 {352.0n+tdel+0.5*0} 0 {352.0n+tdel+30p+0.5*0} {vdd} {352.0n+tdel+tout} {vdd}
++ {352.0n+tdel+tout+30p} 0 {356.0n+tdel+0.5*0} 0 {356.0n+tdel+30p+0.5*0} {vdd} {356.0n+tdel+tout} {vdd}
++ {356.0n+tdel+tout+30p} 0)
+voutn outnsrc 0 pwl(0 0 {8.0n+tdel-0.5*0} 0 {8.0n+tdel+30p-0.5*0} {vdd} {8.0n+tdel+tout} {vdd}
++ {8.0n+tdel+tout+30p} 0 {12.0n+tdel-0.5*0} 0 {12.0n+tdel+30p-0.5*0} {vdd} {12.0n+tdel+tout} {vdd}
++ {12.0n+tdel+tout+30p} 0 {16.0n+tdel-0.5*0} 0 {16.0n+tdel+30p-0.5*0} {vdd} {16.0n+tdel+tout} {vdd}
++ {16.0n+tdel+tout+30p} 0 {20.0n+tdel-0.5*0} 0 {20.0n+tdel+30p-0.5*0} {vdd} {20.0n+tdel+tout} {vdd}
++ {20.0n+tdel+tout+30p} 0 {24.0n+tdel-0.5*0} 0 {24.0n+tdel+30p-0.5*0} {vdd} {24.0n+tdel+tout} {vdd}
++ {24.0n+tdel+tout+30p} 0 {28.0n+tdel-0.5*0} 0 {28.0n+tdel+30p-0.5*0} {vdd} {28.0n+tdel+tout} {vdd}
++ {28.0n+tdel+tout+30p} 0 {32.0n+tdel-0.5*0} 0 {32.0n+tdel+30p-0.5*0} {vdd} {32.0n+tdel+tout} {vdd}
++ {32.0n+tdel+tout+30p} 0 {36.0n+tdel-0.5*0} 0 {36.0n+tdel+30p-0.5*0} {vdd} {36.0n+tdel+tout} {vdd}
++ {36.0n+tdel+tout+30p} 0 {40.0n+tdel-0.5*tfs} 0 {40.0n+tdel+30p-0.5*tfs} {vdd} {40.0n+tdel+tout} {vdd}
++ {40.0n+tdel+tout+30p} 0 {44.0n+tdel-0.5*(-ths_b)} 0 {44.0n+tdel+30p-0.5*(-ths_b)} {vdd} {44.0n+tdel+tout} {vdd}
++ {44.0n+tdel+tout+30p} 0 {48.0n+tdel-0.5*ths_b} 0 {48.0n+tdel+30p-0.5*ths_b} {vdd} {48.0n+tdel+tout} {vdd}
++ {48.0n+tdel+tout+30p} 0 {52.0n+tdel-0.5*(-tfs)} 0 {52.0n+tdel+30p-0.5*(-tfs)} {vdd} {52.0n+tdel+tout} {vdd}
++ {52.0n+tdel+tout+30p} 0 {56.0n+tdel-0.5*ths_b} 0 {56.0n+tdel+30p-0.5*ths_b} {vdd} {56.0n+tdel+tout} {vdd}
++ {56.0n+tdel+tout+30p} 0 {60.0n+tdel-0.5*(-tfs)} 0 {60.0n+tdel+30p-0.5*(-tfs)} {vdd} {60.0n+tdel+tout} {vdd}
++ {60.0n+tdel+tout+30p} 0 {64.0n+tdel-0.5*tfs} 0 {64.0n+tdel+30p-0.5*tfs} {vdd} {64.0n+tdel+tout} {vdd}
++ {64.0n+tdel+tout+30p} 0 {68.0n+tdel-0.5*(-ths_b)} 0 {68.0n+tdel+30p-0.5*(-ths_b)} {vdd} {68.0n+tdel+tout} {vdd}
++ {68.0n+tdel+tout+30p} 0 {72.0n+tdel-0.5*tfs} 0 {72.0n+tdel+30p-0.5*tfs} {vdd} {72.0n+tdel+tout} {vdd}
++ {72.0n+tdel+tout+30p} 0 {76.0n+tdel-0.5*(-ths_b)} 0 {76.0n+tdel+30p-0.5*(-ths_b)} {vdd} {76.0n+tdel+tout} {vdd}
++ {76.0n+tdel+tout+30p} 0 {80.0n+tdel-0.5*ths_b} 0 {80.0n+tdel+30p-0.5*ths_b} {vdd} {80.0n+tdel+tout} {vdd}
++ {80.0n+tdel+tout+30p} 0 {84.0n+tdel-0.5*(-tfs)} 0 {84.0n+tdel+30p-0.5*(-tfs)} {vdd} {84.0n+tdel+tout} {vdd}
++ {84.0n+tdel+tout+30p} 0 {88.0n+tdel-0.5*0} 0 {88.0n+tdel+30p-0.5*0} {vdd} {88.0n+tdel+tout} {vdd}
++ {88.0n+tdel+tout+30p} 0 {92.0n+tdel-0.5*0} 0 {92.0n+tdel+30p-0.5*0} {vdd} {92.0n+tdel+tout} {vdd}
++ {92.0n+tdel+tout+30p} 0 {96.0n+tdel-0.5*0} 0 {96.0n+tdel+30p-0.5*0} {vdd} {96.0n+tdel+tout} {vdd}
++ {96.0n+tdel+tout+30p} 0 {100.0n+tdel-0.5*tfs} 0 {100.0n+tdel+30p-0.5*tfs} {vdd} {100.0n+tdel+tout} {vdd}
++ {100.0n+tdel+tout+30p} 0 {104.0n+tdel-0.5*(-ths_c)} 0 {104.0n+tdel+30p-0.5*(-ths_c)} {vdd} {104.0n+tdel+tout} {vdd}
++ {104.0n+tdel+tout+30p} 0 {108.0n+tdel-0.5*ths_c} 0 {108.0n+tdel+30p-0.5*ths_c} {vdd} {108.0n+tdel+tout} {vdd}
++ {108.0n+tdel+tout+30p} 0 {112.0n+tdel-0.5*(-tfs)} 0 {112.0n+tdel+30p-0.5*(-tfs)} {vdd} {112.0n+tdel+tout} {vdd}
++ {112.0n+tdel+tout+30p} 0 {116.0n+tdel-0.5*ths_c} 0 {116.0n+tdel+30p-0.5*ths_c} {vdd} {116.0n+tdel+tout} {vdd}
++ {116.0n+tdel+tout+30p} 0 {120.0n+tdel-0.5*(-tfs)} 0 {120.0n+tdel+30p-0.5*(-tfs)} {vdd} {120.0n+tdel+tout} {vdd}
++ {120.0n+tdel+tout+30p} 0 {124.0n+tdel-0.5*tfs} 0 {124.0n+tdel+30p-0.5*tfs} {vdd} {124.0n+tdel+tout} {vdd}
++ {124.0n+tdel+tout+30p} 0 {128.0n+tdel-0.5*(-ths_c)} 0 {128.0n+tdel+30p-0.5*(-ths_c)} {vdd} {128.0n+tdel+tout} {vdd}
++ {128.0n+tdel+tout+30p} 0 {132.0n+tdel-0.5*tfs} 0 {132.0n+tdel+30p-0.5*tfs} {vdd} {132.0n+tdel+tout} {vdd}
++ {132.0n+tdel+tout+30p} 0 {136.0n+tdel-0.5*(-ths_c)} 0 {136.0n+tdel+30p-0.5*(-ths_c)} {vdd} {136.0n+tdel+tout} {vdd}
++ {136.0n+tdel+tout+30p} 0 {140.0n+tdel-0.5*ths_c} 0 {140.0n+tdel+30p-0.5*ths_c} {vdd} {140.0n+tdel+tout} {vdd}
++ {140.0n+tdel+tout+30p} 0 {144.0n+tdel-0.5*(-tfs)} 0 {144.0n+tdel+30p-0.5*(-tfs)} {vdd} {144.0n+tdel+tout} {vdd}
++ {144.0n+tdel+tout+30p} 0 {148.0n+tdel-0.5*0} 0 {148.0n+tdel+30p-0.5*0} {vdd} {148.0n+tdel+tout} {vdd}
++ {148.0n+tdel+tout+30p} 0 {152.0n+tdel-0.5*0} 0 {152.0n+tdel+30p-0.5*0} {vdd} {152.0n+tdel+tout} {vdd}
++ {152.0n+tdel+tout+30p} 0 {156.0n+tdel-0.5*0} 0 {156.0n+tdel+30p-0.5*0} {vdd} {156.0n+tdel+tout} {vdd}
++ {156.0n+tdel+tout+30p} 0 {160.0n+tdel-0.5*tfs} 0 {160.0n+tdel+30p-0.5*tfs} {vdd} {160.0n+tdel+tout} {vdd}
++ {160.0n+tdel+tout+30p} 0 {164.0n+tdel-0.5*(-ths_d)} 0 {164.0n+tdel+30p-0.5*(-ths_d)} {vdd} {164.0n+tdel+tout} {vdd}
++ {164.0n+tdel+tout+30p} 0 {168.0n+tdel-0.5*ths_d} 0 {168.0n+tdel+30p-0.5*ths_d} {vdd} {168.0n+tdel+tout} {vdd}
++ {168.0n+tdel+tout+30p} 0 {172.0n+tdel-0.5*(-tfs)} 0 {172.0n+tdel+30p-0.5*(-tfs)} {vdd} {172.0n+tdel+tout} {vdd}
++ {172.0n+tdel+tout+30p} 0 {176.0n+tdel-0.5*ths_d} 0 {176.0n+tdel+30p-0.5*ths_d} {vdd} {176.0n+tdel+tout} {vdd}
++ {176.0n+tdel+tout+30p} 0 {180.0n+tdel-0.5*(-tfs)} 0 {180.0n+tdel+30p-0.5*(-tfs)} {vdd} {180.0n+tdel+tout} {vdd}
++ {180.0n+tdel+tout+30p} 0 {184.0n+tdel-0.5*tfs} 0 {184.0n+tdel+30p-0.5*tfs} {vdd} {184.0n+tdel+tout} {vdd}
++ {184.0n+tdel+tout+30p} 0 {188.0n+tdel-0.5*(-ths_d)} 0 {188.0n+tdel+30p-0.5*(-ths_d)} {vdd} {188.0n+tdel+tout} {vdd}
++ {188.0n+tdel+tout+30p} 0 {192.0n+tdel-0.5*tfs} 0 {192.0n+tdel+30p-0.5*tfs} {vdd} {192.0n+tdel+tout} {vdd}
++ {192.0n+tdel+tout+30p} 0 {196.0n+tdel-0.5*(-ths_d)} 0 {196.0n+tdel+30p-0.5*(-ths_d)} {vdd} {196.0n+tdel+tout} {vdd}
++ {196.0n+tdel+tout+30p} 0 {200.0n+tdel-0.5*ths_d} 0 {200.0n+tdel+30p-0.5*ths_d} {vdd} {200.0n+tdel+tout} {vdd}
++ {200.0n+tdel+tout+30p} 0 {204.0n+tdel-0.5*(-tfs)} 0 {204.0n+tdel+30p-0.5*(-tfs)} {vdd} {204.0n+tdel+tout} {vdd}
++ {204.0n+tdel+tout+30p} 0 {208.0n+tdel-0.5*(-tfs)} 0 {208.0n+tdel+30p-0.5*(-tfs)} {vdd} {208.0n+tdel+tout} {vdd}
++ {208.0n+tdel+tout+30p} 0 {212.0n+tdel-0.5*ths_d} 0 {212.0n+tdel+30p-0.5*ths_d} {vdd} {212.0n+tdel+tout} {vdd}
++ {212.0n+tdel+tout+30p} 0 {216.0n+tdel-0.5*(-ths_d)} 0 {216.0n+tdel+30p-0.5*(-ths_d)} {vdd} {216.0n+tdel+tout} {vdd}
++ {216.0n+tdel+tout+30p} 0 {220.0n+tdel-0.5*tfs} 0 {220.0n+tdel+30p-0.5*tfs} {vdd} {220.0n+tdel+tout} {vdd}
++ {220.0n+tdel+tout+30p} 0 {224.0n+tdel-0.5*(-ths_d)} 0 {224.0n+tdel+30p-0.5*(-ths_d)} {vdd} {224.0n+tdel+tout} {vdd}
++ {224.0n+tdel+tout+30p} 0 {228.0n+tdel-0.5*tfs} 0 {228.0n+tdel+30p-0.5*tfs} {vdd} {228.0n+tdel+tout} {vdd}
++ {228.0n+tdel+tout+30p} 0 {232.0n+tdel-0.5*(-tfs)} 0 {232.0n+tdel+30p-0.5*(-tfs)} {vdd} {232.0n+tdel+tout} {vdd}
++ {232.0n+tdel+tout+30p} 0 {236.0n+tdel-0.5*ths_d} 0 {236.0n+tdel+30p-0.5*ths_d} {vdd} {236.0n+tdel+tout} {vdd}
++ {236.0n+tdel+tout+30p} 0 {240.0n+tdel-0.5*(-tfs)} 0 {240.0n+tdel+30p-0.5*(-tfs)} {vdd} {240.0n+tdel+tout} {vdd}
++ {240.0n+tdel+tout+30p} 0 {244.0n+tdel-0.5*ths_d} 0 {244.0n+tdel+30p-0.5*ths_d} {vdd} {244.0n+tdel+tout} {vdd}
++ {244.0n+tdel+tout+30p} 0 {248.0n+tdel-0.5*(-ths_d)} 0 {248.0n+tdel+30p-0.5*(-ths_d)} {vdd} {248.0n+tdel+tout} {vdd}
++ {248.0n+tdel+tout+30p} 0 {252.0n+tdel-0.5*tfs} 0 {252.0n+tdel+30p-0.5*tfs} {vdd} {252.0n+tdel+tout} {vdd}
++ {252.0n+tdel+tout+30p} 0 {256.0n+tdel-0.5*tfs} 0 {256.0n+tdel+30p-0.5*tfs} {vdd} {256.0n+tdel+tout} {vdd}
++ {256.0n+tdel+tout+30p} 0 {260.0n+tdel-0.5*(-ths_d)} 0 {260.0n+tdel+30p-0.5*(-ths_d)} {vdd} {260.0n+tdel+tout} {vdd}
++ {260.0n+tdel+tout+30p} 0 {264.0n+tdel-0.5*ths_d} 0 {264.0n+tdel+30p-0.5*ths_d} {vdd} {264.0n+tdel+tout} {vdd}
++ {264.0n+tdel+tout+30p} 0 {268.0n+tdel-0.5*(-tfs)} 0 {268.0n+tdel+30p-0.5*(-tfs)} {vdd} {268.0n+tdel+tout} {vdd}
++ {268.0n+tdel+tout+30p} 0 {272.0n+tdel-0.5*ths_d} 0 {272.0n+tdel+30p-0.5*ths_d} {vdd} {272.0n+tdel+tout} {vdd}
++ {272.0n+tdel+tout+30p} 0 {276.0n+tdel-0.5*(-tfs)} 0 {276.0n+tdel+30p-0.5*(-tfs)} {vdd} {276.0n+tdel+tout} {vdd}
++ {276.0n+tdel+tout+30p} 0 {280.0n+tdel-0.5*tfs} 0 {280.0n+tdel+30p-0.5*tfs} {vdd} {280.0n+tdel+tout} {vdd}
++ {280.0n+tdel+tout+30p} 0 {284.0n+tdel-0.5*(-ths_d)} 0 {284.0n+tdel+30p-0.5*(-ths_d)} {vdd} {284.0n+tdel+tout} {vdd}
++ {284.0n+tdel+tout+30p} 0 {288.0n+tdel-0.5*tfs} 0 {288.0n+tdel+30p-0.5*tfs} {vdd} {288.0n+tdel+tout} {vdd}
++ {288.0n+tdel+tout+30p} 0 {292.0n+tdel-0.5*(-ths_d)} 0 {292.0n+tdel+30p-0.5*(-ths_d)} {vdd} {292.0n+tdel+tout} {vdd}
++ {292.0n+tdel+tout+30p} 0 {296.0n+tdel-0.5*ths_d} 0 {296.0n+tdel+30p-0.5*ths_d} {vdd} {296.0n+tdel+tout} {vdd}
++ {296.0n+tdel+tout+30p} 0 {300.0n+tdel-0.5*(-tfs)} 0 {300.0n+tdel+30p-0.5*(-tfs)} {vdd} {300.0n+tdel+tout} {vdd}
++ {300.0n+tdel+tout+30p} 0 {304.0n+tdel-0.5*(-tfs)} 0 {304.0n+tdel+30p-0.5*(-tfs)} {vdd} {304.0n+tdel+tout} {vdd}
++ {304.0n+tdel+tout+30p} 0 {308.0n+tdel-0.5*ths_d} 0 {308.0n+tdel+30p-0.5*ths_d} {vdd} {308.0n+tdel+tout} {vdd}
++ {308.0n+tdel+tout+30p} 0 {312.0n+tdel-0.5*(-ths_d)} 0 {312.0n+tdel+30p-0.5*(-ths_d)} {vdd} {312.0n+tdel+tout} {vdd}
++ {312.0n+tdel+tout+30p} 0 {316.0n+tdel-0.5*tfs} 0 {316.0n+tdel+30p-0.5*tfs} {vdd} {316.0n+tdel+tout} {vdd}
++ {316.0n+tdel+tout+30p} 0 {320.0n+tdel-0.5*(-ths_d)} 0 {320.0n+tdel+30p-0.5*(-ths_d)} {vdd} {320.0n+tdel+tout} {vdd}
++ {320.0n+tdel+tout+30p} 0 {324.0n+tdel-0.5*tfs} 0 {324.0n+tdel+30p-0.5*tfs} {vdd} {324.0n+tdel+tout} {vdd}
++ {324.0n+tdel+tout+30p} 0 {328.0n+tdel-0.5*(-tfs)} 0 {328.0n+tdel+30p-0.5*(-tfs)} {vdd} {328.0n+tdel+tout} {vdd}
++ {328.0n+tdel+tout+30p} 0 {332.0n+tdel-0.5*ths_d} 0 {332.0n+tdel+30p-0.5*ths_d} {vdd} {332.0n+tdel+tout} {vdd}
++ {332.0n+tdel+tout+30p} 0 {336.0n+tdel-0.5*(-tfs)} 0 {336.0n+tdel+30p-0.5*(-tfs)} {vdd} {336.0n+tdel+tout} {vdd}
++ {336.0n+tdel+tout+30p} 0 {340.0n+tdel-0.5*ths_d} 0 {340.0n+tdel+30p-0.5*ths_d} {vdd} {340.0n+tdel+tout} {vdd}
++ {340.0n+tdel+tout+30p} 0 {344.0n+tdel-0.5*(-ths_d)} 0 {344.0n+tdel+30p-0.5*(-ths_d)} {vdd} {344.0n+tdel+tout} {vdd}
++ {344.0n+tdel+tout+30p} 0 {348.0n+tdel-0.5*tfs} 0 {348.0n+tdel+30p-0.5*tfs} {vdd} {348.0n+tdel+tout} {vdd}
++ {348.0n+tdel+tout+30p} 0 {352.0n+tdel-0.5*0} 0 {352.0n+tdel+30p-0.5*0} {vdd} {352.0n+tdel+tout} {vdd}
++ {352.0n+tdel+tout+30p} 0 {356.0n+tdel-0.5*0} 0 {356.0n+tdel+30p-0.5*0} {vdd} {356.0n+tdel+tout} {vdd}
++ {356.0n+tdel+tout+30p} 0)
+xbop outp outpsrc vdd 0 sg13g2_buf_2
+xbon outn outnsrc vdd 0 sg13g2_buf_2
+cwoutp outp 0 8f
+cwoutn outn 0 8f
+
+* SEARCH LOGIC OUTPUTS
+* As the search drives them, each through a kit buffer. EN rises with CAL.
+ven ensrc 0 pwl(0 0 8.000n 0 8.030n {vdd} 361.000n {vdd} 361.030n 0)
+virst irstsrc 0 pwl(0 {vdd} 36.100n {vdd} 36.130n 0 92.100n 0 92.130n {vdd} 96.100n {vdd}
++ 96.130n 0 152.100n 0 152.130n {vdd} 156.100n {vdd} 156.130n 0 356.100n 0
++ 356.130n {vdd} 361.000n {vdd} 361.030n 0)
+vaz azsrc 0 pwl(0 {vdd} 38.100n {vdd} 38.130n 0 92.100n 0 92.130n {vdd} 98.100n {vdd}
++ 98.130n 0 152.100n 0 152.130n {vdd} 158.100n {vdd} 158.130n 0)
+vcmpclk cmpclksrc 0 pwl(0 0 90.100n 0 90.130n {vdd} 94.100n {vdd} 94.130n 0 150.100n 0
++ 150.130n {vdd} 154.100n {vdd} 154.130n 0 354.100n 0 354.130n {vdd} 358.100n {vdd}
++ 358.130n 0)
+vcms cmssrc 0 pwl(0 0 8.100n 0 8.130n {vdd} 10.100n {vdd} 10.130n 0 12.100n 0
++ 12.130n {vdd} 14.100n {vdd} 14.130n 0 16.100n 0 16.130n {vdd} 18.100n {vdd}
++ 18.130n 0 20.100n 0 20.130n {vdd} 22.100n {vdd} 22.130n 0 24.100n 0
++ 24.130n {vdd} 26.100n {vdd} 26.130n 0 28.100n 0 28.130n {vdd} 30.100n {vdd}
++ 30.130n 0 32.100n 0 32.130n {vdd} 34.100n {vdd} 34.130n 0 36.100n 0
++ 36.130n {vdd} 38.100n {vdd} 38.130n 0 40.100n 0 40.130n {vdd} 42.100n {vdd}
++ 42.130n 0 44.100n 0 44.130n {vdd} 46.100n {vdd} 46.130n 0 48.100n 0
++ 48.130n {vdd} 50.100n {vdd} 50.130n 0 52.100n 0 52.130n {vdd} 54.100n {vdd}
++ 54.130n 0 56.100n 0 56.130n {vdd} 58.100n {vdd} 58.130n 0 60.100n 0
++ 60.130n {vdd} 62.100n {vdd} 62.130n 0 64.100n 0 64.130n {vdd} 66.100n {vdd}
++ 66.130n 0 68.100n 0 68.130n {vdd} 70.100n {vdd} 70.130n 0 72.100n 0
++ 72.130n {vdd} 74.100n {vdd} 74.130n 0 76.100n 0 76.130n {vdd} 78.100n {vdd}
++ 78.130n 0 80.100n 0 80.130n {vdd} 82.100n {vdd} 82.130n 0 84.100n 0
++ 84.130n {vdd} 86.100n {vdd} 86.130n 0 92.100n 0 92.130n {vdd} 94.100n {vdd}
++ 94.130n 0 96.100n 0 96.130n {vdd} 98.100n {vdd} 98.130n 0 100.100n 0
++ 100.130n {vdd} 102.100n {vdd} 102.130n 0 104.100n 0 104.130n {vdd} 106.100n {vdd}
++ 106.130n 0 108.100n 0 108.130n {vdd} 110.100n {vdd} 110.130n 0 112.100n 0
++ 112.130n {vdd} 114.100n {vdd} 114.130n 0 116.100n 0 116.130n {vdd} 118.100n {vdd}
++ 118.130n 0 120.100n 0 120.130n {vdd} 122.100n {vdd} 122.130n 0 124.100n 0
++ 124.130n {vdd} 126.100n {vdd} 126.130n 0 128.100n 0 128.130n {vdd} 130.100n {vdd}
++ 130.130n 0 132.100n 0 132.130n {vdd} 134.100n {vdd} 134.130n 0 136.100n 0
++ 136.130n {vdd} 138.100n {vdd} 138.130n 0 140.100n 0 140.130n {vdd} 142.100n {vdd}
++ 142.130n 0 144.100n 0 144.130n {vdd} 146.100n {vdd} 146.130n 0 152.100n 0
++ 152.130n {vdd} 154.100n {vdd} 154.130n 0 156.100n 0 156.130n {vdd} 158.100n {vdd}
++ 158.130n 0 160.100n 0 160.130n {vdd} 162.100n {vdd} 162.130n 0 164.100n 0
++ 164.130n {vdd} 166.100n {vdd} 166.130n 0 168.100n 0 168.130n {vdd} 170.100n {vdd}
++ 170.130n 0 172.100n 0 172.130n {vdd} 174.100n {vdd} 174.130n 0 176.100n 0
++ 176.130n {vdd} 178.100n {vdd} 178.130n 0 180.100n 0 180.130n {vdd} 182.100n {vdd}
++ 182.130n 0 184.100n 0 184.130n {vdd} 186.100n {vdd} 186.130n 0 188.100n 0
++ 188.130n {vdd} 190.100n {vdd} 190.130n 0 192.100n 0 192.130n {vdd} 194.100n {vdd}
++ 194.130n 0 196.100n 0 196.130n {vdd} 198.100n {vdd} 198.130n 0 200.100n 0
++ 200.130n {vdd} 202.100n {vdd} 202.130n 0 204.100n 0 204.130n {vdd} 206.100n {vdd}
++ 206.130n 0 208.100n 0 208.130n {vdd} 210.100n {vdd} 210.130n 0 212.100n 0
++ 212.130n {vdd} 214.100n {vdd} 214.130n 0 216.100n 0 216.130n {vdd} 218.100n {vdd}
++ 218.130n 0 220.100n 0 220.130n {vdd} 222.100n {vdd} 222.130n 0 224.100n 0
++ 224.130n {vdd} 226.100n {vdd} 226.130n 0 228.100n 0 228.130n {vdd} 230.100n {vdd}
++ 230.130n 0 232.100n 0 232.130n {vdd} 234.100n {vdd} 234.130n 0 236.100n 0
++ 236.130n {vdd} 238.100n {vdd} 238.130n 0 240.100n 0 240.130n {vdd} 242.100n {vdd}
++ 242.130n 0 244.100n 0 244.130n {vdd} 246.100n {vdd} 246.130n 0 248.100n 0
++ 248.130n {vdd} 250.100n {vdd} 250.130n 0 252.100n 0 252.130n {vdd} 254.100n {vdd}
++ 254.130n 0 256.100n 0 256.130n {vdd} 258.100n {vdd} 258.130n 0 260.100n 0
++ 260.130n {vdd} 262.100n {vdd} 262.130n 0 264.100n 0 264.130n {vdd} 266.100n {vdd}
++ 266.130n 0 268.100n 0 268.130n {vdd} 270.100n {vdd} 270.130n 0 272.100n 0
++ 272.130n {vdd} 274.100n {vdd} 274.130n 0 276.100n 0 276.130n {vdd} 278.100n {vdd}
++ 278.130n 0 280.100n 0 280.130n {vdd} 282.100n {vdd} 282.130n 0 284.100n 0
++ 284.130n {vdd} 286.100n {vdd} 286.130n 0 288.100n 0 288.130n {vdd} 290.100n {vdd}
++ 290.130n 0 292.100n 0 292.130n {vdd} 294.100n {vdd} 294.130n 0 296.100n 0
++ 296.130n {vdd} 298.100n {vdd} 298.130n 0 300.100n 0 300.130n {vdd} 302.100n {vdd}
++ 302.130n 0 304.100n 0 304.130n {vdd} 306.100n {vdd} 306.130n 0 308.100n 0
++ 308.130n {vdd} 310.100n {vdd} 310.130n 0 312.100n 0 312.130n {vdd} 314.100n {vdd}
++ 314.130n 0 316.100n 0 316.130n {vdd} 318.100n {vdd} 318.130n 0 320.100n 0
++ 320.130n {vdd} 322.100n {vdd} 322.130n 0 324.100n 0 324.130n {vdd} 326.100n {vdd}
++ 326.130n 0 328.100n 0 328.130n {vdd} 330.100n {vdd} 330.130n 0 332.100n 0
++ 332.130n {vdd} 334.100n {vdd} 334.130n 0 336.100n 0 336.130n {vdd} 338.100n {vdd}
++ 338.130n 0 340.100n 0 340.130n {vdd} 342.100n {vdd} 342.130n 0 344.100n 0
++ 344.130n {vdd} 346.100n {vdd} 346.130n 0 348.100n 0 348.130n {vdd} 350.100n {vdd}
++ 350.130n 0 356.100n 0 356.130n {vdd} 358.100n {vdd} 358.130n 0)
+vorient orientsrc 0 pwl(0 0 42.100n 0 42.130n {vdd} 50.100n {vdd} 50.130n 0 66.100n 0
++ 66.130n {vdd} 82.100n {vdd} 82.130n 0 102.100n 0 102.130n {vdd} 110.100n {vdd}
++ 110.130n 0 126.100n 0 126.130n {vdd} 142.100n {vdd} 142.130n 0 162.100n 0
++ 162.130n {vdd} 170.100n {vdd} 170.130n 0 186.100n 0 186.130n {vdd} 202.100n {vdd}
++ 202.130n 0 218.100n 0 218.130n {vdd} 234.100n {vdd} 234.130n 0 250.100n 0
++ 250.130n {vdd} 266.100n {vdd} 266.130n 0 282.100n 0 282.130n {vdd} 298.100n {vdd}
++ 298.130n 0 314.100n 0 314.130n {vdd} 330.100n {vdd} 330.130n 0 346.100n 0
++ 346.130n {vdd} 354.100n {vdd} 354.130n 0)
+vun0 un0src 0 pwl(0 {vdd} 46.100n {vdd} 46.130n 0 54.100n 0 54.130n {vdd} 58.100n {vdd}
++ 58.130n 0 62.100n 0 62.130n {vdd} 70.100n {vdd} 70.130n 0 78.100n 0
++ 78.130n {vdd} 86.100n {vdd} 86.130n 0 90.100n 0 90.130n {vdd} 106.100n {vdd}
++ 106.130n 0 114.100n 0 114.130n {vdd} 118.100n {vdd} 118.130n 0 122.100n 0
++ 122.130n {vdd} 130.100n {vdd} 130.130n 0 138.100n 0 138.130n {vdd} 146.100n {vdd}
++ 146.130n 0 150.100n 0 150.130n {vdd} 166.100n {vdd} 166.130n 0 174.100n 0
++ 174.130n {vdd} 178.100n {vdd} 178.130n 0 182.100n 0 182.130n {vdd} 190.100n {vdd}
++ 190.130n 0 198.100n 0 198.130n {vdd} 206.100n {vdd} 206.130n 0 210.100n 0
++ 210.130n {vdd} 214.100n {vdd} 214.130n 0 222.100n 0 222.130n {vdd} 226.100n {vdd}
++ 226.130n 0 230.100n 0 230.130n {vdd} 238.100n {vdd} 238.130n 0 246.100n 0
++ 246.130n {vdd} 254.100n {vdd} 254.130n 0 258.100n 0 258.130n {vdd} 262.100n {vdd}
++ 262.130n 0 270.100n 0 270.130n {vdd} 274.100n {vdd} 274.130n 0 278.100n 0
++ 278.130n {vdd} 286.100n {vdd} 286.130n 0 294.100n 0 294.130n {vdd} 302.100n {vdd}
++ 302.130n 0 306.100n 0 306.130n {vdd} 310.100n {vdd} 310.130n 0 318.100n 0
++ 318.130n {vdd} 322.100n {vdd} 322.130n 0 326.100n 0 326.130n {vdd} 334.100n {vdd}
++ 334.130n 0 342.100n 0 342.130n {vdd} 350.100n {vdd} 350.130n 0 354.100n 0
++ 354.130n {vdd} 361.000n {vdd} 361.030n 0)
+vun1 un1src 0 pwl(0 {vdd} 46.100n {vdd} 46.130n 0 50.100n 0 50.130n {vdd} 54.100n {vdd}
++ 54.130n 0 62.100n 0 62.130n {vdd} 66.100n {vdd} 66.130n 0 70.100n 0
++ 70.130n {vdd} 78.100n {vdd} 78.130n 0 86.100n 0 86.130n {vdd} 106.100n {vdd}
++ 106.130n 0 110.100n 0 110.130n {vdd} 114.100n {vdd} 114.130n 0 122.100n 0
++ 122.130n {vdd} 126.100n {vdd} 126.130n 0 130.100n 0 130.130n {vdd} 138.100n {vdd}
++ 138.130n 0 146.100n 0 146.130n {vdd} 166.100n {vdd} 166.130n 0 170.100n 0
++ 170.130n {vdd} 174.100n {vdd} 174.130n 0 182.100n 0 182.130n {vdd} 186.100n {vdd}
++ 186.130n 0 190.100n 0 190.130n {vdd} 198.100n {vdd} 198.130n 0 206.100n 0
++ 206.130n {vdd} 214.100n {vdd} 214.130n 0 218.100n 0 218.130n {vdd} 222.100n {vdd}
++ 222.130n 0 230.100n 0 230.130n {vdd} 234.100n {vdd} 234.130n 0 238.100n 0
++ 238.130n {vdd} 246.100n {vdd} 246.130n 0 254.100n 0 254.130n {vdd} 262.100n {vdd}
++ 262.130n 0 266.100n 0 266.130n {vdd} 270.100n {vdd} 270.130n 0 278.100n 0
++ 278.130n {vdd} 282.100n {vdd} 282.130n 0 286.100n 0 286.130n {vdd} 294.100n {vdd}
++ 294.130n 0 302.100n 0 302.130n {vdd} 310.100n {vdd} 310.130n 0 314.100n 0
++ 314.130n {vdd} 318.100n {vdd} 318.130n 0 326.100n 0 326.130n {vdd} 330.100n {vdd}
++ 330.130n 0 334.100n 0 334.130n {vdd} 342.100n {vdd} 342.130n 0 350.100n 0
++ 350.130n {vdd} 361.000n {vdd} 361.030n 0)
+vun2 un2src 0 pwl(0 {vdd} 42.100n {vdd} 42.130n 0 46.100n 0 46.130n {vdd} 50.100n {vdd}
++ 50.130n 0 54.100n 0 54.130n {vdd} 62.100n {vdd} 62.130n 0 66.100n 0
++ 66.130n {vdd} 70.100n {vdd} 70.130n 0 74.100n 0 74.130n {vdd} 78.100n {vdd}
++ 78.130n 0 86.100n 0 86.130n {vdd} 102.100n {vdd} 102.130n 0 106.100n 0
++ 106.130n {vdd} 110.100n {vdd} 110.130n 0 114.100n 0 114.130n {vdd} 122.100n {vdd}
++ 122.130n 0 126.100n 0 126.130n {vdd} 130.100n {vdd} 130.130n 0 134.100n 0
++ 134.130n {vdd} 138.100n {vdd} 138.130n 0 146.100n 0 146.130n {vdd} 162.100n {vdd}
++ 162.130n 0 166.100n 0 166.130n {vdd} 170.100n {vdd} 170.130n 0 174.100n 0
++ 174.130n {vdd} 182.100n {vdd} 182.130n 0 186.100n 0 186.130n {vdd} 190.100n {vdd}
++ 190.130n 0 194.100n 0 194.130n {vdd} 198.100n {vdd} 198.130n 0 206.100n 0
++ 206.130n {vdd} 210.100n {vdd} 210.130n 0 214.100n 0 214.130n {vdd} 218.100n {vdd}
++ 218.130n 0 222.100n 0 222.130n {vdd} 230.100n {vdd} 230.130n 0 234.100n 0
++ 234.130n {vdd} 238.100n {vdd} 238.130n 0 242.100n 0 242.130n {vdd} 246.100n {vdd}
++ 246.130n 0 254.100n 0 254.130n {vdd} 258.100n {vdd} 258.130n 0 262.100n 0
++ 262.130n {vdd} 266.100n {vdd} 266.130n 0 270.100n 0 270.130n {vdd} 278.100n {vdd}
++ 278.130n 0 282.100n 0 282.130n {vdd} 286.100n {vdd} 286.130n 0 290.100n 0
++ 290.130n {vdd} 294.100n {vdd} 294.130n 0 302.100n 0 302.130n {vdd} 306.100n {vdd}
++ 306.130n 0 310.100n 0 310.130n {vdd} 314.100n {vdd} 314.130n 0 318.100n 0
++ 318.130n {vdd} 326.100n {vdd} 326.130n 0 330.100n 0 330.130n {vdd} 334.100n {vdd}
++ 334.130n 0 338.100n 0 338.130n {vdd} 342.100n {vdd} 342.130n 0 350.100n 0
++ 350.130n {vdd} 361.000n {vdd} 361.030n 0)
 xben en ensrc vdd 0 sg13g2_buf_1
-xboutp outp outpsrc vdd 0 sg13g2_buf_1
-xboutn outn outnsrc vdd 0 sg13g2_buf_1
-xbref ref refsrc vdd 0 sg13g2_buf_1
 xbirst irst irstsrc vdd 0 sg13g2_buf_1
-xbflip flip flipsrc vdd 0 sg13g2_buf_1
-xbsgn sgn sgnsrc vdd 0 sg13g2_buf_1
-xbu0 u0 u0src vdd 0 sg13g2_buf_1
-xbu1 u1 u1src vdd 0 sg13g2_buf_1
-xbu2 u2 u2src vdd 0 sg13g2_buf_1
-xbcmpclk cmpclk cmpclksrc vdd 0 sg13g2_buf_1
 xbaz az azsrc vdd 0 sg13g2_buf_1
+xbcmpclk cmpclk cmpclksrc vdd 0 sg13g2_buf_1
+xbcms cms cmssrc vdd 0 sg13g2_buf_1
+xborient orient orientsrc vdd 0 sg13g2_buf_1
+xbun0 un0 un0src vdd 0 sg13g2_buf_1
+xbun1 un1 un1src vdd 0 sg13g2_buf_1
+xbun2 un2 un2src vdd 0 sg13g2_buf_1
 
 * DEVICES UNDER TEST
-* The comparator reads CM against X, so DEC is 1 when X ends below CM, as it does for a compressive
-* converter after a decision whose last pair has FLIP = 0.
-xinteg vddc 0 en vbni vbpi cm outp outn ref irst flip sgn u0 u1 u2 x freta_integ
-xcomp vddc 0 en cm x cmpclk az dec freta_strongarm
-cwire_x x 0 4f
+* PB goes to INP, so DEC is 1 when PB ends above PA, which a compressive converter gives.
+xinteg vdd 0 en vbni vbpi outp outn ref irst orient cms un0 un1 un2 pa pb freta_integ
+xcomp vdd 0 en pb pa cmpclk az dec freta_strongarm
+cwpa pa 0 4f
+cwpb pb 0 4f
+cdec dec 0 3f
 
 .control
-save v(x) v(cm) v(dec) i(vddc)
-let dvals = vector(3) * 0.3e-12 - 0.3e-12
-let decs = vector(3) * 0
-let vxs = vector(3) * 0
-let j = 0
-while j < 3
-  let dj = dvals[j]
-  alterparam d = $&dj
-  reset
-  tran 10p 100.10n
-  let vxc = v(x) - v(cm)
-  meas tran vstrobe find vxc at=96.080n
-  meas tran decv find v(dec) at=99.900n
-  let vxs[j] = 1e3 * vstrobe
-  if decv > 0.6
-    let decs[j] = 1
-  end
-  let j = j + 1
+save v(vdd) v(pstep) v(plate) v(pa) v(pb) v(dec) v(ref) v(outp) v(outn) v(xinteg.spp0) v(xinteg.snp0) v(xinteg.vd)
+tran 5p 361.0n uic
+meas tran sa_b find v(pa) at=38.000n
+meas tran sb_b find v(pb) at=38.000n
+meas tran va_b find v(pa) at=90.000n
+meas tran vb_b find v(pb) at=90.000n
+meas tran dec_b find v(dec) at=91.900n
+meas tran sa_c find v(pa) at=98.000n
+meas tran sb_c find v(pb) at=98.000n
+meas tran va_c find v(pa) at=150.000n
+meas tran vb_c find v(pb) at=150.000n
+meas tran dec_c find v(dec) at=151.900n
+meas tran sa_d find v(pa) at=158.000n
+meas tran sb_d find v(pb) at=158.000n
+meas tran va_d find v(pa) at=354.000n
+meas tran vb_d find v(pb) at=354.000n
+meas tran dec_d find v(dec) at=355.900n
+meas tran vddv find v(vdd) at=100n
+meas tran step_ps find v(pstep) at=100n
+meas tran tlate_ns find v(plate) at=100n
+meas tran sp_max max v(xinteg.spp0) from=152.0n to=352.0n
+meas tran sn_min min v(xinteg.snp0) from=152.0n to=352.0n
+meas tran vd_end find v(xinteg.vd) at=354.000n
+meas tran ref_rise when v(ref)=0.6 rise=1 td=161.0n
+* The comparator's offset cancellation ends with the plates released, so it reads the change of
+* V(PB) - V(PA) since then.
+let db = (vb_b - va_b) - (sb_b - sa_b)
+let dc = (vb_c - va_c) - (sb_c - sa_c)
+let dd = (vb_d - va_d) - (sb_d - sa_d)
+let step3_mv = 1e3 * (db - dc) / 2
+let residue_steps_m3 = 1e3 * (db + dc) / 2 / step3_mv
+let residue_steps_m12 = 1e3 * dd / (4 * step3_mv)
+let ra = abs(residue_steps_m3)
+let rb = abs(residue_steps_m12)
+let residue_steps = (ra + rb + abs(ra - rb)) / 2
+let residue_ps_m3 = residue_steps_m3 * step_ps
+let residue_ps_m12 = residue_steps_m12 * step_ps
+let half = vddv / 2
+let dec_plus = 0
+let dec_minus = 0
+if dec_b > half
+  let dec_plus = 1
 end
-let dec_minus = decs[0]
-let dec_zero = decs[1]
-let dec_plus = decs[2]
-let vx_minus_mv = vxs[0]
-let vx_zero_mv = vxs[1]
-let vx_plus_mv = vxs[2]
-echo "dec_minus = $&dec_minus"
-echo "dec_zero = $&dec_zero"
+if dec_c > half
+  let dec_minus = 1
+end
+let plate_cm_mv = 1e3 * (va_d + vb_d) / 2
+let source_headroom_mv = 1e3 * (vddv - sp_max)
+let sink_headroom_mv = 1e3 * sn_min
+let vd_mv = 1e3 * vd_end
+let ref_margin_ps = 1e12 * (ref_rise - 160.0e-9) - 1e3 * tlate_ns
+echo "step_ps = $&step_ps"
+echo "step3_mv = $&step3_mv"
+echo "residue_steps_m3 = $&residue_steps_m3"
+echo "residue_steps_m12 = $&residue_steps_m12"
+echo "residue_steps = $&residue_steps"
+echo "residue_ps_m3 = $&residue_ps_m3"
+echo "residue_ps_m12 = $&residue_ps_m12"
 echo "dec_plus = $&dec_plus"
-echo "vx_minus_mv = $&vx_minus_mv"
-echo "vx_zero_mv = $&vx_zero_mv"
-echo "vx_plus_mv = $&vx_plus_mv"
-
-* ZERO-SIGNAL ERROR IN CODE STEPS, ONE STEP IS 0.1 PS OF D
-let step_mv = (vx_minus_mv - vx_plus_mv) / 6
-let zero_error_steps = vx_zero_mv / step_mv
-echo "step_mv = $&step_mv"
-echo "zero_error_steps = $&zero_error_steps"
-
-* CURRENT WITH EN LOW, BETWEEN EDGES AND AFTER AZ HAS CLEARED DEC
-alterparam en = 0
-alterparam d = 0
-reset
-tran 10p 62n
-meas tran ioff find i(vddc) at=61.5n
-let off_current_ua = -1e6 * ioff
-echo "off_current_ua = $&off_current_ua"
+echo "dec_minus = $&dec_minus"
+echo "plate_cm_mv = $&plate_cm_mv"
+echo "source_headroom_mv = $&source_headroom_mv"
+echo "sink_headroom_mv = $&sink_headroom_mv"
+echo "vd_mv = $&vd_mv"
+echo "ref_margin_ps = $&ref_margin_ps"
 .endc
 .end

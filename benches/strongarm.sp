@@ -2,13 +2,16 @@ Freta comparator: residual offset after offset cancellation, and clock to decisi
 .param vin=0 vin2=0
 
 * SUPPLY AND INPUTS
-* INN is the CM tap (about 270 ohm), INP the integration node (about 270 fF).
+* Both inputs are integrator plates (0.5 pF each) near the dummy node, 0.44 VDD. They sit at
+* the same voltage during AZ, as the plate reset holds them.
+.param vpl={0.44*vdd}
 vdd vdd 0 {vdd}
-vcm cmsrc 0 {vcm}
-rcm cmsrc inn 270
-vinp psrc 0 pwl(0 {vcm} 6.5n {vcm} 6.6n {vcm+vin} 12n {vcm+vin} 12.1n {vcm+vin2})
+vinn nsrc 0 {vpl}
+rinn nsrc inn 1k
+cinn inn 0 500f
+vinp psrc 0 pwl(0 {vpl} 6.5n {vpl} 6.6n {vpl+vin} 12n {vpl+vin} 12.1n {vpl+vin2})
 rinp psrc inp 1k
-cinp inp 0 270f
+cinp inp 0 500f
 
 * AZ FOR THE FIRST CYCLE, STROBES IN THE THIRD AND FIFTH
 vaz azsrc 0 pwl(0 {vdd} 4.1n {vdd} 4.13n 0)

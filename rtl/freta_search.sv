@@ -5,15 +5,15 @@ module freta_search (
   input  logic       rst_n,
   input  logic       force_code,      // hold code_force, skip calibration
   input  logic [4:0] code_force,
-  input  logic       dec,             // checker: integrator above CM, so compressive
+  input  logic       dec,             // checker: the converter is compressive
   output logic [4:0] code,
   output logic       done,
   output logic       cal,             // ladder on, input switches off
   output logic [3:0] tapsel,          // one-hot: +FS, +HS, -FS, -HS
-  output logic       sgn,
-  output logic [2:0] unit,
-  output logic       flip,
+  output logic [2:0] unit_n,          // bridge pairs in use, active low
+  output logic       orient,          // plate orientation of both pairs' bridges
   output logic       irst,
+  output logic       cms,             // common-mode correction phase
   output logic       az,
   output logic       cmpclk
 );
@@ -43,18 +43,6 @@ module freta_search (
     endcase
   endfunction
 
-  // Plate reversal per pair. A constant error per conversion, reversed with a small loss at
-  // every flip, sums close to zero over these patterns (pair 0 is the lowest bit).
-  function automatic logic flip_of(input logic [4:0] pairs, input logic [4:0] pair);
-    logic [23:0] pattern;
-    case (pairs)
-      5'd6:    pattern = 24'b000000000000000000011010;
-      5'd12:   pattern = 24'b000000000000100101100110;
-      default: pattern = 24'b001001111111010001010000;
-    endcase
-    flip_of = pattern[pair];
-  endfunction
-
   typedef enum logic [2:0] {SYNC, RESET1, RESET2, CONVERT, COMPARE} state_t;
 
   // RESET SYNCHRONISER
@@ -67,14 +55,10 @@ module freta_search (
   state_t     state;
   logic [2:0] decision;
   logic [5:0] conversion;           // 0 .. 4M-1 within a decision
-  logic [1:0] fs_turn, hs_turn;     // unit cell rotation
   logic [5:0] trial;                // one bit of headroom for the clamp
   logic       finished;
 
   wire [4:0] pairs      = pairs_of(decision);
-  wire [4:0] pair       = conversion[5:1];
-  wire       half_scale = conversion[0];
-  wire       positive   = ~pair[0];
   wire       last_conversion = conversion == {pairs, 1'b0} - 6'd1;
 
   function automatic logic [5:0] clamp(input logic signed [6:0] value);
@@ -98,8 +82,6 @@ module freta_search (
       state      <= SYNC;
       decision   <= '0;
       conversion <= '0;
-      fs_turn    <= '0;
-      hs_turn    <= '0;
       trial      <= 6'd16;
       finished   <= 1'b0;
     end else if (!finished) begin
@@ -111,13 +93,9 @@ module freta_search (
         RESET2: begin
           state      <= CONVERT;
           conversion <= '0;
-          fs_turn    <= '0;
-          hs_turn    <= '0;
         end
         CONVERT: begin
           conversion <= conversion + 6'd1;
-          if (half_scale) hs_turn <= hs_turn == 2'd2 ? 2'd0 : hs_turn + 2'd1;
-          else            fs_turn <= fs_turn == 2'd2 ? 2'd0 : fs_turn + 2'd1;
           if (last_conversion) state <= COMPARE;
         end
         COMPARE: begin
@@ -133,35 +111,71 @@ module freta_search (
     end
   end
 
-  // CONVERSION CONTROLS
-  // A full-scale conversion uses one unit cell, a half-scale one two, both rotating.
-  function automatic logic [2:0] units(input logic two, input logic [1:0] turn);
-    case (turn)
-      2'd0:    units = two ? 3'b011 : 3'b001;
-      2'd1:    units = two ? 3'b110 : 3'b010;
-      default: units = two ? 3'b101 : 3'b100;
+  // CONVERSION PLAN
+  // A block of twelve conversions uses every bridge pair for +FS and -FS once and for +HS and -HS
+  // twice, so the 2:1 ratio holds for each pair. Pairs of conversions share one orientation, with
+  // full scale and half scale taking turns to go first. Odd blocks swap the taps' signs and the
+  // orientation, which cancels a linear drift per bridge over six and twelve sets.
+  localparam logic [3:0] PFS = 4'b0001, PHS = 4'b0010, NFS = 4'b0100, NHS = 4'b1000;
+
+  function automatic logic [3:0] block_tap(input logic [3:0] index);
+    case (index)
+      4'd0, 4'd6, 4'd8:   block_tap = PFS;
+      4'd1, 4'd7, 4'd9:   block_tap = NHS;
+      4'd2, 4'd4, 4'd10:  block_tap = PHS;
+      default:            block_tap = NFS;
     endcase
   endfunction
 
-  // Polarity alternates by pair: +FS with -HS, then -FS with +HS. The natural integrator
-  // sign is positive for +FS and -HS, and a reversed capacitor inverts it.
+  function automatic logic [2:0] block_unit(input logic [3:0] index);
+    case (index)
+      4'd0, 4'd5:  block_unit = 3'b100;
+      4'd1, 4'd4:  block_unit = 3'b011;
+      4'd2, 4'd7:  block_unit = 3'b101;
+      4'd3, 4'd6:  block_unit = 3'b010;
+      4'd8, 4'd11: block_unit = 3'b001;
+      default:     block_unit = 3'b110;
+    endcase
+  endfunction
+
   function automatic logic [3:0] tap_for(input logic [5:0] index);
-    if (index[0]) tap_for = index[1] ? 4'b0010 : 4'b1000;
-    else          tap_for = index[1] ? 4'b0100 : 4'b0001;
+    logic [3:0] tap;
+    tap = block_tap(4'(index % 6'd12));
+    if (index >= 6'd12 && index < 6'd24 || index >= 6'd36)
+      tap = {tap[1:0], tap[3:2]};
+    tap_for = tap;
+  endfunction
+
+  // +FS and -HS need the crossed plates
+  function automatic logic orient_for(input logic [5:0] index);
+    logic [3:0] tap;
+    tap = tap_for(index);
+    orient_for = tap[0] || tap[3];
   endfunction
 
   wire active     = !force_code && !finished;
   wire converting = active && state == CONVERT;
-  wire reversed   = flip_of(pairs, pair);
 
-  assign code   = force_code ? code_force : trial[4:0];
-  assign done   = !active;
-  assign cal    = active;
-  assign unit   = converting ? units(half_scale, half_scale ? hs_turn : fs_turn) : 3'b000;
-  assign sgn    = converting && (!positive ^ reversed);
-  assign flip   = converting && reversed;
-  assign irst   = !(active && (state == CONVERT || state == COMPARE));
-  assign cmpclk = active && state == COMPARE;
+  assign code = force_code ? code_force : trial[4:0];
+  assign done = !active;
+  assign cal  = active;
+  // The plates are released a cycle before the first conversion, so that the comparator's offset
+  // cancellation, which ends in the middle of RESET2, stores their start difference too.
+  assign irst = !(active && state != SYNC && state != RESET1);
+  assign cms  = active && clk && state != COMPARE;
+
+  // Bridge controls change in the middle of a cycle, between the last REF edge and the next
+  // output edges at every corner, so they are registered on the falling clock edge.
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) begin
+      unit_n <= 3'b111;
+      orient <= 1'b0;
+      cmpclk <= 1'b0;
+    end else begin
+      unit_n <= converting ? ~block_unit(4'(conversion % 6'd12)) : 3'b111;
+      if (converting) orient <= orient_for(conversion);
+      cmpclk <= active && state == COMPARE;
+    end
 
   // The tap selection is registered from the next state, so that it is glitch-free when the
   // track phase starts; the clock generator raises TRK a non-overlap after the cycle begins.
@@ -178,8 +192,7 @@ module freta_search (
     if (!rst_n) tapsel <= 4'b0000;
     else        tapsel <= tap_next;
 
-  // Offset cancellation runs from the start of RESET1 to the middle of RESET2, half a cycle
-  // before the integrator is released, so that the switch charge is reset away.
+  // Offset cancellation runs from the start of RESET1 to the middle of RESET2.
   wire  zeroing = active && (state == SYNC || state == RESET1);
   logic zeroing_held;
   always_ff @(negedge clk or negedge rst_n)

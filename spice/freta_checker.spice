@@ -1,6 +1,6 @@
 * Calibration checker: reference ladder, tap switches of both halves, integrator, comparator
 .subckt freta_checker VDD VSS VREF EN TRK SEL0 SEL1 SEL2 SEL3 VSP VSN VBNI VBPI OUTP OUTN REF
-+ IRST FLIP SGN U0 U1 U2 CMPCLK AZ DEC
++ IRST ORIENT CMS UN0 UN1 UN2 CMPCLK AZ DEC
 
 * REFERENCE LADDER
 xladder VDD VSS VREF EN FSP HSP CM HSN FSN freta_ladder
@@ -10,10 +10,9 @@ xtapp VDD VSS TRK SEL0 SEL1 SEL2 SEL3 FSP HSP FSN HSN VSP freta_tapswitch
 xtapn VDD VSS TRK SEL0 SEL1 SEL2 SEL3 FSN HSN FSP HSP VSN freta_tapswitch
 
 * INTEGRATOR AND COMPARATOR
-* X is compared against the same CM tap that resets it. CM goes to INP, so DEC is 1 when X ends
-* below CM, which a compressive converter gives when the last pair of a decision has FLIP = 0.
-xinteg VDD VSS EN VBNI VBPI CM OUTP OUTN REF IRST FLIP SGN U0 U1 U2 X freta_integ
-xcomp VDD VSS EN CM X CMPCLK AZ DEC freta_strongarm
+* PB goes to INP, so DEC is 1 when PB ends above PA, which a compressive converter gives.
+xinteg VDD VSS EN VBNI VBPI OUTP OUTN REF IRST ORIENT CMS UN0 UN1 UN2 PA PB freta_integ
+xcomp VDD VSS EN PB PA CMPCLK AZ DEC freta_strongarm
 
 * WIRE ESTIMATES
 * Taps run from the ladder to both halves' switch blocks, about 150 um each.
@@ -22,7 +21,8 @@ cwire_hsp HSP VSS 15f
 cwire_hsn HSN VSS 15f
 cwire_fsn FSN VSS 15f
 cwire_cm CM VSS 10f
-cwire_x X VSS 4f
+cwire_pa PA VSS 4f
+cwire_pb PB VSS 4f
 cwire_outp OUTP VSS 8f
 cwire_outn OUTN VSS 8f
 cwire_ref REF VSS 8f

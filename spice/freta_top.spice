@@ -11,7 +11,8 @@ xtrkin TRKIN TRKB CAL VDD VSS sg13g2_nor2_1
 
 * CONVERTER AND CHECKER
 xcore VDD VSS TRKIN DIS DISB VINP VINN VSP VSN VBN VBP C0 C1 C2 C3 C4 OUTP OUTN freta_core
-xchk VDD VSS VREF CAL TRK T0 T1 T2 T3 VSP VSN VBNI VBPI OUTP OUTN REF IRST FLIP SGN U0 U1 U2 CMPCLK AZ DEC freta_checker
+xchk VDD VSS VREF CAL TRK T0 T1 T2 T3 VSP VSN VBNI VBPI OUTP OUTN REF IRST ORIENT CMS UN0 UN1 UN2 CMPCLK AZ DEC
++ freta_checker
 
 * SEARCH LOGIC
 * Icarus runs the search inside ngspice. Its vectors are listed most significant bit first.
@@ -20,19 +21,19 @@ xchk VDD VSS VREF CAL TRK T0 T1 T2 T3 VSP VSN VBNI VBPI OUTP OUTN REF IRST FLIP 
 .model freta_search d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/freta_search.vvp"]
 asample [DEC CF4 CF3 CF2 CF1 CF0 FORCE RST_N CLK] [ddec dcf4 dcf3 dcf2 dcf1 dcf0 dforce drst dclk] freta_logic_in
 asearch [ddec dcf4 dcf3 dcf2 dcf1 dcf0 dforce drst dclk]
-+ [dcmp daz dirst dflip du2 du1 du0 dsgn dt3 dt2 dt1 dt0 dcal ddone dc4 dc3 dc2 dc1 dc0] freta_search
-adrive [dcmp daz dirst dflip du2 du1 du0 dsgn dt3 dt2 dt1 dt0 dcal ddone dc4 dc3 dc2 dc1 dc0]
-+ [lcmp laz lirst lflip lu2 lu1 lu0 lsgn lt3 lt2 lt1 lt0 lcal ldone lc4 lc3 lc2 lc1 lc0] freta_logic_out
++ [dcmp daz dirst dcms dor dun2 dun1 dun0 dt3 dt2 dt1 dt0 dcal ddone dc4 dc3 dc2 dc1 dc0] freta_search
+adrive [dcmp daz dirst dcms dor dun2 dun1 dun0 dt3 dt2 dt1 dt0 dcal ddone dc4 dc3 dc2 dc1 dc0]
++ [lcmp laz lirst lcms lor lun2 lun1 lun0 lt3 lt2 lt1 lt0 lcal ldone lc4 lc3 lc2 lc1 lc0] freta_logic_out
 
 * Kit buffers give every analog pin a real edge.
 xbcmp CMPCLK lcmp VDD VSS sg13g2_buf_1
 xbaz AZ laz VDD VSS sg13g2_buf_1
 xbirst IRST lirst VDD VSS sg13g2_buf_1
-xbflip FLIP lflip VDD VSS sg13g2_buf_1
-xbu2 U2 lu2 VDD VSS sg13g2_buf_1
-xbu1 U1 lu1 VDD VSS sg13g2_buf_1
-xbu0 U0 lu0 VDD VSS sg13g2_buf_1
-xbsgn SGN lsgn VDD VSS sg13g2_buf_1
+xbcms CMS lcms VDD VSS sg13g2_buf_1
+xbor ORIENT lor VDD VSS sg13g2_buf_1
+xbun2 UN2 lun2 VDD VSS sg13g2_buf_1
+xbun1 UN1 lun1 VDD VSS sg13g2_buf_1
+xbun0 UN0 lun0 VDD VSS sg13g2_buf_1
 xbt3 T3 lt3 VDD VSS sg13g2_buf_1
 xbt2 T2 lt2 VDD VSS sg13g2_buf_1
 xbt1 T1 lt1 VDD VSS sg13g2_buf_1

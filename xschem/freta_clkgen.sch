@@ -154,24 +154,24 @@ C {lab_pin.sym} 340 1040 0 0 {name=l104 lab=VSS}
 T {3.6u: DISB falls as DIS rises} 260 1100 0 0 0.2 0.2 {}
 C {pmos_lv.sym} 640 1040 0 0 {name=MRAMP w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 1010 0 0 {name=l105 lab=VDD}
-C {lab_pin.sym} 620 1040 0 0 {name=l106 lab=DIS0B}
+C {lab_pin.sym} 620 1040 0 0 {name=l106 lab=RST}
 C {lab_pin.sym} 660 1070 0 0 {name=l107 lab=RTOP}
 C {lab_pin.sym} 660 1040 0 0 {name=l108 lab=VDD}
 T {A switch, not a small inverter, feeds RREF because inv_1 sagged 0.3 V under its current at ss_cold.} 580 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 960 1040 0 0 {name=RREF w=1e-6 l=24e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 960 1040 0 0 {name=RREF w=1e-6 l=110e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 1010 0 0 {name=l109 lab=RTOP}
 C {lab_pin.sym} 960 1070 0 0 {name=l110 lab=RAMP}
-T {24u: REF 1.1 ns after DIS at tt} 900 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1280 1040 0 0 {name=CREF model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+T {REF about 2 ns after DIS, 150 ps past the latest edge at ss_cold} 900 1100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1280 1040 0 0 {name=CREF model=cap_cmim w=5.77e-6 l=5.77e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1280 1010 0 0 {name=l111 lab=RAMP}
 C {lab_pin.sym} 1280 1070 0 0 {name=l112 lab=VSS}
-T {150f ramp} 1220 1100 0 0 0.2 0.2 {}
-C {nmos_lv.sym} 1600 1040 0 0 {name=MRESET w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X}
+T {50f ramp} 1220 1100 0 0 0.2 0.2 {}
+C {nmos_lv.sym} 1600 1040 0 0 {name=MRESET w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 1010 0 0 {name=l113 lab=RAMP}
-C {lab_pin.sym} 1580 1040 0 0 {name=l114 lab=DISB}
+C {lab_pin.sym} 1580 1040 0 0 {name=l114 lab=RST}
 C {lab_pin.sym} 1620 1070 0 0 {name=l115 lab=VSS}
 C {lab_pin.sym} 1620 1040 0 0 {name=l116 lab=VSS}
-T {empties CREF while DIS is low} 1540 1100 0 0 0.2 0.2 {}
+T {2u: empties CREF within the gap} 1540 1100 0 0 0.2 0.2 {}
 C {pmos_lv.sym} 0 1300 0 0 {name=MREF1P w=1.12u l=0.13u ng=1 m=1 ad=0.3808p as=0.3808p pd=2.92u ps=2.92u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 0 {name=l117 lab=VDD}
 C {lab_pin.sym} -20 1300 0 0 {name=l118 lab=RAMP}
@@ -185,22 +185,33 @@ C {lab_pin.sym} 340 1330 0 0 {name=l123 lab=VSS}
 C {lab_pin.sym} 340 1300 0 0 {name=l124 lab=VSS}
 C {pmos_lv.sym} 640 1300 0 0 {name=MREF2PA w=1.12u l=0.13u ng=1 m=1 ad=0.3808p as=0.3808p pd=2.92u ps=2.92u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 1270 0 0 {name=l125 lab=VDD}
-C {lab_pin.sym} 620 1300 0 0 {name=l126 lab=RAMPB}
+C {lab_pin.sym} 620 1300 0 0 {name=l126 lab=CLK}
 C {lab_pin.sym} 660 1330 0 0 {name=l127 lab=REF2S}
 C {lab_pin.sym} 660 1300 0 0 {name=l128 lab=VDD}
-T {REF falls with DIS, light load} 580 1360 0 0 0.2 0.2 {}
+T {RST, CLK and DIS both low: empties the ramp just before DIS rises} 580 1360 0 0 0.2 0.2 {}
 C {pmos_lv.sym} 960 1300 0 0 {name=MREF2PB w=1.12u l=0.13u ng=1 m=1 ad=0.3808p as=0.3808p pd=2.92u ps=2.92u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 1270 0 0 {name=l129 lab=REF2S}
-C {lab_pin.sym} 940 1300 0 0 {name=l130 lab=DISB}
-C {lab_pin.sym} 980 1330 0 0 {name=l131 lab=REF}
+C {lab_pin.sym} 940 1300 0 0 {name=l130 lab=DIS}
+C {lab_pin.sym} 980 1330 0 0 {name=l131 lab=RST}
 C {lab_pin.sym} 980 1300 0 0 {name=l132 lab=VDD}
 C {nmos_lv.sym} 1280 1300 0 0 {name=MREF2NA w=0.74u l=0.13u ng=1 m=1 ad=0.2516p as=0.2516p pd=2.16u ps=2.16u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 1270 0 0 {name=l133 lab=REF}
-C {lab_pin.sym} 1260 1300 0 0 {name=l134 lab=RAMPB}
+C {lab_pin.sym} 1300 1270 0 0 {name=l133 lab=RST}
+C {lab_pin.sym} 1260 1300 0 0 {name=l134 lab=CLK}
 C {lab_pin.sym} 1300 1330 0 0 {name=l135 lab=VSS}
 C {lab_pin.sym} 1300 1300 0 0 {name=l136 lab=VSS}
 C {nmos_lv.sym} 1600 1300 0 0 {name=MREF2NB w=0.74u l=0.13u ng=1 m=1 ad=0.2516p as=0.2516p pd=2.16u ps=2.16u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 1270 0 0 {name=l137 lab=REF}
-C {lab_pin.sym} 1580 1300 0 0 {name=l138 lab=DISB}
+C {lab_pin.sym} 1620 1270 0 0 {name=l137 lab=RST}
+C {lab_pin.sym} 1580 1300 0 0 {name=l138 lab=DIS}
 C {lab_pin.sym} 1620 1330 0 0 {name=l139 lab=VSS}
 C {lab_pin.sym} 1620 1300 0 0 {name=l140 lab=VSS}
+C {pmos_lv.sym} 640 1560 0 0 {name=MREF4P w=2.24u l=0.13u ng=2 m=1 ad=0.4256p as=0.7616p pd=3u ps=5.84u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 1530 0 0 {name=l409 lab=VDD}
+C {lab_pin.sym} 620 1560 0 0 {name=l410 lab=RAMPB}
+C {lab_pin.sym} 660 1590 0 0 {name=l411 lab=REF}
+C {lab_pin.sym} 660 1560 0 0 {name=l412 lab=VDD}
+T {REF stays high from the ramp's end until CLK falls, after the outputs' own reset} 580 1610 0 0 0.2 0.2 {}
+C {nmos_lv.sym} 960 1560 0 0 {name=MREF4N w=1.48u l=0.13u ng=2 m=1 ad=0.2812p as=0.5032p pd=2.24u ps=4.32u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 1530 0 0 {name=l413 lab=REF}
+C {lab_pin.sym} 940 1560 0 0 {name=l414 lab=RAMPB}
+C {lab_pin.sym} 980 1590 0 0 {name=l415 lab=VSS}
+C {lab_pin.sym} 980 1560 0 0 {name=l416 lab=VSS}

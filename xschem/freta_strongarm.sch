@@ -12,19 +12,7 @@ C {ipin.sym} -600 160 0 0 {name=p5 lab=INN}
 C {ipin.sym} -600 200 0 0 {name=p6 lab=CLK}
 C {ipin.sym} -600 240 0 0 {name=p7 lab=AZ}
 C {opin.sym} -600 280 0 0 {name=p8 lab=DEC}
-T {INPUT AND OFFSET STORAGE SWITCHES} -40 -60 0 0 0.3 0.3 {}
-C {pmos_lv.sym} 0 0 0 0 {name=M1 w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=INP}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=AZ}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=G1P}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-T {input while AZ is low} -60 50 0 0 0.2 0.2 {}
-C {pmos_lv.sym} 320 0 0 0 {name=M2 w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 -30 0 0 {name=l5 lab=INN}
-C {lab_pin.sym} 300 0 0 0 {name=l6 lab=AZB1}
-C {lab_pin.sym} 340 30 0 0 {name=l7 lab=G1P}
-C {lab_pin.sym} 340 0 0 0 {name=l8 lab=VDD}
-T {shorts the first stage during AZ} 260 50 0 0 0.2 0.2 {}
+T {OFFSET STORAGE SWITCHES} -40 -60 0 0 0.3 0.3 {}
 C {pmos_lv.sym} 640 0 0 0 {name=M3 w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 -30 0 0 {name=l9 lab=VB}
 C {lab_pin.sym} 620 0 0 0 {name=l10 lab=AZB1}
@@ -38,13 +26,13 @@ C {lab_pin.sym} 980 30 0 0 {name=l15 lab=B2N}
 C {lab_pin.sym} 980 0 0 0 {name=l16 lab=VDD}
 C {pmos_lv.sym} 1280 0 0 0 {name=M5 w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 -30 0 0 {name=l17 lab=VB}
-C {lab_pin.sym} 1260 0 0 0 {name=l18 lab=AZB2}
+C {lab_pin.sym} 1260 0 0 0 {name=l18 lab=AZR}
 C {lab_pin.sym} 1300 30 0 0 {name=l19 lab=LP}
 C {lab_pin.sym} 1300 0 0 0 {name=l20 lab=VDD}
 T {latch inputs open last, so stage 2 injection is stored} 1220 50 0 0 0.2 0.2 {}
 C {pmos_lv.sym} 1600 0 0 0 {name=M6 w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 0 {name=l21 lab=VB}
-C {lab_pin.sym} 1580 0 0 0 {name=l22 lab=AZB2}
+C {lab_pin.sym} 1580 0 0 0 {name=l22 lab=AZR}
 C {lab_pin.sym} 1620 30 0 0 {name=l23 lab=LN}
 C {lab_pin.sym} 1620 0 0 0 {name=l24 lab=VDD}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1920 0 0 0 {name=x1 VDD=VDD VSS=VSS prefix=sg13g2_}
@@ -53,13 +41,10 @@ C {lab_pin.sym} 1960 0 0 0 {name=l26 lab=AZB1}
 C {sg13g2_pr/rppd.sym} 2240 0 0 0 {name=R1 w=1e-6 l=153.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2240 -30 0 0 {name=l27 lab=AZB1}
 C {lab_pin.sym} 2240 30 0 0 {name=l28 lab=AZR}
-T {40k and 60 fF: latch inputs open 1.6 ns after stage 2} 2180 50 0 0 0.2 0.2 {}
+T {40k and 60 fF: latch inputs open about 1 ns after stage 2} 2180 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 260 0 0 {name=C1 model=cap_cmim w=6.3e-6 l=6.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 230 0 0 {name=l29 lab=AZR}
 C {lab_pin.sym} 0 290 0 0 {name=l30 lab=VSS}
-C {sg13g2_stdcells/sg13g2_buf_1.sym} 320 260 0 0 {name=x2 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 280 260 0 0 {name=l31 lab=AZR}
-C {lab_pin.sym} 360 260 0 0 {name=l32 lab=AZB2}
 C {sg13g2_pr/rppd.sym} 640 260 0 0 {name=R8 w=1e-6 l=76.92e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 230 0 0 {name=l33 lab=VDD}
 C {lab_pin.sym} 640 290 0 0 {name=l34 lab=VB}
@@ -80,20 +65,20 @@ T {0.5 pF holds VB through the releases} 1540 310 0 0 0.2 0.2 {}
 T {PREAMPLIFIER STAGE 1} -40 460 0 0 0.3 0.3 {}
 C {nmos_lv.sym} 0 520 0 0 {name=M7 w=8u l=0.5u ng=4 m=1 ad=1.52p as=2.12p pd=9.52u ps=14.12u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 0 {name=l43 lab=A1P}
-C {lab_pin.sym} -20 520 0 0 {name=l44 lab=G1P}
+C {lab_pin.sym} -20 520 0 0 {name=l44 lab=INP}
 C {lab_pin.sym} 20 550 0 0 {name=l45 lab=T1}
 C {lab_pin.sym} 20 520 0 0 {name=l46 lab=VSS}
-T {8u/0.5u near weak inversion for gain} -60 570 0 0 0.2 0.2 {}
+T {8u/0.5u near weak inversion for gain. The inputs stay on the plates during AZ, so the plates' own start difference is stored with the offset.} -60 570 0 0 0.2 0.2 {}
 C {nmos_lv.sym} 320 520 0 0 {name=M8 w=8u l=0.5u ng=4 m=1 ad=1.52p as=2.12p pd=9.52u ps=14.12u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 490 0 0 {name=l47 lab=A1N}
 C {lab_pin.sym} 300 520 0 0 {name=l48 lab=INN}
 C {lab_pin.sym} 340 550 0 0 {name=l49 lab=T1}
 C {lab_pin.sym} 340 520 0 0 {name=l50 lab=VSS}
-C {sg13g2_pr/rppd.sym} 640 520 0 0 {name=R2 w=1e-6 l=46.15e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 640 520 0 0 {name=R2 w=1e-6 l=92.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 490 0 0 {name=l51 lab=VDD}
 C {lab_pin.sym} 640 550 0 0 {name=l52 lab=A1P}
-T {12k at 40 uA, gain about 5} 580 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 960 520 0 0 {name=R3 w=1e-6 l=46.15e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {24k: the plates sit near 0.53 V, so this stage runs on little current} 580 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 960 520 0 0 {name=R3 w=1e-6 l=92.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 490 0 0 {name=l53 lab=VDD}
 C {lab_pin.sym} 960 550 0 0 {name=l54 lab=A1N}
 C {sg13g2_pr/rppd.sym} 1280 520 0 0 {name=R4 w=1e-6 l=15.38e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -152,13 +137,13 @@ C {lab_pin.sym} 20 1010 0 0 {name=l87 lab=TS}
 C {lab_pin.sym} -20 1040 0 0 {name=l88 lab=CLK}
 C {lab_pin.sym} 20 1070 0 0 {name=l89 lab=VSS}
 C {lab_pin.sym} 20 1040 0 0 {name=l90 lab=VSS}
-C {nmos_lv.sym} 320 1040 0 0 {name=M12 w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X}
+C {nmos_lv.sym} 320 1040 0 0 {name=M12 w=2u l=0.26u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 1010 0 0 {name=l91 lab=N1}
 C {lab_pin.sym} 300 1040 0 0 {name=l92 lab=LP}
 C {lab_pin.sym} 340 1070 0 0 {name=l93 lab=TS}
 C {lab_pin.sym} 340 1040 0 0 {name=l94 lab=VSS}
-T {small, little kickback; falls first when INP is higher} 260 1090 0 0 0.2 0.2 {}
-C {nmos_lv.sym} 640 1040 0 0 {name=M13 w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X}
+T {2u/0.26u: its offset over the preamplifier's gain is what the offset storage leaves; falls first when INP is higher} 260 1090 0 0 0.2 0.2 {}
+C {nmos_lv.sym} 640 1040 0 0 {name=M13 w=2u l=0.26u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 1010 0 0 {name=l95 lab=N2}
 C {lab_pin.sym} 620 1040 0 0 {name=l96 lab=LN}
 C {lab_pin.sym} 660 1070 0 0 {name=l97 lab=TS}
@@ -203,22 +188,13 @@ C {lab_pin.sym} 660 1270 0 0 {name=l127 lab=VDD}
 C {lab_pin.sym} 620 1300 0 0 {name=l128 lab=CLK}
 C {lab_pin.sym} 660 1330 0 0 {name=l129 lab=N2}
 C {lab_pin.sym} 660 1300 0 0 {name=l130 lab=VDD}
-T {OUTPUT LATCH} -40 1500 0 0 0.3 0.3 {}
+T {OUTPUT} -40 1500 0 0 0.3 0.3 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 1560 0 0 {name=x3 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} -40 1560 0 0 {name=l131 lab=ON}
-C {lab_pin.sym} 40 1560 0 0 {name=l132 lab=SET}
-T {inverter and NAND load ON and OP about equally} -60 1640 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 320 1560 0 0 {name=x4 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 260 1540 0 0 {name=l133 lab=OP}
-C {lab_pin.sym} 260 1580 0 0 {name=l134 lab=AZB1}
-C {lab_pin.sym} 380 1560 0 0 {name=l135 lab=CLR}
-T {AZ clears DEC, so the latch never powers up half way} 260 1640 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 640 1560 0 0 {name=x5 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 580 1540 0 0 {name=l136 lab=SET}
-C {lab_pin.sym} 580 1580 0 0 {name=l137 lab=DEC}
-C {lab_pin.sym} 700 1560 0 0 {name=l138 lab=QB}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 960 1560 0 0 {name=x6 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 900 1540 0 0 {name=l139 lab=CLR}
-C {lab_pin.sym} 900 1580 0 0 {name=l140 lab=QB}
-C {lab_pin.sym} 1020 1560 0 0 {name=l141 lab=DEC}
+C {lab_pin.sym} 40 1560 0 0 {name=l132 lab=DEC}
+T {DEC is valid while CLK is high; the search samples it then} -60 1640 0 0 0.2 0.2 {}
 T {Multi-finger MOS: drains on inner strips 0.38u long, sources on the two outer strips 0.34u and the other inner ones} -600 -120 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 320 1560 0 0 {name=x4 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 280 1560 0 0 {name=l133 lab=OP}
+C {lab_pin.sym} 360 1560 0 0 {name=l134 lab=OPD}
+T {dummy, loads OP as x3 loads ON} 260 1640 0 0 0.2 0.2 {}
