@@ -106,7 +106,11 @@ let upper = toff[0,30]
 let lower = toff[1,31]
 let step = upper - lower
 let min_step_ps = vecmin(step)
+* upper code of the smallest step, and the number of steps that reverse
+let min_step_code = vecmax((step le min_step_ps)*(vector(31) + 1))
+let negative_steps = mean(step lt 0)*31
 print toff
-print toff_c0_ps toff_c16_ps toff_c31_ps min_step_ps
+print step
+print toff_c0_ps toff_c16_ps toff_c31_ps min_step_ps min_step_code negative_steps
 .endc
 .end

@@ -37,8 +37,14 @@ vstn rawn 0 pwl(0 0 5.5e-10 0 5.8e-10 {vdd} 2.13e-09 {vdd} 2.16e-09 0 4.545e-09 
 xstp startp rawp vdd 0 sg13g2_buf_2
 xstn startn rawn vdd 0 sg13g2_buf_2
 
+* CONVERTER HALF SPAN
+* Delta T_VTC(FS) of the corner in ps, read back as a node voltage: 39.5 ps is the
+* whole circuit at tt, 57.5 and 27.7 ps the discharge bench at ss_cold and ff_hot.
+.param half_span_ps = {vdd < 1.17 ? 57.5 : (vdd > 1.23 ? 27.7 : 39.5)}
+vhalf halfspan 0 {half_span_ps}
+
 .control
-save v(startp) v(startn) v(delp) v(outp) v(outn)
+save v(startp) v(startn) v(delp) v(outp) v(outn) v(halfspan)
 
 * CODE 0
 alterparam bit0=0
@@ -50,78 +56,74 @@ reset
 tran 2p 36n
 meas tran line9 trig v(startp) val=0.6 rise=5 targ v(delp) val=0.6 rise=5
 let line_c0_ps = line9*1e12
-let dtin = vector(9)
-let dtout = vector(9)
+meas tran half find v(halfspan) at=1n
+echo "$&half" > ta_c0.txt
 meas tran op0 when v(outp)=0.6 rise=1 td=0n
 meas tran on0 when v(outn)=0.6 rise=1 td=0n
 meas tran sp0 when v(startp)=0.6 rise=1 td=0n
 meas tran sn0 when v(startn)=0.6 rise=1 td=0n
-let dtin[0] = (sp0 - sn0)*1e12
-let dtout[0] = (op0 - on0)*1e12
+let dtin = (sp0 - sn0)*1e12
+let dtout = (op0 - on0)*1e12
+echo "$&dtin $&dtout" >> ta_c0.txt
 meas tran op1 when v(outp)=0.6 rise=1 td=4n
 meas tran on1 when v(outn)=0.6 rise=1 td=4n
 meas tran sp1 when v(startp)=0.6 rise=1 td=4n
 meas tran sn1 when v(startn)=0.6 rise=1 td=4n
-let dtin[1] = (sp1 - sn1)*1e12
-let dtout[1] = (op1 - on1)*1e12
+let dtin = (sp1 - sn1)*1e12
+let dtout = (op1 - on1)*1e12
+echo "$&dtin $&dtout" >> ta_c0.txt
 meas tran op2 when v(outp)=0.6 rise=1 td=8n
 meas tran on2 when v(outn)=0.6 rise=1 td=8n
 meas tran sp2 when v(startp)=0.6 rise=1 td=8n
 meas tran sn2 when v(startn)=0.6 rise=1 td=8n
-let dtin[2] = (sp2 - sn2)*1e12
-let dtout[2] = (op2 - on2)*1e12
+let dtin = (sp2 - sn2)*1e12
+let dtout = (op2 - on2)*1e12
+echo "$&dtin $&dtout" >> ta_c0.txt
 meas tran op3 when v(outp)=0.6 rise=1 td=12n
 meas tran on3 when v(outn)=0.6 rise=1 td=12n
 meas tran sp3 when v(startp)=0.6 rise=1 td=12n
 meas tran sn3 when v(startn)=0.6 rise=1 td=12n
-let dtin[3] = (sp3 - sn3)*1e12
-let dtout[3] = (op3 - on3)*1e12
+let dtin = (sp3 - sn3)*1e12
+let dtout = (op3 - on3)*1e12
+echo "$&dtin $&dtout" >> ta_c0.txt
 meas tran op4 when v(outp)=0.6 rise=1 td=16n
 meas tran on4 when v(outn)=0.6 rise=1 td=16n
 meas tran sp4 when v(startp)=0.6 rise=1 td=16n
 meas tran sn4 when v(startn)=0.6 rise=1 td=16n
-let dtin[4] = (sp4 - sn4)*1e12
-let dtout[4] = (op4 - on4)*1e12
+let dtin = (sp4 - sn4)*1e12
+let dtout = (op4 - on4)*1e12
+echo "$&dtin $&dtout" >> ta_c0.txt
 meas tran op5 when v(outp)=0.6 rise=1 td=20n
 meas tran on5 when v(outn)=0.6 rise=1 td=20n
 meas tran sp5 when v(startp)=0.6 rise=1 td=20n
 meas tran sn5 when v(startn)=0.6 rise=1 td=20n
-let dtin[5] = (sp5 - sn5)*1e12
-let dtout[5] = (op5 - on5)*1e12
+let dtin = (sp5 - sn5)*1e12
+let dtout = (op5 - on5)*1e12
+echo "$&dtin $&dtout" >> ta_c0.txt
 meas tran op6 when v(outp)=0.6 rise=1 td=24n
 meas tran on6 when v(outn)=0.6 rise=1 td=24n
 meas tran sp6 when v(startp)=0.6 rise=1 td=24n
 meas tran sn6 when v(startn)=0.6 rise=1 td=24n
-let dtin[6] = (sp6 - sn6)*1e12
-let dtout[6] = (op6 - on6)*1e12
+let dtin = (sp6 - sn6)*1e12
+let dtout = (op6 - on6)*1e12
+echo "$&dtin $&dtout" >> ta_c0.txt
 meas tran op7 when v(outp)=0.6 rise=1 td=28n
 meas tran on7 when v(outn)=0.6 rise=1 td=28n
 meas tran sp7 when v(startp)=0.6 rise=1 td=28n
 meas tran sn7 when v(startn)=0.6 rise=1 td=28n
-let dtin[7] = (sp7 - sn7)*1e12
-let dtout[7] = (op7 - on7)*1e12
+let dtin = (sp7 - sn7)*1e12
+let dtout = (op7 - on7)*1e12
+echo "$&dtin $&dtout" >> ta_c0.txt
 meas tran op8 when v(outp)=0.6 rise=1 td=32n
 meas tran on8 when v(outn)=0.6 rise=1 td=32n
 meas tran sp8 when v(startp)=0.6 rise=1 td=32n
 meas tran sn8 when v(startn)=0.6 rise=1 td=32n
-let dtin[8] = (sp8 - sn8)*1e12
-let dtout[8] = (op8 - on8)*1e12
-let sxx = mean(dtin^2)*9
-let sx4 = mean(dtin^4)*9
-let sx6 = mean(dtin^6)*9
-let sxy = mean(dtin*dtout)*9
-let sx3y = mean(dtin^3*dtout)*9
-let det = sxx*sx6 - sx4*sx4
-let g1 = (sxy*sx6 - sx3y*sx4)/det
-let g3 = (sx3y*sxx - sxy*sx4)/det
-* The latches pass the input interval through once, so the small-signal gain
-* is 1 + 2 tau/T_off with T_off taken from the line itself.
-let toff_c0_ps = line_c0_ps
-let tau_c0_ps = (g1 - 1)*toff_c0_ps/2
-let gain_c0 = g1
-let span_c0_ps = 2*(g1*35 + g3*35^3)
-print dtin dtout
-print toff_c0_ps tau_c0_ps gain_c0 span_c0_ps
+let dtin = (sp8 - sn8)*1e12
+let dtout = (op8 - on8)*1e12
+echo "$&dtin $&dtout" >> ta_c0.txt
+print line_c0_ps
+shell PYTHONPATH=$ROOT python3 -m freta.measure ta ta_c0.txt 0
+
 * CODE 16
 alterparam bit0=0
 alterparam bit1=0
@@ -132,78 +134,74 @@ reset
 tran 2p 36n
 meas tran line9 trig v(startp) val=0.6 rise=5 targ v(delp) val=0.6 rise=5
 let line_c16_ps = line9*1e12
-let dtin = vector(9)
-let dtout = vector(9)
+meas tran half find v(halfspan) at=1n
+echo "$&half" > ta_c16.txt
 meas tran op0 when v(outp)=0.6 rise=1 td=0n
 meas tran on0 when v(outn)=0.6 rise=1 td=0n
 meas tran sp0 when v(startp)=0.6 rise=1 td=0n
 meas tran sn0 when v(startn)=0.6 rise=1 td=0n
-let dtin[0] = (sp0 - sn0)*1e12
-let dtout[0] = (op0 - on0)*1e12
+let dtin = (sp0 - sn0)*1e12
+let dtout = (op0 - on0)*1e12
+echo "$&dtin $&dtout" >> ta_c16.txt
 meas tran op1 when v(outp)=0.6 rise=1 td=4n
 meas tran on1 when v(outn)=0.6 rise=1 td=4n
 meas tran sp1 when v(startp)=0.6 rise=1 td=4n
 meas tran sn1 when v(startn)=0.6 rise=1 td=4n
-let dtin[1] = (sp1 - sn1)*1e12
-let dtout[1] = (op1 - on1)*1e12
+let dtin = (sp1 - sn1)*1e12
+let dtout = (op1 - on1)*1e12
+echo "$&dtin $&dtout" >> ta_c16.txt
 meas tran op2 when v(outp)=0.6 rise=1 td=8n
 meas tran on2 when v(outn)=0.6 rise=1 td=8n
 meas tran sp2 when v(startp)=0.6 rise=1 td=8n
 meas tran sn2 when v(startn)=0.6 rise=1 td=8n
-let dtin[2] = (sp2 - sn2)*1e12
-let dtout[2] = (op2 - on2)*1e12
+let dtin = (sp2 - sn2)*1e12
+let dtout = (op2 - on2)*1e12
+echo "$&dtin $&dtout" >> ta_c16.txt
 meas tran op3 when v(outp)=0.6 rise=1 td=12n
 meas tran on3 when v(outn)=0.6 rise=1 td=12n
 meas tran sp3 when v(startp)=0.6 rise=1 td=12n
 meas tran sn3 when v(startn)=0.6 rise=1 td=12n
-let dtin[3] = (sp3 - sn3)*1e12
-let dtout[3] = (op3 - on3)*1e12
+let dtin = (sp3 - sn3)*1e12
+let dtout = (op3 - on3)*1e12
+echo "$&dtin $&dtout" >> ta_c16.txt
 meas tran op4 when v(outp)=0.6 rise=1 td=16n
 meas tran on4 when v(outn)=0.6 rise=1 td=16n
 meas tran sp4 when v(startp)=0.6 rise=1 td=16n
 meas tran sn4 when v(startn)=0.6 rise=1 td=16n
-let dtin[4] = (sp4 - sn4)*1e12
-let dtout[4] = (op4 - on4)*1e12
+let dtin = (sp4 - sn4)*1e12
+let dtout = (op4 - on4)*1e12
+echo "$&dtin $&dtout" >> ta_c16.txt
 meas tran op5 when v(outp)=0.6 rise=1 td=20n
 meas tran on5 when v(outn)=0.6 rise=1 td=20n
 meas tran sp5 when v(startp)=0.6 rise=1 td=20n
 meas tran sn5 when v(startn)=0.6 rise=1 td=20n
-let dtin[5] = (sp5 - sn5)*1e12
-let dtout[5] = (op5 - on5)*1e12
+let dtin = (sp5 - sn5)*1e12
+let dtout = (op5 - on5)*1e12
+echo "$&dtin $&dtout" >> ta_c16.txt
 meas tran op6 when v(outp)=0.6 rise=1 td=24n
 meas tran on6 when v(outn)=0.6 rise=1 td=24n
 meas tran sp6 when v(startp)=0.6 rise=1 td=24n
 meas tran sn6 when v(startn)=0.6 rise=1 td=24n
-let dtin[6] = (sp6 - sn6)*1e12
-let dtout[6] = (op6 - on6)*1e12
+let dtin = (sp6 - sn6)*1e12
+let dtout = (op6 - on6)*1e12
+echo "$&dtin $&dtout" >> ta_c16.txt
 meas tran op7 when v(outp)=0.6 rise=1 td=28n
 meas tran on7 when v(outn)=0.6 rise=1 td=28n
 meas tran sp7 when v(startp)=0.6 rise=1 td=28n
 meas tran sn7 when v(startn)=0.6 rise=1 td=28n
-let dtin[7] = (sp7 - sn7)*1e12
-let dtout[7] = (op7 - on7)*1e12
+let dtin = (sp7 - sn7)*1e12
+let dtout = (op7 - on7)*1e12
+echo "$&dtin $&dtout" >> ta_c16.txt
 meas tran op8 when v(outp)=0.6 rise=1 td=32n
 meas tran on8 when v(outn)=0.6 rise=1 td=32n
 meas tran sp8 when v(startp)=0.6 rise=1 td=32n
 meas tran sn8 when v(startn)=0.6 rise=1 td=32n
-let dtin[8] = (sp8 - sn8)*1e12
-let dtout[8] = (op8 - on8)*1e12
-let sxx = mean(dtin^2)*9
-let sx4 = mean(dtin^4)*9
-let sx6 = mean(dtin^6)*9
-let sxy = mean(dtin*dtout)*9
-let sx3y = mean(dtin^3*dtout)*9
-let det = sxx*sx6 - sx4*sx4
-let g1 = (sxy*sx6 - sx3y*sx4)/det
-let g3 = (sx3y*sxx - sxy*sx4)/det
-* The latches pass the input interval through once, so the small-signal gain
-* is 1 + 2 tau/T_off with T_off taken from the line itself.
-let toff_c16_ps = line_c16_ps
-let tau_c16_ps = (g1 - 1)*toff_c16_ps/2
-let gain_c16 = g1
-let span_c16_ps = 2*(g1*35 + g3*35^3)
-print dtin dtout
-print toff_c16_ps tau_c16_ps gain_c16 span_c16_ps
+let dtin = (sp8 - sn8)*1e12
+let dtout = (op8 - on8)*1e12
+echo "$&dtin $&dtout" >> ta_c16.txt
+print line_c16_ps
+shell PYTHONPATH=$ROOT python3 -m freta.measure ta ta_c16.txt 16
+
 * CODE 31
 alterparam bit0=1
 alterparam bit1=1
@@ -214,77 +212,73 @@ reset
 tran 2p 36n
 meas tran line9 trig v(startp) val=0.6 rise=5 targ v(delp) val=0.6 rise=5
 let line_c31_ps = line9*1e12
-let dtin = vector(9)
-let dtout = vector(9)
+meas tran half find v(halfspan) at=1n
+echo "$&half" > ta_c31.txt
 meas tran op0 when v(outp)=0.6 rise=1 td=0n
 meas tran on0 when v(outn)=0.6 rise=1 td=0n
 meas tran sp0 when v(startp)=0.6 rise=1 td=0n
 meas tran sn0 when v(startn)=0.6 rise=1 td=0n
-let dtin[0] = (sp0 - sn0)*1e12
-let dtout[0] = (op0 - on0)*1e12
+let dtin = (sp0 - sn0)*1e12
+let dtout = (op0 - on0)*1e12
+echo "$&dtin $&dtout" >> ta_c31.txt
 meas tran op1 when v(outp)=0.6 rise=1 td=4n
 meas tran on1 when v(outn)=0.6 rise=1 td=4n
 meas tran sp1 when v(startp)=0.6 rise=1 td=4n
 meas tran sn1 when v(startn)=0.6 rise=1 td=4n
-let dtin[1] = (sp1 - sn1)*1e12
-let dtout[1] = (op1 - on1)*1e12
+let dtin = (sp1 - sn1)*1e12
+let dtout = (op1 - on1)*1e12
+echo "$&dtin $&dtout" >> ta_c31.txt
 meas tran op2 when v(outp)=0.6 rise=1 td=8n
 meas tran on2 when v(outn)=0.6 rise=1 td=8n
 meas tran sp2 when v(startp)=0.6 rise=1 td=8n
 meas tran sn2 when v(startn)=0.6 rise=1 td=8n
-let dtin[2] = (sp2 - sn2)*1e12
-let dtout[2] = (op2 - on2)*1e12
+let dtin = (sp2 - sn2)*1e12
+let dtout = (op2 - on2)*1e12
+echo "$&dtin $&dtout" >> ta_c31.txt
 meas tran op3 when v(outp)=0.6 rise=1 td=12n
 meas tran on3 when v(outn)=0.6 rise=1 td=12n
 meas tran sp3 when v(startp)=0.6 rise=1 td=12n
 meas tran sn3 when v(startn)=0.6 rise=1 td=12n
-let dtin[3] = (sp3 - sn3)*1e12
-let dtout[3] = (op3 - on3)*1e12
+let dtin = (sp3 - sn3)*1e12
+let dtout = (op3 - on3)*1e12
+echo "$&dtin $&dtout" >> ta_c31.txt
 meas tran op4 when v(outp)=0.6 rise=1 td=16n
 meas tran on4 when v(outn)=0.6 rise=1 td=16n
 meas tran sp4 when v(startp)=0.6 rise=1 td=16n
 meas tran sn4 when v(startn)=0.6 rise=1 td=16n
-let dtin[4] = (sp4 - sn4)*1e12
-let dtout[4] = (op4 - on4)*1e12
+let dtin = (sp4 - sn4)*1e12
+let dtout = (op4 - on4)*1e12
+echo "$&dtin $&dtout" >> ta_c31.txt
 meas tran op5 when v(outp)=0.6 rise=1 td=20n
 meas tran on5 when v(outn)=0.6 rise=1 td=20n
 meas tran sp5 when v(startp)=0.6 rise=1 td=20n
 meas tran sn5 when v(startn)=0.6 rise=1 td=20n
-let dtin[5] = (sp5 - sn5)*1e12
-let dtout[5] = (op5 - on5)*1e12
+let dtin = (sp5 - sn5)*1e12
+let dtout = (op5 - on5)*1e12
+echo "$&dtin $&dtout" >> ta_c31.txt
 meas tran op6 when v(outp)=0.6 rise=1 td=24n
 meas tran on6 when v(outn)=0.6 rise=1 td=24n
 meas tran sp6 when v(startp)=0.6 rise=1 td=24n
 meas tran sn6 when v(startn)=0.6 rise=1 td=24n
-let dtin[6] = (sp6 - sn6)*1e12
-let dtout[6] = (op6 - on6)*1e12
+let dtin = (sp6 - sn6)*1e12
+let dtout = (op6 - on6)*1e12
+echo "$&dtin $&dtout" >> ta_c31.txt
 meas tran op7 when v(outp)=0.6 rise=1 td=28n
 meas tran on7 when v(outn)=0.6 rise=1 td=28n
 meas tran sp7 when v(startp)=0.6 rise=1 td=28n
 meas tran sn7 when v(startn)=0.6 rise=1 td=28n
-let dtin[7] = (sp7 - sn7)*1e12
-let dtout[7] = (op7 - on7)*1e12
+let dtin = (sp7 - sn7)*1e12
+let dtout = (op7 - on7)*1e12
+echo "$&dtin $&dtout" >> ta_c31.txt
 meas tran op8 when v(outp)=0.6 rise=1 td=32n
 meas tran on8 when v(outn)=0.6 rise=1 td=32n
 meas tran sp8 when v(startp)=0.6 rise=1 td=32n
 meas tran sn8 when v(startn)=0.6 rise=1 td=32n
-let dtin[8] = (sp8 - sn8)*1e12
-let dtout[8] = (op8 - on8)*1e12
-let sxx = mean(dtin^2)*9
-let sx4 = mean(dtin^4)*9
-let sx6 = mean(dtin^6)*9
-let sxy = mean(dtin*dtout)*9
-let sx3y = mean(dtin^3*dtout)*9
-let det = sxx*sx6 - sx4*sx4
-let g1 = (sxy*sx6 - sx3y*sx4)/det
-let g3 = (sx3y*sxx - sxy*sx4)/det
-* The latches pass the input interval through once, so the small-signal gain
-* is 1 + 2 tau/T_off with T_off taken from the line itself.
-let toff_c31_ps = line_c31_ps
-let tau_c31_ps = (g1 - 1)*toff_c31_ps/2
-let gain_c31 = g1
-let span_c31_ps = 2*(g1*35 + g3*35^3)
-print dtin dtout
-print toff_c31_ps tau_c31_ps gain_c31 span_c31_ps
+let dtin = (sp8 - sn8)*1e12
+let dtout = (op8 - on8)*1e12
+echo "$&dtin $&dtout" >> ta_c31.txt
+print line_c31_ps
+shell PYTHONPATH=$ROOT python3 -m freta.measure ta ta_c31.txt 31
+
 .endc
 .end

@@ -1,4 +1,5 @@
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -149,26 +150,113 @@ def mean_power(time, voltage, current, start, stop):
 
 # TIME AMPLIFIER
 
-def ta_law(delta_in, tau, offset_delay):
-    return tau * np.log((offset_delay + delta_in) / (offset_delay - delta_in))
+def ta_law(delta_in, tau, offset_delay, through=0.0):
+    """Lee-Abidi law, plus the share of the input interval that the latches pass straight through."""
+    delta_in = np.asarray(delta_in, float)
+    return through * delta_in + tau * np.log((offset_delay + delta_in) / (offset_delay - delta_in))
 
 
-def fit_ta(delta_in, delta_out):
-    """tau and T_off of the Lee-Abidi law fitted to measured input and output time differences."""
-    from scipy.optimize import curve_fit
+def fit_ta(delta_in, delta_out, through=0.0):
+    """tau and T_off fitted together to measured input and output intervals, and the rms residual.
 
-    # fit in ps so that both parameters are of order one
-    delta_in, delta_out = np.asarray(delta_in, float) * 1e12, np.asarray(delta_out, float) * 1e12
-    if delta_in.size < 3:
-        raise MeasurementError("a TA fit needs three or more points")
-    reach = np.max(np.abs(delta_in))
-    gain = np.polyfit(delta_in, delta_out, 1)[0]
-    start = (max(gain, 0.1) * reach, 2 * reach)
+    For a given T_off the law is linear in tau, so tau is solved in closed form and only T_off is
+    searched, over a log grid and then a bounded refinement, which needs no starting guess.
+    """
+    from scipy.optimize import minimize_scalar
+
+    delta_in, delta_out = np.asarray(delta_in, float), np.asarray(delta_out, float)
+    if delta_in.shape != delta_out.shape or delta_in.ndim != 1:
+        raise MeasurementError("the TA fit needs input and output intervals of equal length")
+    if delta_in.size < 4:
+        raise MeasurementError("a TA fit needs four or more points")
+    if not (np.all(np.isfinite(delta_in)) and np.all(np.isfinite(delta_out))):
+        raise MeasurementError("the TA intervals hold nan or inf")
+    if np.count_nonzero(delta_in > 0) < 2 or np.count_nonzero(delta_in < 0) < 2:
+        raise MeasurementError("the TA fit needs two or more intervals of each sign")
+
+    # work in ps so that both parameters are of order one
+    x, y = delta_in * 1e12, delta_out * 1e12 - through * delta_in * 1e12
+    reach = np.max(np.abs(x))
+
+    def tau_and_error(offset_delay):
+        shape = np.log((offset_delay + x) / (offset_delay - x))
+        tau = np.dot(shape, y) / np.dot(shape, shape)
+        return tau, np.sum((y - tau * shape) ** 2)
+
+    lowest, highest = reach * (1 + 1e-6), reach * 1e3
+    grid = np.geomspace(lowest, highest, 400)
+    errors = [tau_and_error(value)[1] for value in grid]
+    best = int(np.argmin(errors))
+    if best == grid.size - 1:
+        raise MeasurementError("the TA data show no expansion: T_off runs to the end of the search")
+    found = minimize_scalar(lambda value: tau_and_error(value)[1], method="bounded",
+                            bounds=(grid[max(best - 1, 0)], grid[min(best + 1, grid.size - 1)]),
+                            options={"xatol": 1e-6 * reach})
+    offset_delay = float(found.x)
+    tau, error = tau_and_error(offset_delay)
+    residual = math.sqrt(error / x.size)
+    if not (math.isfinite(tau) and tau > 0):
+        raise MeasurementError(f"the TA fit gave tau = {tau:.3g} ps, not positive")
+    if residual > 0.05 * np.max(np.abs(y)):
+        raise MeasurementError(f"the TA law does not fit: {residual:.3g} ps rms against {np.max(np.abs(y)):.3g} ps")
+    return tau * 1e-12, offset_delay * 1e-12, residual * 1e-12
+
+
+def ta_window_and_span(tau, offset_delay, half_span):
+    """x_FS, the window ratio T_off (1 + x_FS) / 1.5 tau (at most 1 keeps the law), and 4 tau artanh(x_FS)."""
+    if offset_delay <= 0 or tau <= 0:
+        raise MeasurementError("tau and T_off must be positive")
+    x_full = half_span / offset_delay
+    ratio = offset_delay * (1 + x_full) / (1.5 * tau)
+    span = 4 * tau * math.atanh(x_full) if x_full < 1 else math.inf
+    return x_full, ratio, span
+
+
+def read_ta_intervals(path):
+    """The TA bench's file: ΔT_VTC(FS) in ps on the first line, then one 'input output' pair in ps per line."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no TA intervals")
+    words = path.read_text(errors="replace").split()
     try:
-        (tau, offset_delay), _ = curve_fit(ta_law, delta_in, delta_out, p0=start,
-                                          bounds=([0, reach * 1.0001], [np.inf, np.inf]), maxfev=20000)
-    except (RuntimeError, ValueError) as error:
-        raise MeasurementError(f"the TA law does not fit: {error}") from None
-    if not math.isfinite(tau) or not math.isfinite(offset_delay):
-        raise MeasurementError("the TA fit gave no finite value")
-    return tau * 1e-12, offset_delay * 1e-12
+        values = [float(word) for word in words]
+    except ValueError:
+        raise MeasurementError(f"{path}: not a list of numbers") from None
+    if len(values) < 3 or len(values) % 2 != 1:
+        raise MeasurementError(f"{path}: {len(values)} numbers, expected the half span and input, output pairs")
+    pairs = np.array(values[1:]).reshape(-1, 2) * 1e-12
+    return values[0] * 1e-12, pairs[:, 0], pairs[:, 1]
+
+
+def ta_figures(path, code):
+    """Figures of one code of the TA bench, times in ps."""
+    half_span, delta_in, delta_out = read_ta_intervals(path)
+    found = {}
+    for name, through in (("", 1.0), ("law_", 0.0)):
+        tau, offset_delay, residual = fit_ta(delta_in, delta_out, through)
+        x_full, ratio, span_law = ta_window_and_span(tau, offset_delay, half_span)
+        found[f"{name}tau_c{code}_ps"] = tau * 1e12
+        found[f"{name}toff_c{code}_ps"] = offset_delay * 1e12
+        found[f"{name}rms_c{code}_ps"] = residual * 1e12
+        found[f"{name}xfs_c{code}"] = x_full
+        found[f"{name}window_c{code}"] = ratio
+        found[f"{name}span_c{code}_ps"] = span_law * 1e12 + 2 * through * half_span * 1e12
+    return found
+
+
+def main(arguments):
+    if len(arguments) != 3 or arguments[0] != "ta":
+        print("usage: python3 -m freta.measure ta FILE CODE", file=sys.stderr)
+        return 2
+    try:
+        found = ta_figures(arguments[1], int(arguments[2]))
+    except (MeasurementError, ValueError) as error:
+        print(f"Error: TA fit of {arguments[1]}: {error}")
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

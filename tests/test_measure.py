@@ -152,15 +152,92 @@ def test_mean_power_of_a_square_current():
 
 # TIME AMPLIFIER
 
+INTERVALS = np.linspace(-40e-12, 40e-12, 9)
+
+
 def test_ta_fit_recovers_tau_and_offset_delay():
-    delta_in = np.linspace(-60e-12, 60e-12, 9)
-    delta_out = measure.ta_law(delta_in, 100e-12, 120e-12)
-    tau, offset_delay = measure.fit_ta(delta_in, delta_out)
+    delta_out = measure.ta_law(INTERVALS, 100e-12, 120e-12)
+    tau, offset_delay, residual = measure.fit_ta(INTERVALS, delta_out)
     assert tau == pytest.approx(100e-12, rel=1e-3)
     assert offset_delay == pytest.approx(120e-12, rel=1e-3)
+    assert residual < 1e-15
 
 
 def test_ta_fit_tells_tau_from_half_tau():
-    delta_in = np.linspace(-60e-12, 60e-12, 9)
-    tau, _ = measure.fit_ta(delta_in, measure.ta_law(delta_in, 50e-12, 120e-12))
+    tau, _, _ = measure.fit_ta(INTERVALS, measure.ta_law(INTERVALS, 50e-12, 120e-12))
     assert tau == pytest.approx(50e-12, rel=1e-3)
+
+
+@pytest.mark.parametrize("tau, offset_delay", [(143e-12, 77e-12), (77e-12, 143e-12), (175e-12, 61e-12)])
+def test_ta_fit_known_pair_with_pass_through(tau, offset_delay):
+    delta_out = measure.ta_law(INTERVALS, tau, offset_delay, through=1.0)
+    fitted_tau, fitted_offset, _ = measure.fit_ta(INTERVALS, delta_out, through=1.0)
+    assert fitted_tau == pytest.approx(tau, rel=0.01)
+    assert fitted_offset == pytest.approx(offset_delay, rel=0.01)
+
+
+def test_ta_fit_pure_law_misreads_pass_through_data():
+    delta_out = measure.ta_law(INTERVALS, 143e-12, 77e-12, through=1.0)
+    tau, offset_delay, _ = measure.fit_ta(INTERVALS, delta_out)
+    assert abs(tau / 143e-12 - 1) > 0.05 or abs(offset_delay / 77e-12 - 1) > 0.05
+
+
+def test_ta_fit_with_a_small_edge_error():
+    jitter = 0.3e-12 * np.array([1, -1, 1, -1, 0, 1, -1, 1, -1])
+    tau, offset_delay, residual = measure.fit_ta(INTERVALS, measure.ta_law(INTERVALS, 143e-12, 77e-12) + jitter)
+    assert tau == pytest.approx(143e-12, rel=0.05)
+    assert offset_delay == pytest.approx(77e-12, rel=0.05)
+    assert 0.1e-12 < residual < 0.5e-12
+
+
+def test_ta_fit_of_swapped_outputs_fails():
+    with pytest.raises(MeasurementError, match="not positive"):
+        measure.fit_ta(INTERVALS, -measure.ta_law(INTERVALS, 100e-12, 120e-12))
+
+
+def test_ta_fit_of_a_compressive_curve_fails():
+    with pytest.raises(MeasurementError, match="no expansion"):
+        measure.fit_ta(INTERVALS, 3 * INTERVALS - 2e20 * INTERVALS ** 3)
+
+
+def test_ta_fit_of_garbled_intervals_fails():
+    scrambled = measure.ta_law(INTERVALS, 100e-12, 120e-12)[[4, 0, 8, 2, 6, 1, 7, 3, 5]]
+    with pytest.raises(MeasurementError):
+        measure.fit_ta(INTERVALS, scrambled)
+    with pytest.raises(MeasurementError, match="nan"):
+        measure.fit_ta(INTERVALS, np.where(INTERVALS > 0, np.nan, INTERVALS))
+    with pytest.raises(MeasurementError, match="equal length"):
+        measure.fit_ta(INTERVALS, INTERVALS[:-1])
+
+
+def test_ta_window_and_span():
+    x_full, ratio, span = measure.ta_window_and_span(100e-12, 120e-12, 30e-12)
+    assert x_full == pytest.approx(0.25)
+    assert ratio == pytest.approx(1.0)
+    assert span == pytest.approx(400e-12 * np.arctanh(0.25))
+    assert measure.ta_window_and_span(100e-12, 120e-12, 60e-12)[1] > measure.ta_window_and_span(100e-12, 120e-12, 30e-12)[1]
+    assert measure.ta_window_and_span(100e-12, 30e-12, 40e-12)[2] == np.inf
+
+
+def write_intervals(path, half_span_ps, delta_in, delta_out):
+    path.write_text(f"{half_span_ps}\n" + "".join(f"{a * 1e12:.6f} {b * 1e12:.6f}\n" for a, b in zip(delta_in, delta_out)))
+
+
+def test_ta_figures_from_a_bench_file(tmp_path):
+    write_intervals(tmp_path / "ta_c16.txt", 39.5, INTERVALS, measure.ta_law(INTERVALS, 143e-12, 77e-12, through=1.0))
+    found = measure.ta_figures(tmp_path / "ta_c16.txt", 16)
+    assert found["tau_c16_ps"] == pytest.approx(143, rel=0.01)
+    assert found["toff_c16_ps"] == pytest.approx(77, rel=0.01)
+    assert found["xfs_c16"] == pytest.approx(39.5 / 77, rel=0.01)
+    assert found["span_c16_ps"] == pytest.approx(79 + 4 * 143 * np.arctanh(39.5 / 77), rel=0.02)
+
+
+def test_ta_figures_of_a_garbled_file_fail(tmp_path):
+    (tmp_path / "ta_c0.txt").write_text("39.5\n-40 -120\n0 0.5\nError: no such vector\n")
+    with pytest.raises(MeasurementError, match="not a list of numbers"):
+        measure.ta_figures(tmp_path / "ta_c0.txt", 0)
+    (tmp_path / "ta_c31.txt").write_text("39.5\n-40 -120\n0\n")
+    with pytest.raises(MeasurementError, match="pairs"):
+        measure.ta_figures(tmp_path / "ta_c31.txt", 31)
+    with pytest.raises(MeasurementError, match="no TA intervals"):
+        measure.ta_figures(tmp_path / "absent.txt", 0)
