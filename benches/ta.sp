@@ -46,6 +46,12 @@ vhalf halfspan 0 {half_span_ps}
 .control
 save v(startp) v(startn) v(delp) v(outp) v(outn) v(halfspan)
 
+* FIT
+* Each code's intervals go to ta_cN.txt, and freta.measure fits tau and T_off
+* together: once with the input interval passed straight through the latches,
+* as each output is timed from its own start edge, and once to the bare law
+* (law_ figures). The window and span are checked on both pairs.
+
 * CODE 0
 alterparam bit0=0
 alterparam bit1=0

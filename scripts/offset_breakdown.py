@@ -2,6 +2,7 @@
 import argparse
 import csv
 import json
+import math
 import os
 import re
 import subprocess
@@ -32,7 +33,8 @@ GROUPS = {
     "delay_legs": {"freta_delay": r"XM[TSU]\d*"},
     "delay_ramp": {"freta_delay": r"XM[PN][12]|XCL"},
     "ta_reference": {"freta_ta": r"XMR[PN]\d|XCR[PN]"},
-    "ta_latch": {"freta_ta": r"x\d+|XC\d"},
+    "ta_latch": {"freta_ta": r"x[1-4]|XC\d"},
+    "ta_output": {"freta_ta": r"x([5-9]|10)"},
 }
 FIGURES = ["offset_c0_pct", "offset_c31_pct", "offset_pct", "span_c0_ps", "span_c31_ps"]
 
@@ -135,20 +137,21 @@ def simulate(folder, samples, jobs):
                "--corner", "tt", "-j", str(jobs), "--out", str(folder / "sim")]
     print("+", " ".join(command), flush=True)
     with (folder / "sim.log").open("w") as log:
-        done = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT)
-    return done.returncode
+        subprocess.run(command, stdout=log, stderr=subprocess.STDOUT)
 
 
 def sample_figures(folder):
-    """{sample: {figure: value}} read from every run log of the group."""
+    """{sample: {figure: value}} read from the post-processing log of every sample of the group."""
     found = {}
-    for log in sorted((folder / "sim" / "spec" / "offset").glob("*/run.log")):
+    runs = (folder / "sim" / "spec" / "offset").glob("*_sample_*")
+    for run in sorted(runs, key=lambda path: int(path.name.rsplit("_", 1)[1])):
         values = {}
-        for line in log.read_text(errors="replace").splitlines():
+        log = run / "post.log"
+        for line in (log.read_text(errors="replace").splitlines() if log.is_file() else []):
             match = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line)
             if match and match.group(1) in FIGURES:
                 values[match.group(1)] = float(match.group(2))
-        found[log.parent.name] = values
+        found[run.name] = values
     return found
 
 
@@ -180,10 +183,14 @@ def main():
 
     rows, failed = [], []
     for group in arguments.groups:
-        folder = prepare(group, cells, options)
-        if not arguments.report_only and simulate(folder, arguments.samples, arguments.jobs) != 0:
-            failed.append(group)
+        folder = WORK / group
+        # signoff sim exits non-zero when the offset row is missed, so a group
+        # fails only when a sample gave no figures
+        if not arguments.report_only:
+            simulate(prepare(group, cells, options), arguments.samples, arguments.jobs)
         found = sample_figures(folder)
+        if not found or any(len(values) < len(FIGURES) for values in found.values()):
+            failed.append(group)
         with (folder / "samples.csv").open("w", newline="") as output:
             writer = csv.writer(output)
             writer.writerow(["sample"] + FIGURES)
@@ -192,15 +199,16 @@ def main():
         rows.append(summarise(group, found))
 
     # SUMMARY
-    print(f"\n{'group':<10} {'n':>3} {'c0 mean':>8} {'c0 sigma':>9} {'c0 3sig':>8} {'c31 mean':>9} {'c31 sigma':>10} {'c31 3sig':>9}")
+    # sigma over the samples (n - 1), and the row's bound: mean +- 3 sigma of offset_pct
+    print(f"\n{'group':<14} {'n':>3} {'c0 sigma':>9} {'c0 3sigma':>10} {'c31 sigma':>10} {'c31 3sigma':>11} {'row bound':>10}")
     for row in rows:
-        cells_out = [f"{row.get(f'offset_c{code}_pct_{what}', float('nan')):.2f}"
-                     for code in (0, 31) for what in ("mean", "sigma", "3sigma")]
-        print(f"{row['group']:<10} {row['offset_c0_pct_n']:>3} " + " ".join(
-            f"{value:>{width}}" for value, width in zip(cells_out, (8, 9, 8, 9, 10, 9))))
+        values = [row.get(f"offset_c{code}_pct_{what}", math.nan) for code in (0, 31) for what in ("sigma", "3sigma")]
+        bound = abs(row.get("offset_pct_mean", math.nan)) + row.get("offset_pct_3sigma", math.nan)
+        print(f"{row['group']:<14} {row['offset_c0_pct_n']:>3} " + " ".join(
+            f"{value:>{width}.2f}" for value, width in zip(values + [bound], (9, 10, 10, 11, 10))), flush=True)
     (WORK / "summary.json").write_text(json.dumps(rows, indent=1))
     if failed:
-        print(f"error: signoff sim failed for {', '.join(failed)}; see build/offset_breakdown/GROUP/sim.log", file=sys.stderr)
+        print(f"error: samples without figures in {', '.join(failed)}; see build/offset_breakdown/GROUP/sim.log", file=sys.stderr)
         return 1
     return 0
 
