@@ -188,6 +188,9 @@ def main():
         # fails only when a sample gave no figures
         if not arguments.report_only:
             simulate(prepare(group, cells, options), arguments.samples, arguments.jobs)
+        elif not folder.is_dir():
+            failed.append(group)
+            continue
         found = sample_figures(folder)
         if not found or any(len(values) < len(FIGURES) for values in found.values()):
             failed.append(group)
