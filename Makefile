@@ -54,6 +54,11 @@ sweep32: all
 	signoff sim signoff/freta.toml sweep32 --corner $(CORNER) --out build/sweep32_$(CORNER)
 	cp build/sweep32_$(CORNER)/spec/sweep32/*/sweep32.csv results/sweep32_$(CORNER).csv
 
+# SAMPLER BENCH, generated from its device table
+.PHONY: sampler_bench
+sampler_bench:
+	$(PYTHON) scripts/make_sampler_bench.py benches/sampler.sp
+
 # OFFSET BREAKDOWN, outside CI: 30 samples at tt with one block group's mismatch at a time
 .PHONY: offset_breakdown
 offset_breakdown: all
