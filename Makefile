@@ -10,7 +10,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 RTL := rtl/freta_search.sv rtl/freta_search_cosim.sv
 
 .DELETE_ON_ERROR:
-.PHONY: all netlists rtl convert pytest signoff test sweep32 checker_mismatch offset_breakdown clean
+.PHONY: all netlists rtl convert pytest signoff test sweep32 checker_mismatch offset_breakdown sampler_bench clean
 
 all: build/python.stamp netlists rtl
 
@@ -74,6 +74,10 @@ checker_mismatch: all
 	cd build/mismatch && patch -p1 < ../../tests/cases/checker_mismatch.patch
 	$(MAKE) -C build/mismatch netlists rtl
 	cd build/mismatch && signoff sim signoff/freta.toml checker --corner ss_cold --out build/sim/checker_mismatch -j 1
+
+# SAMPLER BENCH, generated from its device table
+sampler_bench:
+	$(PYTHON) scripts/make_sampler_bench.py benches/sampler.sp
 
 # OFFSET BREAKDOWN, outside CI: 30 samples at tt with one block group's mismatch at a time
 offset_breakdown: all
