@@ -226,68 +226,66 @@ ven ensrc 0 pwl(0 0 8.000n 0 8.030n {vdd} 361.000n {vdd} 361.030n 0)
 virst irstsrc 0 pwl(0 {vdd} 36.100n {vdd} 36.130n 0 92.100n 0 92.130n {vdd} 96.100n {vdd}
 + 96.130n 0 152.100n 0 152.130n {vdd} 156.100n {vdd} 156.130n 0 356.100n 0
 + 356.130n {vdd} 361.000n {vdd} 361.030n 0)
-vaz azsrc 0 pwl(0 {vdd} 38.100n {vdd} 38.130n 0 92.100n 0 92.130n {vdd} 98.100n {vdd}
-+ 98.130n 0 152.100n 0 152.130n {vdd} 158.100n {vdd} 158.130n 0)
+vaz azsrc 0 pwl(0 {vdd} 40.100n {vdd} 40.130n 0 92.100n 0 92.130n {vdd} 100.100n {vdd}
++ 100.130n 0 152.100n 0 152.130n {vdd} 160.100n {vdd} 160.130n 0)
 vcmpclk cmpclksrc 0 pwl(0 0 90.100n 0 90.130n {vdd} 94.100n {vdd} 94.130n 0 150.100n 0
 + 150.130n {vdd} 154.100n {vdd} 154.130n 0 354.100n 0 354.130n {vdd} 358.100n {vdd}
 + 358.130n 0)
-vcms cmssrc 0 pwl(0 0 8.100n 0 8.130n {vdd} 10.100n {vdd} 10.130n 0 12.100n 0
-+ 12.130n {vdd} 14.100n {vdd} 14.130n 0 16.100n 0 16.130n {vdd} 18.100n {vdd}
-+ 18.130n 0 20.100n 0 20.130n {vdd} 22.100n {vdd} 22.130n 0 24.100n 0
-+ 24.130n {vdd} 26.100n {vdd} 26.130n 0 28.100n 0 28.130n {vdd} 30.100n {vdd}
-+ 30.130n 0 32.100n 0 32.130n {vdd} 34.100n {vdd} 34.130n 0 36.100n 0
-+ 36.130n {vdd} 38.100n {vdd} 38.130n 0 40.100n 0 40.130n {vdd} 42.100n {vdd}
-+ 42.130n 0 44.100n 0 44.130n {vdd} 46.100n {vdd} 46.130n 0 48.100n 0
-+ 48.130n {vdd} 50.100n {vdd} 50.130n 0 52.100n 0 52.130n {vdd} 54.100n {vdd}
-+ 54.130n 0 56.100n 0 56.130n {vdd} 58.100n {vdd} 58.130n 0 60.100n 0
-+ 60.130n {vdd} 62.100n {vdd} 62.130n 0 64.100n 0 64.130n {vdd} 66.100n {vdd}
-+ 66.130n 0 68.100n 0 68.130n {vdd} 70.100n {vdd} 70.130n 0 72.100n 0
-+ 72.130n {vdd} 74.100n {vdd} 74.130n 0 76.100n 0 76.130n {vdd} 78.100n {vdd}
-+ 78.130n 0 80.100n 0 80.130n {vdd} 82.100n {vdd} 82.130n 0 84.100n 0
-+ 84.130n {vdd} 86.100n {vdd} 86.130n 0 92.100n 0 92.130n {vdd} 94.100n {vdd}
-+ 94.130n 0 96.100n 0 96.130n {vdd} 98.100n {vdd} 98.130n 0 100.100n 0
-+ 100.130n {vdd} 102.100n {vdd} 102.130n 0 104.100n 0 104.130n {vdd} 106.100n {vdd}
-+ 106.130n 0 108.100n 0 108.130n {vdd} 110.100n {vdd} 110.130n 0 112.100n 0
-+ 112.130n {vdd} 114.100n {vdd} 114.130n 0 116.100n 0 116.130n {vdd} 118.100n {vdd}
-+ 118.130n 0 120.100n 0 120.130n {vdd} 122.100n {vdd} 122.130n 0 124.100n 0
-+ 124.130n {vdd} 126.100n {vdd} 126.130n 0 128.100n 0 128.130n {vdd} 130.100n {vdd}
-+ 130.130n 0 132.100n 0 132.130n {vdd} 134.100n {vdd} 134.130n 0 136.100n 0
-+ 136.130n {vdd} 138.100n {vdd} 138.130n 0 140.100n 0 140.130n {vdd} 142.100n {vdd}
-+ 142.130n 0 144.100n 0 144.130n {vdd} 146.100n {vdd} 146.130n 0 152.100n 0
-+ 152.130n {vdd} 154.100n {vdd} 154.130n 0 156.100n 0 156.130n {vdd} 158.100n {vdd}
-+ 158.130n 0 160.100n 0 160.130n {vdd} 162.100n {vdd} 162.130n 0 164.100n 0
-+ 164.130n {vdd} 166.100n {vdd} 166.130n 0 168.100n 0 168.130n {vdd} 170.100n {vdd}
-+ 170.130n 0 172.100n 0 172.130n {vdd} 174.100n {vdd} 174.130n 0 176.100n 0
-+ 176.130n {vdd} 178.100n {vdd} 178.130n 0 180.100n 0 180.130n {vdd} 182.100n {vdd}
-+ 182.130n 0 184.100n 0 184.130n {vdd} 186.100n {vdd} 186.130n 0 188.100n 0
-+ 188.130n {vdd} 190.100n {vdd} 190.130n 0 192.100n 0 192.130n {vdd} 194.100n {vdd}
-+ 194.130n 0 196.100n 0 196.130n {vdd} 198.100n {vdd} 198.130n 0 200.100n 0
-+ 200.130n {vdd} 202.100n {vdd} 202.130n 0 204.100n 0 204.130n {vdd} 206.100n {vdd}
-+ 206.130n 0 208.100n 0 208.130n {vdd} 210.100n {vdd} 210.130n 0 212.100n 0
-+ 212.130n {vdd} 214.100n {vdd} 214.130n 0 216.100n 0 216.130n {vdd} 218.100n {vdd}
-+ 218.130n 0 220.100n 0 220.130n {vdd} 222.100n {vdd} 222.130n 0 224.100n 0
-+ 224.130n {vdd} 226.100n {vdd} 226.130n 0 228.100n 0 228.130n {vdd} 230.100n {vdd}
-+ 230.130n 0 232.100n 0 232.130n {vdd} 234.100n {vdd} 234.130n 0 236.100n 0
-+ 236.130n {vdd} 238.100n {vdd} 238.130n 0 240.100n 0 240.130n {vdd} 242.100n {vdd}
-+ 242.130n 0 244.100n 0 244.130n {vdd} 246.100n {vdd} 246.130n 0 248.100n 0
-+ 248.130n {vdd} 250.100n {vdd} 250.130n 0 252.100n 0 252.130n {vdd} 254.100n {vdd}
-+ 254.130n 0 256.100n 0 256.130n {vdd} 258.100n {vdd} 258.130n 0 260.100n 0
-+ 260.130n {vdd} 262.100n {vdd} 262.130n 0 264.100n 0 264.130n {vdd} 266.100n {vdd}
-+ 266.130n 0 268.100n 0 268.130n {vdd} 270.100n {vdd} 270.130n 0 272.100n 0
-+ 272.130n {vdd} 274.100n {vdd} 274.130n 0 276.100n 0 276.130n {vdd} 278.100n {vdd}
-+ 278.130n 0 280.100n 0 280.130n {vdd} 282.100n {vdd} 282.130n 0 284.100n 0
-+ 284.130n {vdd} 286.100n {vdd} 286.130n 0 288.100n 0 288.130n {vdd} 290.100n {vdd}
-+ 290.130n 0 292.100n 0 292.130n {vdd} 294.100n {vdd} 294.130n 0 296.100n 0
-+ 296.130n {vdd} 298.100n {vdd} 298.130n 0 300.100n 0 300.130n {vdd} 302.100n {vdd}
-+ 302.130n 0 304.100n 0 304.130n {vdd} 306.100n {vdd} 306.130n 0 308.100n 0
-+ 308.130n {vdd} 310.100n {vdd} 310.130n 0 312.100n 0 312.130n {vdd} 314.100n {vdd}
-+ 314.130n 0 316.100n 0 316.130n {vdd} 318.100n {vdd} 318.130n 0 320.100n 0
-+ 320.130n {vdd} 322.100n {vdd} 322.130n 0 324.100n 0 324.130n {vdd} 326.100n {vdd}
-+ 326.130n 0 328.100n 0 328.130n {vdd} 330.100n {vdd} 330.130n 0 332.100n 0
-+ 332.130n {vdd} 334.100n {vdd} 334.130n 0 336.100n 0 336.130n {vdd} 338.100n {vdd}
-+ 338.130n 0 340.100n 0 340.130n {vdd} 342.100n {vdd} 342.130n 0 344.100n 0
-+ 344.130n {vdd} 346.100n {vdd} 346.130n 0 348.100n 0 348.130n {vdd} 350.100n {vdd}
-+ 350.130n 0 356.100n 0 356.130n {vdd} 358.100n {vdd} 358.130n 0)
+vcms cmssrc 0 pwl(0 0 6.100n 0 6.130n {vdd} 8.100n {vdd} 8.130n 0 10.100n 0
++ 10.130n {vdd} 12.100n {vdd} 12.130n 0 14.100n 0 14.130n {vdd} 16.100n {vdd}
++ 16.130n 0 18.100n 0 18.130n {vdd} 20.100n {vdd} 20.130n 0 22.100n 0
++ 22.130n {vdd} 24.100n {vdd} 24.130n 0 26.100n 0 26.130n {vdd} 28.100n {vdd}
++ 28.130n 0 30.100n 0 30.130n {vdd} 32.100n {vdd} 32.130n 0 34.100n 0
++ 34.130n {vdd} 36.100n {vdd} 36.130n 0 38.100n 0 38.130n {vdd} 40.100n {vdd}
++ 40.130n 0 42.100n 0 42.130n {vdd} 44.100n {vdd} 44.130n 0 46.100n 0
++ 46.130n {vdd} 48.100n {vdd} 48.130n 0 50.100n 0 50.130n {vdd} 52.100n {vdd}
++ 52.130n 0 54.100n 0 54.130n {vdd} 56.100n {vdd} 56.130n 0 58.100n 0
++ 58.130n {vdd} 60.100n {vdd} 60.130n 0 62.100n 0 62.130n {vdd} 64.100n {vdd}
++ 64.130n 0 66.100n 0 66.130n {vdd} 68.100n {vdd} 68.130n 0 70.100n 0
++ 70.130n {vdd} 72.100n {vdd} 72.130n 0 74.100n 0 74.130n {vdd} 76.100n {vdd}
++ 76.130n 0 78.100n 0 78.130n {vdd} 80.100n {vdd} 80.130n 0 82.100n 0
++ 82.130n {vdd} 84.100n {vdd} 84.130n 0 94.100n 0 94.130n {vdd} 96.100n {vdd}
++ 96.130n 0 98.100n 0 98.130n {vdd} 100.100n {vdd} 100.130n 0 102.100n 0
++ 102.130n {vdd} 104.100n {vdd} 104.130n 0 106.100n 0 106.130n {vdd} 108.100n {vdd}
++ 108.130n 0 110.100n 0 110.130n {vdd} 112.100n {vdd} 112.130n 0 114.100n 0
++ 114.130n {vdd} 116.100n {vdd} 116.130n 0 118.100n 0 118.130n {vdd} 120.100n {vdd}
++ 120.130n 0 122.100n 0 122.130n {vdd} 124.100n {vdd} 124.130n 0 126.100n 0
++ 126.130n {vdd} 128.100n {vdd} 128.130n 0 130.100n 0 130.130n {vdd} 132.100n {vdd}
++ 132.130n 0 134.100n 0 134.130n {vdd} 136.100n {vdd} 136.130n 0 138.100n 0
++ 138.130n {vdd} 140.100n {vdd} 140.130n 0 142.100n 0 142.130n {vdd} 144.100n {vdd}
++ 144.130n 0 154.100n 0 154.130n {vdd} 156.100n {vdd} 156.130n 0 158.100n 0
++ 158.130n {vdd} 160.100n {vdd} 160.130n 0 162.100n 0 162.130n {vdd} 164.100n {vdd}
++ 164.130n 0 166.100n 0 166.130n {vdd} 168.100n {vdd} 168.130n 0 170.100n 0
++ 170.130n {vdd} 172.100n {vdd} 172.130n 0 174.100n 0 174.130n {vdd} 176.100n {vdd}
++ 176.130n 0 178.100n 0 178.130n {vdd} 180.100n {vdd} 180.130n 0 182.100n 0
++ 182.130n {vdd} 184.100n {vdd} 184.130n 0 186.100n 0 186.130n {vdd} 188.100n {vdd}
++ 188.130n 0 190.100n 0 190.130n {vdd} 192.100n {vdd} 192.130n 0 194.100n 0
++ 194.130n {vdd} 196.100n {vdd} 196.130n 0 198.100n 0 198.130n {vdd} 200.100n {vdd}
++ 200.130n 0 202.100n 0 202.130n {vdd} 204.100n {vdd} 204.130n 0 206.100n 0
++ 206.130n {vdd} 208.100n {vdd} 208.130n 0 210.100n 0 210.130n {vdd} 212.100n {vdd}
++ 212.130n 0 214.100n 0 214.130n {vdd} 216.100n {vdd} 216.130n 0 218.100n 0
++ 218.130n {vdd} 220.100n {vdd} 220.130n 0 222.100n 0 222.130n {vdd} 224.100n {vdd}
++ 224.130n 0 226.100n 0 226.130n {vdd} 228.100n {vdd} 228.130n 0 230.100n 0
++ 230.130n {vdd} 232.100n {vdd} 232.130n 0 234.100n 0 234.130n {vdd} 236.100n {vdd}
++ 236.130n 0 238.100n 0 238.130n {vdd} 240.100n {vdd} 240.130n 0 242.100n 0
++ 242.130n {vdd} 244.100n {vdd} 244.130n 0 246.100n 0 246.130n {vdd} 248.100n {vdd}
++ 248.130n 0 250.100n 0 250.130n {vdd} 252.100n {vdd} 252.130n 0 254.100n 0
++ 254.130n {vdd} 256.100n {vdd} 256.130n 0 258.100n 0 258.130n {vdd} 260.100n {vdd}
++ 260.130n 0 262.100n 0 262.130n {vdd} 264.100n {vdd} 264.130n 0 266.100n 0
++ 266.130n {vdd} 268.100n {vdd} 268.130n 0 270.100n 0 270.130n {vdd} 272.100n {vdd}
++ 272.130n 0 274.100n 0 274.130n {vdd} 276.100n {vdd} 276.130n 0 278.100n 0
++ 278.130n {vdd} 280.100n {vdd} 280.130n 0 282.100n 0 282.130n {vdd} 284.100n {vdd}
++ 284.130n 0 286.100n 0 286.130n {vdd} 288.100n {vdd} 288.130n 0 290.100n 0
++ 290.130n {vdd} 292.100n {vdd} 292.130n 0 294.100n 0 294.130n {vdd} 296.100n {vdd}
++ 296.130n 0 298.100n 0 298.130n {vdd} 300.100n {vdd} 300.130n 0 302.100n 0
++ 302.130n {vdd} 304.100n {vdd} 304.130n 0 306.100n 0 306.130n {vdd} 308.100n {vdd}
++ 308.130n 0 310.100n 0 310.130n {vdd} 312.100n {vdd} 312.130n 0 314.100n 0
++ 314.130n {vdd} 316.100n {vdd} 316.130n 0 318.100n 0 318.130n {vdd} 320.100n {vdd}
++ 320.130n 0 322.100n 0 322.130n {vdd} 324.100n {vdd} 324.130n 0 326.100n 0
++ 326.130n {vdd} 328.100n {vdd} 328.130n 0 330.100n 0 330.130n {vdd} 332.100n {vdd}
++ 332.130n 0 334.100n 0 334.130n {vdd} 336.100n {vdd} 336.130n 0 338.100n 0
++ 338.130n {vdd} 340.100n {vdd} 340.130n 0 342.100n 0 342.130n {vdd} 344.100n {vdd}
++ 344.130n 0 346.100n 0 346.130n {vdd} 348.100n {vdd} 348.130n 0)
 vorient orientsrc 0 pwl(0 0 42.100n 0 42.130n {vdd} 50.100n {vdd} 50.130n 0 66.100n 0
 + 66.130n {vdd} 82.100n {vdd} 82.130n 0 102.100n 0 102.130n {vdd} 110.100n {vdd}
 + 110.130n 0 126.100n 0 126.130n {vdd} 142.100n {vdd} 142.130n 0 162.100n 0
@@ -372,26 +370,26 @@ cdec dec 0 3f
 .control
 save v(vdd) v(pstep) v(plate) v(pa) v(pb) v(dec) v(ref) v(outp) v(outn) v(xinteg.spp0) v(xinteg.snp0) v(xinteg.vd)
 tran 5p 361.0n uic
-meas tran sa_b find v(pa) at=38.000n
-meas tran sb_b find v(pb) at=38.000n
+meas tran sa_b find v(pa) at=39.950n
+meas tran sb_b find v(pb) at=39.950n
 meas tran va_b find v(pa) at=90.000n
 meas tran vb_b find v(pb) at=90.000n
 meas tran dec_b find v(dec) at=91.900n
-meas tran sa_c find v(pa) at=98.000n
-meas tran sb_c find v(pb) at=98.000n
+meas tran sa_c find v(pa) at=99.950n
+meas tran sb_c find v(pb) at=99.950n
 meas tran va_c find v(pa) at=150.000n
 meas tran vb_c find v(pb) at=150.000n
 meas tran dec_c find v(dec) at=151.900n
-meas tran sa_d find v(pa) at=158.000n
-meas tran sb_d find v(pb) at=158.000n
+meas tran sa_d find v(pa) at=159.950n
+meas tran sb_d find v(pb) at=159.950n
 meas tran va_d find v(pa) at=354.000n
 meas tran vb_d find v(pb) at=354.000n
 meas tran dec_d find v(dec) at=355.900n
 meas tran vddv find v(vdd) at=100n
 meas tran step_ps find v(pstep) at=100n
 meas tran tlate_ns find v(plate) at=100n
-meas tran sp_max max v(xinteg.spp0) from=152.0n to=352.0n
-meas tran sn_min min v(xinteg.snp0) from=152.0n to=352.0n
+meas tran sp_max max v(xinteg.spp0) from=152.0n to=354.0n
+meas tran sn_min min v(xinteg.snp0) from=152.0n to=354.0n
 meas tran vd_end find v(xinteg.vd) at=354.000n
 meas tran ref_rise when v(ref)=0.6 rise=1 td=161.0n
 * The comparator's offset cancellation ends with the plates released, so it reads the change of

@@ -23,13 +23,13 @@ xdut vdd 0 vdd inp inn clk az dec freta_strongarm
 
 .control
 save v(dec) v(clk)
-let lo = -3e-3
-let hi = 3e-3
+let lo = -10e-3
+let hi = 10e-3
 let mid = 0
 let n = 0
 
 * BISECTION ON THE INPUT, DEC = 1 MEANS INP ABOVE INN PLUS OFFSET
-while n < 12
+while n < 14
   let mid = (lo + hi) / 2
   alterparam vin = $&mid
   reset

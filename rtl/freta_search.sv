@@ -43,7 +43,7 @@ module freta_search (
     endcase
   endfunction
 
-  typedef enum logic [2:0] {SYNC, RESET1, RESET2, CONVERT, COMPARE} state_t;
+  typedef enum logic [2:0] {SYNC, RESET1, RESET2, CONVERT, COMPARE, FINAL} state_t;
 
   // RESET SYNCHRONISER
   logic [1:0] rst_pipe;
@@ -67,11 +67,15 @@ module freta_search (
     else                 clamp = value[5:0];
   endfunction
 
+  // The comparator is strobed at the end of COMPARE and read half a cycle later, so a decision
+  // is applied at the end of the next RESET1, or of FINAL after the last one. The first decision
+  // has no RESET1, which keeps DONE at 140 cycles.
+  logic dec_held;
   logic [5:0] decided;
   always_comb begin
     if (decision == 3'(LAST))
-      decided = dec ? trial : clamp($signed({1'b0, trial}) - 7'sd1);
-    else if (dec)
+      decided = dec_held ? trial : clamp($signed({1'b0, trial}) - 7'sd1);
+    else if (dec_held)
       decided = clamp($signed({1'b0, trial}) + $signed({2'b00, step_of(decision)}));
     else
       decided = clamp($signed({1'b0, trial}) - $signed({2'b00, step_of(decision)}));
@@ -87,9 +91,12 @@ module freta_search (
     end else if (!finished) begin
       case (state)
         SYNC:
-          if (rst_pipe[1]) state <= RESET1;
-        RESET1:
-          state <= RESET2;
+          if (rst_pipe[1]) state <= RESET2;
+        RESET1: begin
+          trial    <= decided;
+          decision <= decision + 3'd1;
+          state    <= RESET2;
+        end
         RESET2: begin
           state      <= CONVERT;
           conversion <= '0;
@@ -98,13 +105,12 @@ module freta_search (
           conversion <= conversion + 6'd1;
           if (last_conversion) state <= COMPARE;
         end
-        COMPARE: begin
-          trial <= decided;
-          if (decision == 3'(LAST)) finished <= 1'b1;
-          else begin
-            decision <= decision + 3'd1;
-            state    <= RESET1;
-          end
+        COMPARE:
+          if (decision == 3'(LAST)) state <= FINAL;
+          else                      state <= RESET1;
+        FINAL: begin
+          trial    <= decided;
+          finished <= 1'b1;
         end
         default: state <= SYNC;
       endcase
@@ -161,12 +167,12 @@ module freta_search (
   assign cal  = active;
   // The plates are released a cycle before the first conversion, so that the comparator's offset
   // cancellation, which ends in the middle of RESET2, stores their start difference too.
-  assign irst = !(active && state != SYNC && state != RESET1);
-  assign cms  = active && clk && state != COMPARE;
+  assign cms = active && clk && (state == SYNC || state == RESET2 || state == CONVERT);
 
-  // Bridge controls change in the middle of a cycle, between the last REF edge and the next
-  // output edges at every corner, so they are registered on the falling clock edge.
-  always_ff @(negedge clk or negedge rst_n)
+  // A conversion samples its tap in the cycle after the tap is registered, and its output edges
+  // and REF come in the cycle after that, at every corner. So the bridge controls follow the tap
+  // by one cycle, and the comparator is strobed a cycle after the last conversion.
+  always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       unit_n <= 3'b111;
       orient <= 1'b0;
@@ -175,6 +181,20 @@ module freta_search (
       unit_n <= converting ? ~block_unit(4'(conversion % 6'd12)) : 3'b111;
       if (converting) orient <= orient_for(conversion);
       cmpclk <= active && state == COMPARE;
+    end
+
+  // The decision is read, and the plates reset and the offset stored, from the falling edge, after
+  // the strobe has resolved. The offset storage ends two cycles after the plates are released,
+  // so it holds their start difference.
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) begin
+      dec_held <= 1'b0;
+      irst     <= 1'b1;
+      az       <= 1'b1;
+    end else begin
+      if (state == RESET1 || state == FINAL) dec_held <= dec;
+      irst <= !(active && (state == RESET2 || state == CONVERT || state == COMPARE));
+      az   <= active && (state == SYNC || state == RESET1 || state == RESET2);
     end
 
   // The tap selection is registered from the next state, so that it is glitch-free when the
@@ -191,14 +211,5 @@ module freta_search (
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) tapsel <= 4'b0000;
     else        tapsel <= tap_next;
-
-  // Offset cancellation runs from the start of RESET1 to the middle of RESET2.
-  wire  zeroing = active && (state == SYNC || state == RESET1);
-  logic zeroing_held;
-  always_ff @(negedge clk or negedge rst_n)
-    if (!rst_n) zeroing_held <= 1'b0;
-    else        zeroing_held <= zeroing;
-
-  assign az = zeroing || zeroing_held;
 
 endmodule

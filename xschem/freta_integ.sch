@@ -28,29 +28,29 @@ T {0.4 pF plate} -60 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 320 0 0 0 {name=CPB model=cap_cmim w=16.33e-6 l=16.33e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l3 lab=PB}
 C {lab_pin.sym} 320 30 0 0 {name=l4 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 640 0 0 0 {name=CXA model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 640 0 0 0 {name=CXA model=cap_cmim w=11.55e-6 l=11.55e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 640 -30 0 0 {name=l5 lab=PA}
 C {lab_pin.sym} 640 30 0 0 {name=l6 lab=K}
-T {0.1 pF, senses and moves the common mode} 580 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 960 0 0 0 {name=CXB model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
+T {0.2 pF, senses and moves the common mode} 580 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 960 0 0 0 {name=CXB model=cap_cmim w=11.55e-6 l=11.55e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 960 -30 0 0 {name=l7 lab=PB}
 C {lab_pin.sym} 960 30 0 0 {name=l8 lab=K}
-C {sg13g2_pr/cap_cmim.sym} 1280 0 0 0 {name=CC model=cap_cmim w=14.1e-6 l=14.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1280 0 0 0 {name=CC model=cap_cmim w=13.4e-6 l=13.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1280 -30 0 0 {name=l9 lab=J}
 C {lab_pin.sym} 1280 30 0 0 {name=l10 lab=VSS}
-T {0.3 pF, carries VD to K every cycle} 1220 50 0 0 0.2 0.2 {}
-C {nmos_lv.sym} 1600 0 0 0 {name=MJV w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X}
+T {0.27 pF, carries VD to K every cycle} 1220 50 0 0 0.2 0.2 {}
+C {nmos_lv.sym} 1600 0 0 0 {name=MJV w=4u l=0.13u ng=2 m=1 ad=0.76p as=1.36p pd=4.76u ps=9.36u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 0 {name=l11 lab=J}
 C {lab_pin.sym} 1620 30 0 0 {name=l12 lab=VD}
 C {lab_pin.sym} 1580 0 0 0 {name=l13 lab=CMSB}
 C {lab_pin.sym} 1620 0 0 0 {name=l14 lab=VSS}
 T {J to VD while CMS is low} 1540 50 0 0 0.2 0.2 {}
-C {nmos_lv.sym} 1920 0 0 0 {name=MJK w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X}
+C {nmos_lv.sym} 1920 0 0 0 {name=MJK w=4u l=0.13u ng=2 m=1 ad=0.76p as=1.36p pd=4.76u ps=9.36u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1940 -30 0 0 {name=l15 lab=K}
 C {lab_pin.sym} 1940 30 0 0 {name=l16 lab=J}
 C {lab_pin.sym} 1900 0 0 0 {name=l17 lab=CMS}
 C {lab_pin.sym} 1940 0 0 0 {name=l18 lab=VSS}
-T {J to K while CMS is high} 1860 50 0 0 0.2 0.2 {}
+T {J to K while CMS is high; 4u to settle within 2 ns at ss_cold} 1860 50 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 2240 0 0 0 {name=x7 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 2200 0 0 0 {name=l19 lab=CMS}
 C {lab_pin.sym} 2280 0 0 0 {name=l20 lab=CMSB}
@@ -66,24 +66,24 @@ C {lab_pin.sym} 340 230 0 0 {name=l25 lab=PB}
 C {lab_pin.sym} 340 290 0 0 {name=l26 lab=PA}
 C {lab_pin.sym} 300 260 0 0 {name=l27 lab=IRSTB}
 C {lab_pin.sym} 340 260 0 0 {name=l28 lab=VDD}
-C {nmos_lv.sym} 640 260 0 0 {name=MRAN w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {nmos_lv.sym} 640 260 0 0 {name=MRAN w=4u l=0.13u ng=2 m=1 ad=0.76p as=1.36p pd=4.76u ps=9.36u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 230 0 0 {name=l29 lab=PA}
 C {lab_pin.sym} 660 290 0 0 {name=l30 lab=VD}
 C {lab_pin.sym} 620 260 0 0 {name=l31 lab=IRST}
 C {lab_pin.sym} 660 260 0 0 {name=l32 lab=VSS}
-T {and taken to VD} 580 310 0 0 0.2 0.2 {}
-C {pmos_lv.sym} 960 260 0 0 {name=MRAP w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_pmos spiceprefix=X}
+T {and taken to VD, 8 kohm at ss_cold} 580 310 0 0 0.2 0.2 {}
+C {pmos_lv.sym} 960 260 0 0 {name=MRAP w=4u l=0.13u ng=2 m=1 ad=0.76p as=1.36p pd=4.76u ps=9.36u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 230 0 0 {name=l33 lab=VD}
 C {lab_pin.sym} 980 290 0 0 {name=l34 lab=PA}
 C {lab_pin.sym} 940 260 0 0 {name=l35 lab=IRSTB}
 C {lab_pin.sym} 980 260 0 0 {name=l36 lab=VDD}
-C {nmos_lv.sym} 1280 260 0 0 {name=MRBN w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {nmos_lv.sym} 1280 260 0 0 {name=MRBN w=4u l=0.13u ng=2 m=1 ad=0.76p as=1.36p pd=4.76u ps=9.36u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 230 0 0 {name=l37 lab=PB}
 C {lab_pin.sym} 1300 290 0 0 {name=l38 lab=VD}
 C {lab_pin.sym} 1260 260 0 0 {name=l39 lab=IRST}
 C {lab_pin.sym} 1300 260 0 0 {name=l40 lab=VSS}
 T {PB loaded as PA} 1220 310 0 0 0.2 0.2 {}
-C {pmos_lv.sym} 1600 260 0 0 {name=MRBP w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_pmos spiceprefix=X}
+C {pmos_lv.sym} 1600 260 0 0 {name=MRBP w=4u l=0.13u ng=2 m=1 ad=0.76p as=1.36p pd=4.76u ps=9.36u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 230 0 0 {name=l41 lab=VD}
 C {lab_pin.sym} 1620 290 0 0 {name=l42 lab=PB}
 C {lab_pin.sym} 1580 260 0 0 {name=l43 lab=IRSTB}
@@ -227,7 +227,7 @@ C {lab_pin.sym} 1620 1850 0 0 {name=l133 lab=VD}
 C {lab_pin.sym} 1580 1820 0 0 {name=l134 lab=WP0}
 C {lab_pin.sym} 1620 1820 0 0 {name=l135 lab=VDD}
 T {or into VD} 1540 1870 0 0 0.2 0.2 {}
-C {nmos_lv.sym} 1920 1820 0 0 {name=MSNKP0 w=2.25u l=0.5u ng=1 m=1 ad=0.765p as=0.765p pd=5.18u ps=5.18u model=sg13_lv_nmos spiceprefix=X}
+C {nmos_lv.sym} 1920 1820 0 0 {name=MSNKP0 w=2.4u l=0.5u ng=1 m=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1940 1790 0 0 {name=l136 lab=SNP0}
 C {lab_pin.sym} 1940 1850 0 0 {name=l137 lab=VSS}
 C {lab_pin.sym} 1900 1820 0 0 {name=l138 lab=VBNI}
@@ -277,7 +277,7 @@ C {lab_pin.sym} 1620 2310 0 0 {name=l169 lab=TPN0}
 C {lab_pin.sym} 1620 2370 0 0 {name=l170 lab=VD}
 C {lab_pin.sym} 1580 2340 0 0 {name=l171 lab=WN0}
 C {lab_pin.sym} 1620 2340 0 0 {name=l172 lab=VDD}
-C {nmos_lv.sym} 1920 2340 0 0 {name=MSNKN0 w=2.25u l=0.5u ng=1 m=1 ad=0.765p as=0.765p pd=5.18u ps=5.18u model=sg13_lv_nmos spiceprefix=X}
+C {nmos_lv.sym} 1920 2340 0 0 {name=MSNKN0 w=2.4u l=0.5u ng=1 m=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1940 2310 0 0 {name=l173 lab=SNN0}
 C {lab_pin.sym} 1940 2370 0 0 {name=l174 lab=VSS}
 C {lab_pin.sym} 1900 2340 0 0 {name=l175 lab=VBNI}
@@ -325,7 +325,7 @@ C {lab_pin.sym} 1620 2830 0 0 {name=l206 lab=TPP1}
 C {lab_pin.sym} 1620 2890 0 0 {name=l207 lab=VD}
 C {lab_pin.sym} 1580 2860 0 0 {name=l208 lab=WP1}
 C {lab_pin.sym} 1620 2860 0 0 {name=l209 lab=VDD}
-C {nmos_lv.sym} 1920 2860 0 0 {name=MSNKP1 w=2.25u l=0.5u ng=1 m=1 ad=0.765p as=0.765p pd=5.18u ps=5.18u model=sg13_lv_nmos spiceprefix=X}
+C {nmos_lv.sym} 1920 2860 0 0 {name=MSNKP1 w=2.4u l=0.5u ng=1 m=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1940 2830 0 0 {name=l210 lab=SNP1}
 C {lab_pin.sym} 1940 2890 0 0 {name=l211 lab=VSS}
 C {lab_pin.sym} 1900 2860 0 0 {name=l212 lab=VBNI}
@@ -373,7 +373,7 @@ C {lab_pin.sym} 1620 3350 0 0 {name=l243 lab=TPN1}
 C {lab_pin.sym} 1620 3410 0 0 {name=l244 lab=VD}
 C {lab_pin.sym} 1580 3380 0 0 {name=l245 lab=WN1}
 C {lab_pin.sym} 1620 3380 0 0 {name=l246 lab=VDD}
-C {nmos_lv.sym} 1920 3380 0 0 {name=MSNKN1 w=2.25u l=0.5u ng=1 m=1 ad=0.765p as=0.765p pd=5.18u ps=5.18u model=sg13_lv_nmos spiceprefix=X}
+C {nmos_lv.sym} 1920 3380 0 0 {name=MSNKN1 w=2.4u l=0.5u ng=1 m=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1940 3350 0 0 {name=l247 lab=SNN1}
 C {lab_pin.sym} 1940 3410 0 0 {name=l248 lab=VSS}
 C {lab_pin.sym} 1900 3380 0 0 {name=l249 lab=VBNI}
@@ -421,7 +421,7 @@ C {lab_pin.sym} 1620 3870 0 0 {name=l280 lab=TPP2}
 C {lab_pin.sym} 1620 3930 0 0 {name=l281 lab=VD}
 C {lab_pin.sym} 1580 3900 0 0 {name=l282 lab=WP2}
 C {lab_pin.sym} 1620 3900 0 0 {name=l283 lab=VDD}
-C {nmos_lv.sym} 1920 3900 0 0 {name=MSNKP2 w=2.25u l=0.5u ng=1 m=1 ad=0.765p as=0.765p pd=5.18u ps=5.18u model=sg13_lv_nmos spiceprefix=X}
+C {nmos_lv.sym} 1920 3900 0 0 {name=MSNKP2 w=2.4u l=0.5u ng=1 m=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1940 3870 0 0 {name=l284 lab=SNP2}
 C {lab_pin.sym} 1940 3930 0 0 {name=l285 lab=VSS}
 C {lab_pin.sym} 1900 3900 0 0 {name=l286 lab=VBNI}
@@ -469,7 +469,7 @@ C {lab_pin.sym} 1620 4390 0 0 {name=l317 lab=TPN2}
 C {lab_pin.sym} 1620 4450 0 0 {name=l318 lab=VD}
 C {lab_pin.sym} 1580 4420 0 0 {name=l319 lab=WN2}
 C {lab_pin.sym} 1620 4420 0 0 {name=l320 lab=VDD}
-C {nmos_lv.sym} 1920 4420 0 0 {name=MSNKN2 w=2.25u l=0.5u ng=1 m=1 ad=0.765p as=0.765p pd=5.18u ps=5.18u model=sg13_lv_nmos spiceprefix=X}
+C {nmos_lv.sym} 1920 4420 0 0 {name=MSNKN2 w=2.4u l=0.5u ng=1 m=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1940 4390 0 0 {name=l321 lab=SNN2}
 C {lab_pin.sym} 1940 4450 0 0 {name=l322 lab=VSS}
 C {lab_pin.sym} 1900 4420 0 0 {name=l323 lab=VBNI}
