@@ -227,12 +227,12 @@ C {lab_pin.sym} 1620 1850 0 0 {name=l133 lab=VD}
 C {lab_pin.sym} 1580 1820 0 0 {name=l134 lab=WP0}
 C {lab_pin.sym} 1620 1820 0 0 {name=l135 lab=VDD}
 T {or into VD} 1540 1870 0 0 0.2 0.2 {}
-C {nmos_lv.sym} 1920 1820 0 0 {name=MSNKP0 w=2.4u l=0.5u ng=1 m=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u model=sg13_lv_nmos spiceprefix=X}
+C {nmos_lv.sym} 1920 1820 0 0 {name=MSNKP0 w=2.52u l=0.5u ng=1 m=1 ad=0.8568p as=0.8568p pd=5.72u ps=5.72u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1940 1790 0 0 {name=l136 lab=SNP0}
 C {lab_pin.sym} 1940 1850 0 0 {name=l137 lab=VSS}
 C {lab_pin.sym} 1900 1820 0 0 {name=l138 lab=VBNI}
 C {lab_pin.sym} 1940 1820 0 0 {name=l139 lab=VSS}
-T {sized to the source at tt} 1860 1870 0 0 0.2 0.2 {}
+T {about the mirror ratio; smaller sinks let the plates drift up at ss_cold} 1860 1870 0 0 0.2 0.2 {}
 C {nmos_lv.sym} 2240 1820 0 0 {name=MCNP0 w=4u l=0.25u ng=2 m=1 ad=0.76p as=1.36p pd=4.76u ps=9.36u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2260 1790 0 0 {name=l140 lab=TNP0}
 C {lab_pin.sym} 2260 1850 0 0 {name=l141 lab=SNP0}
@@ -277,7 +277,7 @@ C {lab_pin.sym} 1620 2310 0 0 {name=l169 lab=TPN0}
 C {lab_pin.sym} 1620 2370 0 0 {name=l170 lab=VD}
 C {lab_pin.sym} 1580 2340 0 0 {name=l171 lab=WN0}
 C {lab_pin.sym} 1620 2340 0 0 {name=l172 lab=VDD}
-C {nmos_lv.sym} 1920 2340 0 0 {name=MSNKN0 w=2.4u l=0.5u ng=1 m=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u model=sg13_lv_nmos spiceprefix=X}
+C {nmos_lv.sym} 1920 2340 0 0 {name=MSNKN0 w=2.52u l=0.5u ng=1 m=1 ad=0.8568p as=0.8568p pd=5.72u ps=5.72u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1940 2310 0 0 {name=l173 lab=SNN0}
 C {lab_pin.sym} 1940 2370 0 0 {name=l174 lab=VSS}
 C {lab_pin.sym} 1900 2340 0 0 {name=l175 lab=VBNI}
@@ -325,7 +325,7 @@ C {lab_pin.sym} 1620 2830 0 0 {name=l206 lab=TPP1}
 C {lab_pin.sym} 1620 2890 0 0 {name=l207 lab=VD}
 C {lab_pin.sym} 1580 2860 0 0 {name=l208 lab=WP1}
 C {lab_pin.sym} 1620 2860 0 0 {name=l209 lab=VDD}
-C {nmos_lv.sym} 1920 2860 0 0 {name=MSNKP1 w=2.4u l=0.5u ng=1 m=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u model=sg13_lv_nmos spiceprefix=X}
+C {nmos_lv.sym} 1920 2860 0 0 {name=MSNKP1 w=2.52u l=0.5u ng=1 m=1 ad=0.8568p as=0.8568p pd=5.72u ps=5.72u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1940 2830 0 0 {name=l210 lab=SNP1}
 C {lab_pin.sym} 1940 2890 0 0 {name=l211 lab=VSS}
 C {lab_pin.sym} 1900 2860 0 0 {name=l212 lab=VBNI}
@@ -373,7 +373,7 @@ C {lab_pin.sym} 1620 3350 0 0 {name=l243 lab=TPN1}
 C {lab_pin.sym} 1620 3410 0 0 {name=l244 lab=VD}
 C {lab_pin.sym} 1580 3380 0 0 {name=l245 lab=WN1}
 C {lab_pin.sym} 1620 3380 0 0 {name=l246 lab=VDD}
-C {nmos_lv.sym} 1920 3380 0 0 {name=MSNKN1 w=2.4u l=0.5u ng=1 m=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u model=sg13_lv_nmos spiceprefix=X}
+C {nmos_lv.sym} 1920 3380 0 0 {name=MSNKN1 w=2.52u l=0.5u ng=1 m=1 ad=0.8568p as=0.8568p pd=5.72u ps=5.72u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1940 3350 0 0 {name=l247 lab=SNN1}
 C {lab_pin.sym} 1940 3410 0 0 {name=l248 lab=VSS}
 C {lab_pin.sym} 1900 3380 0 0 {name=l249 lab=VBNI}
@@ -421,7 +421,7 @@ C {lab_pin.sym} 1620 3870 0 0 {name=l280 lab=TPP2}
 C {lab_pin.sym} 1620 3930 0 0 {name=l281 lab=VD}
 C {lab_pin.sym} 1580 3900 0 0 {name=l282 lab=WP2}
 C {lab_pin.sym} 1620 3900 0 0 {name=l283 lab=VDD}
-C {nmos_lv.sym} 1920 3900 0 0 {name=MSNKP2 w=2.4u l=0.5u ng=1 m=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u model=sg13_lv_nmos spiceprefix=X}
+C {nmos_lv.sym} 1920 3900 0 0 {name=MSNKP2 w=2.52u l=0.5u ng=1 m=1 ad=0.8568p as=0.8568p pd=5.72u ps=5.72u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1940 3870 0 0 {name=l284 lab=SNP2}
 C {lab_pin.sym} 1940 3930 0 0 {name=l285 lab=VSS}
 C {lab_pin.sym} 1900 3900 0 0 {name=l286 lab=VBNI}
@@ -469,7 +469,7 @@ C {lab_pin.sym} 1620 4390 0 0 {name=l317 lab=TPN2}
 C {lab_pin.sym} 1620 4450 0 0 {name=l318 lab=VD}
 C {lab_pin.sym} 1580 4420 0 0 {name=l319 lab=WN2}
 C {lab_pin.sym} 1620 4420 0 0 {name=l320 lab=VDD}
-C {nmos_lv.sym} 1920 4420 0 0 {name=MSNKN2 w=2.4u l=0.5u ng=1 m=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u model=sg13_lv_nmos spiceprefix=X}
+C {nmos_lv.sym} 1920 4420 0 0 {name=MSNKN2 w=2.52u l=0.5u ng=1 m=1 ad=0.8568p as=0.8568p pd=5.72u ps=5.72u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1940 4390 0 0 {name=l321 lab=SNN2}
 C {lab_pin.sym} 1940 4450 0 0 {name=l322 lab=VSS}
 C {lab_pin.sym} 1900 4420 0 0 {name=l323 lab=VBNI}
