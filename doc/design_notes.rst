@@ -162,10 +162,29 @@ Fold at +FS in the conversion bench
 
 Simulation cost of the whole circuit
    The first whole-circuit cut had about 610 MOS, and an 88 ns conversion run took 8 to 10 CPU
-   minutes, so the calibrate bench would have needed over an hour per corner. The clock generator,
-   tap switches, delay lines, TA and checker were rebuilt with custom gates and fewer devices
-   (535 MOS). Loosening reltol to 1e-3, raising trtol or using trapezoidal integration each changed
-   the number of time points by 10 % or less, so they were not kept.
+   minutes. The clock generator, tap switches, delay lines, TA and checker were rebuilt with fewer
+   devices (531 MOS). The calibrate bench still misses its budget of 25 CPU minutes per corner (35
+   in the revised plan). These attempts are recorded, each on the convert bench at tt (118 ns, the
+   whole circuit with the search logic) unless it says otherwise:
+
+   - Tolerances. Loosening reltol to 1e-3, raising trtol or using trapezoidal integration each
+     changed the number of time points by 10 % or less. Raising the largest step from 5 ps to 40 ps
+     saved 11 % of CPU (5.8 to 5.2 minutes on the 88 ns deck) but moved single output times by up
+     to 0.76 ps, more than a code step of the checker's signal, so it was not kept. KLU in place of
+     the default sparse solver gave the same times to the printed digit and no saving (9.1 against
+     7.7 CPU minutes, on a busier machine).
+   - Shorter runs. The calibration run now stops about 0.7 ns after DONE rises (141 cycles after
+     release), instead of running 160 cycles, and the calibrate bench no longer sweeps the reset
+     code, whose curve the convert bench gives.
+   - Leaner sweeps. The sweep at the chosen code and ``make sweep32`` simulate the core with the
+     checker's ladder and tap switches idle on C_S, the clock generator and the bias (331 MOS), with
+     no logic, integrator or comparator. One such sweep takes about 4.7 CPU minutes against 7.7 for
+     the whole circuit.
+
+   With these, calibrate at ss_cold took 45.4 CPU minutes with the first checker (``signoff sim
+   signoff/freta.toml calibrate --corner ss_cold``), about 40 of them for the 148 cycles of
+   calibration. The time points follow the edges of the core and checker, about 900 per cycle, so
+   the remaining lever is the number of devices that switch every cycle.
 
 Search logic clocked twice per cycle in ngspice
    The first adc_bridge had a band between its low and high thresholds, so every clock edge went
