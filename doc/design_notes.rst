@@ -237,14 +237,83 @@ A hung ngspice run at ff_hot
    bench, long before the bench's time-out.
 
 Offset far above its row
-   The 30-sample offset run gives a sigma of 25.6 % of span, against 8 % at 3 sigma. Both delay
-   lines now carry a long starved delay less a reference delay, so a few percent of mismatch in
-   either is tens of ps at the TA's input, and the NOR knee moves with its threshold. Neither was
-   sized for matching in this cut.
+   The 30-sample offset run gives a sigma of 25.6 % of span, against 8 % at 3 sigma. We broke it
+   down with ``make offset_breakdown`` (``scripts/offset_breakdown.py``), which runs the same 30
+   samples on a copy of the netlists with mm_ok=0 on every MOS, MIM capacitor and resistor outside
+   one block group. Kit standard cells inside a quiet leaf are replaced by quiet copies. All at tt,
+   schematic:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Group with mismatch
+        - Samples
+        - Sigma at code 0
+        - Sigma at code 31
+      * - Samplers and discharges
+        - 30
+        - 5.77 %
+        - 5.32 %
+      * - Delay lines and bias
+        - 30
+        - 1.80 %
+        - 1.57 %
+      * - TA
+        - 30
+        - 20.2 %
+        - 12.8 %
+      * - TA latches and their load capacitors
+        - 15
+        - 22.0 %
+        - 14.0 %
+      * - TA reference chains
+        - 10
+        - 1.38 %
+        - 0.99 %
+      * - TA output buffers and dummies
+        - 10
+        - 3.12 %
+        - 1.34 %
+      * - All
+        - 30
+        - 25.4 %
+        - 17.3 %
+
+   The TA's latches dominate. They are kit NAND2 cells of minimum length driving 96 fF nodes, so
+   their threshold and current mismatch becomes time before the regeneration starts. We have not
+   yet run a case that separates those two mechanisms. The converter comes next and the delay lines
+   are the smallest part, so the plan's fix for the delay lines alone can't meet the row. Every
+   group misses its share of the budget (delay lines 5.4 % at 3 sigma against 4.5 %, converter 17.3 %
+   against 3.5 %, TA 60.6 % against 3 %).
+
+Binary steps of the delay lines under mismatch
+   The delay bench with 30 mismatch samples at tt (``signoff sim signoff/freta.toml delay --samples
+   30 --corner tt``) gives a smallest T_off step of 0.70 ps, at the 15 to 16 carry, and no reversed
+   step in any sample. That carry's step is 1.67 ps on average with a sigma of 0.44 ps. Without
+   mismatch the same step is 0.30 ps at ff_hot, so reversals there are likely under mismatch; that
+   run has not been made.
+
+Protection device above the kit's drain-source rating
+   The boot's protection device sees 1.59 V for tens of ps at the end of track at ss_cold (sampler
+   bench). The kit states a maximum drain-source voltage of 1.5 V for sg13_lv devices (header of
+   the corner library cornerMOSlv.lib). The transient exceeds it by about 90 mV, so it stays listed
+   as a circuit fault. No gate-oxide figure was found in the kit's text files.
+
+Two fits of the TA law
+   The TA bench now fits tau and T_off together at codes 0, 16 and 31. Two forms fit the swept
+   intervals equally well: the bare law, and the law with the input interval passed straight through
+   the latches, since each output is timed from its own start edge. They give very different tau
+   (109 against 33 ps at code 0, tt), and the bench prints both. The bare law reproduces the review's
+   refit (tau 109, 143 and 175 ps with T_off 124, 77 and 61 ps at tt). In either form the window
+   T_off (1 + x_FS) at most 1.5 tau fails at code 0 at ff_hot (ratio 1.003 for the bare law), and
+   x_FS runs from 0.24 to 0.78, above the plan's 0.2 to 0.5.
 
 Trim found on the converter path only
-   ``make sweep32`` at tt runs the converter path (core, clock generator and bias, code held static)
-   without the checker's tap switches on C_S. It finds the best code at 10 (0.020 %). The whole
-   circuit with FORCE gave 0.72 % at code 16 and 0.23 % at code 0 in the CI run, against 0.28 % and
-   0.35 % on the converter path, so the tap switches' load on C_S moves the curve. The 32-code sweep
-   will move to the whole circuit when its run time allows (about 6 CPU minutes a code today).
+   ``make sweep32`` at tt first ran the converter path (core, clock generator and bias) without the
+   checker's tap switches on C_S, and found the best code at 10 (0.020 %). The whole circuit with
+   FORCE gave 0.72 % at code 16 and 0.23 % at code 0 in the CI run, against 0.28 % and 0.35 % on the
+   converter path, so the tap switches' load on C_S moves the curve. The sweep now runs the core with
+   the ladder and both tap switch blocks idle on C_S. At tt it finds the best code at 5 (0.038 %,
+   compression crossing zero between codes 4 and 5), and at ff_hot at codes 0 to 3 (0.029 to 0.039
+   %), the bottom of the range (``results/sweep32_tt.csv``, ``results/sweep32_ff_hot.csv``). The
+   range does not follow the corners yet, which is the review's finding 20.
