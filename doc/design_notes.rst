@@ -162,10 +162,29 @@ Fold at +FS in the conversion bench
 
 Simulation cost of the whole circuit
    The first whole-circuit cut had about 610 MOS, and an 88 ns conversion run took 8 to 10 CPU
-   minutes, so the calibrate bench would have needed over an hour per corner. The clock generator,
-   tap switches, delay lines, TA and checker were rebuilt with custom gates and fewer devices
-   (535 MOS). Loosening reltol to 1e-3, raising trtol or using trapezoidal integration each changed
-   the number of time points by 10 % or less, so they were not kept.
+   minutes. The clock generator, tap switches, delay lines, TA and checker were rebuilt with fewer
+   devices (531 MOS). The calibrate bench still misses its budget of 25 CPU minutes per corner (35
+   in the revised plan). These attempts are recorded, each on the convert bench at tt (118 ns, the
+   whole circuit with the search logic) unless it says otherwise:
+
+   - Tolerances. Loosening reltol to 1e-3, raising trtol or using trapezoidal integration each
+     changed the number of time points by 10 % or less. Raising the largest step from 5 ps to 40 ps
+     saved 11 % of CPU (5.8 to 5.2 minutes on the 88 ns deck) but moved single output times by up
+     to 0.76 ps, more than a code step of the checker's signal, so it was not kept. KLU in place of
+     the default sparse solver gave the same times to the printed digit and no saving (9.1 against
+     7.7 CPU minutes, on a busier machine).
+   - Shorter runs. The calibration run now stops about 0.7 ns after DONE rises (141 cycles after
+     release), instead of running 160 cycles, and the calibrate bench no longer sweeps the reset
+     code, whose curve the convert bench gives.
+   - Leaner sweeps. The sweep at the chosen code and ``make sweep32`` simulate the core with the
+     checker's ladder and tap switches idle on C_S, the clock generator and the bias (331 MOS), with
+     no logic, integrator or comparator. One such sweep takes about 4.7 CPU minutes against 7.7 for
+     the whole circuit.
+
+   With these, calibrate at ss_cold took 45.4 CPU minutes with the first checker (``signoff sim
+   signoff/freta.toml calibrate --corner ss_cold``), about 40 of them for the 148 cycles of
+   calibration. The time points follow the edges of the core and checker, about 900 per cycle, so
+   the remaining lever is the number of devices that switch every cycle.
 
 Search logic clocked twice per cycle in ngspice
    The first adc_bridge had a band between its low and high thresholds, so every clock edge went
@@ -218,14 +237,83 @@ A hung ngspice run at ff_hot
    bench, long before the bench's time-out.
 
 Offset far above its row
-   The 30-sample offset run gives a sigma of 25.6 % of span, against 8 % at 3 sigma. Both delay
-   lines now carry a long starved delay less a reference delay, so a few percent of mismatch in
-   either is tens of ps at the TA's input, and the NOR knee moves with its threshold. Neither was
-   sized for matching in this cut.
+   The 30-sample offset run gives a sigma of 25.6 % of span, against 8 % at 3 sigma. We broke it
+   down with ``make offset_breakdown`` (``scripts/offset_breakdown.py``), which runs the same 30
+   samples on a copy of the netlists with mm_ok=0 on every MOS, MIM capacitor and resistor outside
+   one block group. Kit standard cells inside a quiet leaf are replaced by quiet copies. All at tt,
+   schematic:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Group with mismatch
+        - Samples
+        - Sigma at code 0
+        - Sigma at code 31
+      * - Samplers and discharges
+        - 30
+        - 5.77 %
+        - 5.32 %
+      * - Delay lines and bias
+        - 30
+        - 1.80 %
+        - 1.57 %
+      * - TA
+        - 30
+        - 20.2 %
+        - 12.8 %
+      * - TA latches and their load capacitors
+        - 15
+        - 22.0 %
+        - 14.0 %
+      * - TA reference chains
+        - 10
+        - 1.38 %
+        - 0.99 %
+      * - TA output buffers and dummies
+        - 10
+        - 3.12 %
+        - 1.34 %
+      * - All
+        - 30
+        - 25.4 %
+        - 17.3 %
+
+   The TA's latches dominate. They are kit NAND2 cells of minimum length driving 96 fF nodes, so
+   their threshold and current mismatch becomes time before the regeneration starts. We have not
+   yet run a case that separates those two mechanisms. The converter comes next and the delay lines
+   are the smallest part, so the plan's fix for the delay lines alone can't meet the row. Every
+   group misses its share of the budget (delay lines 5.4 % at 3 sigma against 4.5 %, converter 17.3 %
+   against 3.5 %, TA 60.6 % against 3 %).
+
+Binary steps of the delay lines under mismatch
+   The delay bench with 30 mismatch samples at tt (``signoff sim signoff/freta.toml delay --samples
+   30 --corner tt``) gives a smallest T_off step of 0.70 ps, at the 15 to 16 carry, and no reversed
+   step in any sample. That carry's step is 1.67 ps on average with a sigma of 0.44 ps. Without
+   mismatch the same step is 0.30 ps at ff_hot, so reversals there are likely under mismatch; that
+   run has not been made.
+
+Protection device above the kit's drain-source rating
+   The boot's protection device sees 1.59 V for tens of ps at the end of track at ss_cold (sampler
+   bench). The kit states a maximum drain-source voltage of 1.5 V for sg13_lv devices (header of
+   the corner library cornerMOSlv.lib). The transient exceeds it by about 90 mV, so it stays listed
+   as a circuit fault. No gate-oxide figure was found in the kit's text files.
+
+Two fits of the TA law
+   The TA bench now fits tau and T_off together at codes 0, 16 and 31. Two forms fit the swept
+   intervals equally well: the bare law, and the law with the input interval passed straight through
+   the latches, since each output is timed from its own start edge. They give very different tau
+   (109 against 33 ps at code 0, tt), and the bench prints both. The bare law reproduces the review's
+   refit (tau 109, 143 and 175 ps with T_off 124, 77 and 61 ps at tt). In either form the window
+   T_off (1 + x_FS) at most 1.5 tau fails at code 0 at ff_hot (ratio 1.003 for the bare law), and
+   x_FS runs from 0.24 to 0.78, above the plan's 0.2 to 0.5.
 
 Trim found on the converter path only
-   ``make sweep32`` at tt runs the converter path (core, clock generator and bias, code held static)
-   without the checker's tap switches on C_S. It finds the best code at 10 (0.020 %). The whole
-   circuit with FORCE gave 0.72 % at code 16 and 0.23 % at code 0 in the CI run, against 0.28 % and
-   0.35 % on the converter path, so the tap switches' load on C_S moves the curve. The 32-code sweep
-   will move to the whole circuit when its run time allows (about 6 CPU minutes a code today).
+   ``make sweep32`` at tt first ran the converter path (core, clock generator and bias) without the
+   checker's tap switches on C_S, and found the best code at 10 (0.020 %). The whole circuit with
+   FORCE gave 0.72 % at code 16 and 0.23 % at code 0 in the CI run, against 0.28 % and 0.35 % on the
+   converter path, so the tap switches' load on C_S moves the curve. The sweep now runs the core with
+   the ladder and both tap switch blocks idle on C_S. At tt it finds the best code at 5 (0.038 %,
+   compression crossing zero between codes 4 and 5), and at ff_hot at codes 0 to 3 (0.029 to 0.039
+   %), the bottom of the range (``results/sweep32_tt.csv``, ``results/sweep32_ff_hot.csv``). The
+   range does not follow the corners yet, which is the review's finding 20.
