@@ -113,7 +113,7 @@ Comparator offset storage
    They now use a local divider. A NAND output latch loaded the two sides unequally (about 1 mV of
    offset); inverter buffers and a NOR latch removed it.
 
-Checker accuracy, still open
+First checker's accuracy
    The checker does not resolve one code step yet. With no signal, a whole M = 3 decision ends
    about 110 code steps from zero at tt and about 3000 at ss_cold (``checker`` bench), so the
    search's decisions follow the checker's own error and not the converter. The causes found so
@@ -129,8 +129,102 @@ Checker accuracy, still open
      conversion at M = 3.
 
    With a PMOS up path and an NMOS down path on one plate, the two switching errors can only be
-   matched by sizing. The next cut will read the capacitor plate against plate, so that both
-   packets are identical source-and-sink bridges, and will integrate at a lower level for headroom.
+   matched by sizing. The checker was rebuilt (see REF before the later output edge, and Second
+   checker below).
+
+REF before the later output edge
+   In the whole circuit the first checker never saw the converter. A whole-circuit run with FORCE at
+   code 2 (tt) puts the output edges 3.45 ns after CLK, while REF rose 3.467 ns after CLK, at or
+   before the later edge, and REF also fell with DIS while the outputs stayed high for another
+   0.8 ns. Driven with those edges and a step of 0.45 ps of signal, the first checker's plates ended
+   at 2.918 mV whatever the signal (2.4e-5 mV per step). With REF 650 ps late, as on its own bench,
+   the zero-signal error was 90.8 steps. So the bench's 110 steps was the integrator's own error,
+   and the whole circuit's search (16, 8, 4, 2, 0, 1) followed that error and never the converter.
+   At ss_cold the outputs come about 2 ns after DIS, after the next CLK rise. REF now comes from a
+   ramp that is cleared in the gap where CLK and DIS are both low and stays high until CLK falls, so
+   it follows the latest edge by 452, 331 and 435 ps at tt, ss_cold and ff_hot (checker bench).
+
+Second checker
+   The integrator was rebuilt on the plan's rules (119 MOS): three rotated pairs of cascoded
+   source-and-sink bridges of 25 uA, one bridge per packet, each steered between a commutator node
+   and a dummy node VD so that its current never stops. A four-switch commutator sets the sign on
+   two 0.4 pF plates, which the StrongARM reads against each other. The plates reset to VD
+   (0.44 VDD), and a switched-capacitor loop (0.2 pF per plate to a node K, 0.27 pF to VD each
+   cycle) holds the common mode. The StrongARM (28 MOS) keeps its inputs on the plates during offset
+   cancellation, so the plates' start difference is stored too, and DEC is read while the strobe is
+   high. The search runs blocks of 12 conversions in which pairs share one orientation and full and
+   half scale take turns to go first; odd blocks swap signs and orientation. Failures met on the way:
+
+   - an output-conductance leak can't be cancelled by ordering, because with one unit on full scale
+     and two on half scale the sum over a set is fixed, so sources and sinks are both cascoded;
+   - the commutator node's charge moves to the other plate at each orientation flip (about 8 %), so
+     flips sit at pair boundaries, where the zero-signal difference is zero;
+   - a 4 um transmission gate is 8 kOhm at 0.55 V and 15 kOhm at 0.6 V at ss_cold, so VD was lowered
+     to 0.44 VDD, the commutator is NMOS-heavy, and the reset and CM switches are 4 um;
+   - a reset on one plate only gave -0.15 mV per conversion through the plate capacitances'
+     imbalance, so the reset is symmetric;
+   - with sinks of 2.25 to 2.4 um the plates ran up to 0.61 to 0.74 V at ss_cold and the step
+     vanished; the sinks are 2.52 um;
+   - the search clock's rising edge reaches the whole circuit at CLK's fall, so the bridge controls
+     follow the tap selection by one cycle and each decision is applied in the next RESET1.
+
+   The checker still misses its bar (residue within 0.5 step, +1 and -1 step decided right). Each
+   attempt, on the ``checker`` bench (``signoff sim signoff/freta.toml checker --corner C``), with
+   the step in mV at M = 3 and the residue in steps at M = 3 and M = 12:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - Change
+        - Step
+        - Residue
+      * - tt, first cut
+        - new cells
+        - 0.077 mV
+        - -8.9 / -2.6
+      * - tt
+        - stored start difference, symmetric reset, VD at 0.44 VDD
+        - 0.098 mV
+        - -1.6 / -0.59, +1 and -1 right, but with a search timing unlike the whole circuit's
+      * - ss_cold
+        - VD at 0.44 VDD
+        - 0.049 mV
+        - -12.8 / -5.9
+      * - ss_cold
+        - stronger CM switches, 2.4 um sinks
+        - -0.009 mV
+        - step lost
+      * - tt, ss_cold, ff_hot
+        - the whole circuit's timing
+        - 0.077, -0.007, 0.032 mV
+        - -4.4 / -2.1, -6.3 / +2.0, -12.1 / -5.1
+      * - tt (final)
+        - 2.52 um sinks
+        - 0.085 mV
+        - -4.56 / -2.52, -1 right, +1 wrong
+      * - ss_cold (final)
+        - 2.52 um sinks
+        - 0.123 mV
+        - +1.15 / +0.22, +1 right, -1 wrong
+      * - ff_hot (final)
+        - 2.52 um sinks
+        - 0.030 mV
+        - -12.9 / -5.1, -1 right, +1 wrong
+      * - ss_cold (final), 5 % source-sink patch
+        - ``make checker_mismatch``
+        - 0.217 mV
+        - +0.02 / -0.58, so the patch moves the result by about one step
+
+   The steps assumed are 0.45, 0.47 and 0.225 ps of [T(+FS) - T(-FS)] - 2[T(+HS) - T(-HS)] per
+   conversion set at tt, ss_cold and ff_hot (``step_ps``). At ff_hot the +1 and -1 step cases move
+   each edge by 0.03 ps, which is near the simulator's edge accuracy (see Simulation cost), so the
+   step there is not reliable. At ss_cold the sources and sinks keep 98 and 123 mV, against the
+   plan's 0.2 V, at the worst instant of the run including switching transients. The StrongARM's
+   residual offset has a sigma of 1.11 mV over 30 mismatch samples at tt (``signoff sim
+   signoff/freta.toml strongarm --samples 30``), against a quarter step of 0.02 to 0.1 mV: the latch
+   offset divided by a preamplifier gain of about 40 at the plates' 0.53 V common mode is not
+   enough. Six of the 30 samples also failed the clock-to-decision measure.
 
 Cascode gates driven to the bias rails
    Switching the cascode gates between bias rails gave 500 ps edges from a weak pull-up, and each

@@ -47,7 +47,8 @@ from a second reading of the plan and were taken up with the first transistor-le
      - Output intervals near zero make runt pulses, whose charge is a nonlinear function of width.
      - serious
      - Two long packets per conversion, from each output edge to the common REF edge.
-     - ``integ`` bench at ss_cold.
+     - ``integ`` bench at ss_cold: 0.0595 mV/ps, 0.125 % nonlinearity over -60 to +60 ps, 0.056 %
+       up-down asymmetry (with 2.4 um sinks, not rerun with the final 2.52 um).
    * - 6
      - Mid-supply transmission gates (3.5 kOhm at 0.6 V, ss_cold) don't settle the FSN and HSN taps.
      - serious
@@ -58,8 +59,8 @@ from a second reading of the plan and were taken up with the first transistor-le
        steps.
      - serious
      - Net-charge packets, a StrongARM with offset cancellation, uneven decisions.
-     - ``strongarm`` and ``checker`` benches. The 30-sample offset run and the model with noise are
-       not run yet, and the checker does not resolve one code step yet (design notes).
+     - ``strongarm`` bench with 30 samples: residual offset sigma 1.11 mV against about 0.02 to
+       0.1 mV, so not met. The model with noise is not built yet.
    * - 8
      - Code step, checker ratio error and knee residual all peak at the sweep's ends and add
        linearly, leaving no margin on the 0.3 % row.
@@ -76,7 +77,8 @@ from a second reading of the plan and were taken up with the first transistor-le
      - Binary legs from one device each can give a negative T_off step at the 15 to 16 carry.
      - minor
      - Legs built from matched unit cells, each its own instance.
-     - ``delay`` bench (smallest step over 32 codes).
+     - ``delay`` bench with 30 samples at tt: smallest step 0.70 ps, none reversed. Not run with
+       mismatch at ff_hot, where the same step is 0.30 ps without mismatch.
    * - 11
      - Minimum starving devices and NOR inputs bring the offset close to the 8 % row.
      - minor
@@ -92,7 +94,8 @@ from a second reading of the plan and were taken up with the first transistor-le
      - At the start of track the switch sees VIN + VDD across gate and drain for tens of ps.
      - minor
      - Steady state within 1.32 V, transients recorded.
-     - ``sampler`` bench prints each device's largest terminal voltage.
+     - ``sampler`` bench prints each device's largest Vgs, Vgd, Vds and gate to channel, steady and
+       transient: steady state within the supply at every corner.
    * - 14
      - Conversion noise flips an early decision in about 9 % of resets, and a plain binary search
        can't recover, landing three codes from the best.
@@ -141,14 +144,16 @@ measured facts. Its findings continue the table.
      - Integrator rules: sign from plate orientation or bridge polarity, plates read against each
        other, source-and-sink bridges, currents steered and never stopped, balanced signs in an
        ABBA order.
-     - CHECKER_18
+     - ``checker`` bench at tt, ss_cold and ff_hot: residue -4.6, +1.2 and -12.9 steps at M = 3
+       (-2.5, +0.2 and -5.1 at M = 12) against 0.5, so not met yet (design notes, Second checker).
    * - 19
      - Offset sigma 25.6 % of span at tt. T_off is a long starved delay less an unstarved copy, each
        line has its own small mirror, and every matched device has L = 0.13 um.
      - serious
      - T_off as one starved ramp from large common-centroid mirrors, L of 0.3 um or more on matched
        devices.
-     - OFFSET_19
+     - Row ``offset``, and ``make offset_breakdown``, which puts most of it in the TA's latches
+       (sigma 20.2 % alone), not in the delay lines (1.8 %). Not fixed yet.
    * - 20
      - The trim range was centred on the converter path, and nothing ties T_off to the converter's
        time scale over the corners.
@@ -167,20 +172,22 @@ measured facts. Its findings continue the table.
        drifts the common mode by 0.1 to 0.26 V over an M = 12 decision.
      - serious
      - Reset to a low tap, common-mode correction between conversions.
-     - CHECKER_22
+     - ``checker`` bench at ss_cold and ``make checker_mismatch``: the common mode holds, but the 5 %
+       patch moves the result by about one step, against 0.25.
    * - 23
      - P and N packets overlap, so three bridges can't carry four opposite-sign unit currents in a
        half-scale conversion.
      - serious
      - Three rotated pairs of bridges, one bridge per packet.
-     - CHECKER_23
+     - Six bridges, one per packet, in every ``checker`` run.
    * - 24
      - 17 s of CPU per cycle at 535 MOS: calibration alone 39 CPU minutes per corner, and CI 61
        minutes on 8 cores.
      - serious
      - Leaner checker, calibration run ends at DONE, sweeps on the core with its tap switches,
        clocks and bias.
-     - CPU_24
+     - The CI log prints the wall and CPU time of ``make test``. Calibrate still takes about 40 CPU
+       minutes per corner (design notes, Simulation cost), so this is not met.
    * - 25
      - An ngspice run under d_cosim at ff_hot stopped making progress after its operating point.
      - serious
@@ -191,12 +198,13 @@ measured facts. Its findings continue the table.
      - The boot's protection device sees 1.59 V for tens of ps at the end of track.
      - minor
      - Compared with the kit's rating.
-     - SAMPLER_26
+     - ``sampler`` bench: 1.59 V at ss_cold, above the kit's stated 1.5 V drain-source maximum, so it
+       stays a circuit fault.
    * - 27
      - The checker limit was stated in tt steps, which are twice the ff_hot step in ps.
      - minor
      - Steps measured at each corner.
-     - CHECKER_27
+     - The ``checker`` bench prints the step it assumes at each corner (``step_ps``).
    * - 28
      - 1 mV rms of input noise moves the last decision by 0.7 to 1.1 steps rms, and the transient
        shows none of it.
@@ -209,10 +217,11 @@ measured facts. Its findings continue the table.
      - minor
      - Tau budgeted per corner at the codes it uses, voltage rule as Vgs, Vgd, Vds and gate to
        channel.
-     - SAMPLER_29
+     - The ``sampler`` bench states the rule and prints it for every device, and the ``ta`` bench
+       checks the window on both fits at each corner and code.
    * - 30
      - The TA bench took T_off as the raw line delay and derived tau from the gain, so its tau
        moved from 92 to 308 ps. A two-parameter fit gives a different pair.
      - serious
      - Tau and T_off fitted together at each code.
-     - TA_30
+     - The ``ta`` bench prints both two-parameter fits at codes 0, 16 and 31.
