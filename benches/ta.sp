@@ -47,7 +47,7 @@ vhalf halfspan 0 {half_span_ps}
 save v(startp) v(startn) v(delp) v(outp) v(outn) v(halfspan)
 
 * FIT
-* Each code's intervals go to ta_cN.txt, and freta.measure fits tau and T_off
+* Each code's intervals go to ta_cN.txt, and freta.post fits tau and T_off
 * together: once with the input interval passed straight through the latches,
 * as each output is timed from its own start edge, and once to the bare law
 * (law_ figures). The window and span are checked on both pairs.
@@ -128,7 +128,6 @@ let dtin = (sp8 - sn8)*1e12
 let dtout = (op8 - on8)*1e12
 echo "$&dtin $&dtout" >> ta_c0.txt
 print line_c0_ps
-shell PYTHONPATH=$ROOT python3 -m freta.measure ta ta_c0.txt 0
 
 * CODE 16
 alterparam bit0=0
@@ -206,7 +205,6 @@ let dtin = (sp8 - sn8)*1e12
 let dtout = (op8 - on8)*1e12
 echo "$&dtin $&dtout" >> ta_c16.txt
 print line_c16_ps
-shell PYTHONPATH=$ROOT python3 -m freta.measure ta ta_c16.txt 16
 
 * CODE 31
 alterparam bit0=1
@@ -284,7 +282,6 @@ let dtin = (sp8 - sn8)*1e12
 let dtout = (op8 - on8)*1e12
 echo "$&dtin $&dtout" >> ta_c31.txt
 print line_c31_ps
-shell PYTHONPATH=$ROOT python3 -m freta.measure ta ta_c31.txt 31
 
 .endc
 .end

@@ -1,5 +1,4 @@
 import math
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -243,20 +242,3 @@ def ta_figures(path, code):
         found[f"{name}span_c{code}_ps"] = span_law * 1e12 + 2 * through * half_span * 1e12
     return found
 
-
-def main(arguments):
-    if len(arguments) != 3 or arguments[0] != "ta":
-        print("usage: python3 -m freta.measure ta FILE CODE", file=sys.stderr)
-        return 2
-    try:
-        found = ta_figures(arguments[1], int(arguments[2]))
-    except (MeasurementError, ValueError) as error:
-        print(f"Error: TA fit of {arguments[1]}: {error}")
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))

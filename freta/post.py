@@ -37,7 +37,14 @@ def power(folder):
     return {"power_mw": (supply + reference) * 1e3, "supply_mw": supply * 1e3, "reference_mw": reference * 1e3}
 
 
-BENCHES = {"convert": convert, "offset": offset, "power": power}
+def ta(folder):
+    found = {}
+    for code in (0, 16, 31):
+        found.update(measure.ta_figures(folder / f"ta_c{code}.txt", code))
+    return found
+
+
+BENCHES = {"convert": convert, "offset": offset, "power": power, "ta": ta}
 
 
 def main(arguments):

@@ -127,3 +127,15 @@ def test_the_sweep_input_comes_from_the_convert_bench():
     assert any(line.startswith("vinp ") for line in lines)
     assert any(line.startswith("rinn ") for line in lines)
     assert not any(line.lower().startswith(("xdut", "vdd", ".control")) for line in lines)
+
+
+def test_post_ta_fits_every_code_and_fails_on_a_missing_one(monkeypatch, tmp_path, capsys):
+    from test_measure import INTERVALS, write_intervals
+    for code, tau, offset_delay in ((0, 109e-12, 124e-12), (16, 143e-12, 77e-12)):
+        write_intervals(tmp_path / f"ta_c{code}.txt", 39.5, INTERVALS, measure.ta_law(INTERVALS, tau, offset_delay, through=1.0))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["ta"]) == 1
+    assert "ta_c31" in capsys.readouterr().err
+    write_intervals(tmp_path / "ta_c31.txt", 39.5, INTERVALS, measure.ta_law(INTERVALS, 175e-12, 61e-12, through=1.0))
+    assert post.main(["ta"]) == 0
+    assert "tau_c0_ps = 109" in capsys.readouterr().out
