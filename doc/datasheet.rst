@@ -14,8 +14,9 @@ Each clock cycle has two halves. While CLK is high (TRK), both sampling capacito
 inputs through bootstrapped switches. When CLK falls, DIS rises a non-overlap later, and each
 capacitor is discharged through a bare NMOS until its NOR gate trips. Edge P sets latch A
 directly and reaches latch B through delay line 1, and edge N does the same the other way. The
-difference of the two latches' resolution times is the output, and it is ready about 1 ns after DIS
-rises. Both latches and both converters return to idle while DIS is low.
+difference of the two latches' resolution times is the output. It is ready 1.2 to 1.5 ns after DIS
+rises at tt and about 2.2 ns after at ss_cold, after the next CLK rise, and both latches return to
+idle about 1.4 ns into the next cycle.
 
 After RST_N is released, the search runs six decisions with the input switches off and the
 reference ladder on. Each decision integrates 4M conversions of the ladder's full-scale and
@@ -63,7 +64,7 @@ Ports
 Performance
 -----------
 
-All figures are from schematic simulations. "CI run" is the sign-off run of commit 7ed3ad2 in a
+All figures are from schematic simulations. "CI run" is the sign-off run of commit ed6ade3 in a
 fresh clone. Block figures come from each block's bench, run with ``signoff sim`` at the corner
 given, and are the project's own checks of the design review's findings.
 
@@ -75,33 +76,43 @@ given, and are the project's own checks of the design review's findings.
      - ss_cold
      - ff_hot
      - Run
-   * - Output span at code 16 (whole circuit)
-     - 293.5 ps
+   * - Calibrated code, cycles from release to DONE
+     - 0, 141
+     - 0, 141
+     - 0, 141
+     - CI run, calibrate
+   * - Nonlinearity at the calibrated code (limit 0.3 %)
+     - 0.212 %
+     - 0.115 %
+     - 0.050 %
+     - CI run, calibrate
+   * - Output span at the calibrated code (limit 80 ps)
+     - 148.3 ps
+     - 241.9 ps
+     - 109.5 ps
+     - CI run, calibrate
+   * - Output span, nonlinearity and smallest step at code 16 (whole circuit)
+     - 292.0 ps, 0.77 %, 0.958
+     - 482.3 ps, 0.64 %, 0.963
      - not run
+     - CI run, convert (tt); convert bench at ss_cold with the first checker
+   * - Best code of the 32-code sweep and its nonlinearity
+     - code 5, 0.038 %
      - not run
-     - CI run, convert
-   * - Nonlinearity at code 16, before trim
-     - 0.72 %
-     - not run
-     - not run
-     - CI run, convert
-   * - Smallest step over mean step, code 16
-     - 0.960
-     - not run
-     - not run
-     - CI run, convert
-   * - Power while converting (checker off)
-     - 0.570 mW
+     - codes 0 to 3, 0.029 to 0.039 %
+     - ``make sweep32``, converter with its tap switches
+   * - Power while converting (checker off, limit 2 mW)
+     - 0.507 mW
      - not run
      - not run
      - CI run, power
-   * - Start-up of the boosted gate drive
+   * - Start-up of the boosted gate drive (limit 5 cycles)
      - 1 cycle
      - 1 cycle
      - 1 cycle
      - CI run, startup
-   * - Zero-input offset, 30 samples
-     - mean 2.6 %, sigma 25.6 % of span
+   * - Zero-input offset, 30 samples (limit 8 % at 3 sigma)
+     - mean -0.05 %, sigma 16.8 % of span
      - not run
      - not run
      - CI run, offset
@@ -109,48 +120,58 @@ given, and are the project's own checks of the design review's findings.
      - 38.1 ps / 2.90 % / 0.008 %
      - 57.5 ps / 3.54 % / 0.046 %
      - 27.7 ps / 2.02 % / 0.002 %
-     - discharge bench
-   * - Best code and its nonlinearity (converter path)
-     - code 10, 0.020 %
-     - not run
-     - not run
-     - ``make sweep32``
-   * - Sampler settling error after 1.6 ns (input, tap at 1.0 V)
-     - 5.1e-6, 8.2e-6
-     - 2e-7, 1.3e-6
-     - 2.3e-6, 2e-6
+     - discharge bench (first cut, not rerun)
+   * - TA fit at codes 0 / 16 / 31, bare law: tau, T_off
+     - 109, 124 / 143, 77 / 175, 61 ps
+     - 131, 129 / 201, 94 / 270, 79 ps
+     - 94, 114 / 101, 57 / 117, 44 ps
+     - ta bench
+   * - Smallest T_off step over 32 codes
+     - 0.70 ps (30 samples), none reversed
+     - 1.75 ps
+     - 0.30 ps
+     - delay bench
+   * - Sampler settling error after 1.6 ns, input / taps (0.6 and 1.0 V)
+     - 8.0e-8, 5.1e-6 / 8.6e-8, 8.2e-6
+     - 8.7e-8, 3.3e-7 / 1.4e-6, 5.1e-6
+     - 2.2e-6, 2.3e-6 / 5.2e-7, 2.0e-6
      - sampler bench
-   * - Largest steady terminal voltage, sampler devices
-     - 1.20 V
-     - 1.14 V
-     - 1.26 V
+   * - Largest transient across a sampler device (kit maximum 1.5 V drain-source)
+     - 1.55 V
+     - 1.59 V
+     - 1.55 V
      - sampler bench
-   * - Integrator gain, up/down residual with plate reversal
-     - 0.075 mV/ps, 0.61 mV
-     - 0.061 mV/ps, 1.06 mV
+   * - Checker residue of a zero-signal decision, M = 3 / M = 12 (limit 0.5 step)
+     - -4.56 / -2.52 steps
+     - +1.15 / +0.22 steps
+     - -12.9 / -5.1 steps
+     - checker bench
+   * - StrongARM residual offset, 30 samples
+     - sigma 1.11 mV
      - not run
-     - integ bench
-   * - StrongARM residual offset, no mismatch
-     - 0.062 mV
-     - 0.21 mV
      - not run
      - strongarm bench
 
-The checker does not meet its accuracy yet (about 110 code steps of error at tt with no signal,
-``checker`` bench), so the calibration rows are open. The sampler's largest transient is 1.59 V
-across the protection device at the end of track, for tens of ps.
+The calibration rows pass because the search ends at code 0, near the best code at these corners,
+and not because the checker finds the best code (see the README and ``signoff/pending``). The
+boot's protection device exceeds the kit's 1.5 V drain-source maximum by about 90 mV at ss_cold
+for tens of ps at the end of track.
 
 Curves
 ------
 
 .. figure:: plots/transfer_tt.png
 
-   The 17-level curve of the whole circuit at tt with FORCE at code 16, from the CI run's convert
-   bench and from the calibrate bench's reset sweep (whose search logic was not loaded, so its delay
-   lines ran at code 0), with each curve's distance from its best line. Made by
-   ``scripts/plot_transfer.py``.
+   The 17-level curve at tt before trim (FORCE at code 16, convert bench, whole circuit) and at the
+   calibrated code (0, calibrate bench, converter with its tap switches), from the CI run of
+   ed6ade3, with each curve's distance from its best line. Made by ``scripts/plot_transfer.py``.
 
 .. figure:: plots/sweep32_tt.png
 
-   Nonlinearity and compression 1 - T(FS)/2T(HS) against the starving code at tt, converter path,
-   from ``make sweep32`` (``results/sweep32_tt.csv``). Made by ``scripts/plot_sweep32.py``.
+   Nonlinearity and compression 1 - T(FS)/2T(HS) against the starving code at tt, converter with its
+   tap switches, from ``make sweep32`` (``results/sweep32_tt.csv``). Made by
+   ``scripts/plot_sweep32.py``.
+
+.. figure:: plots/sweep32_ff_hot.png
+
+   The same at ff_hot (``results/sweep32_ff_hot.csv``).

@@ -31,31 +31,38 @@ output with twice the half-scale output, and a successive-approximation search p
 ## Results
 
 Every figure below comes from schematic simulations (junction areas and estimated wire loads, no
-layout). "CI run" is `signoff run signoff/freta.toml` on commit 7ed3ad2 in a fresh clone; the other
-runs are the block benches run with `signoff sim` at the corner named, and `make sweep32` at tt.
+layout). "CI run" is `.ci/run` (that is `make test`, with `signoff run signoff/freta.toml`) on commit
+ed6ade3 in a fresh clone, which ended SIGNOFF OPEN; the block figures come from the benches named,
+run with `signoff sim` at the corner given. doc/datasheet.rst has the block figures.
 
-| Row | Limit | Result | Run | Status |
-|---|---|---|---|---|
-| convert: smallest step over mean step, code 16 | at least 0.5 | 0.960 (span 293.5 ps, 0.72 % from the best line) | CI run, tt | met |
-| power while converting | at most 2 mW | 0.570 mW | CI run, tt | met |
-| startup: cycles to boosted gate drive | at most 5 | 1 at tt, ss_cold and ff_hot | CI run | met |
-| offset, untrimmed, 3 sigma of span | within 8 % | mean 2.6 %, sigma 25.6 % (30 samples) | CI run, tt | missed |
-| calibration done, cycles | done, at most 150 | not measured (see below) | CI run | open |
-| nonlinearity after calibration | at most 0.3 % | not measured (see below) | CI run | open |
-| span at the calibrated code | at least 80 ps | not measured (see below) | CI run | open |
-| model span, SNDR | 5 %, 40 dB | model not built | none | open |
+| Row | Limit | tt | ss_cold | ff_hot | Run | Status |
+|---|---|---|---|---|---|---|
+| convert: smallest step over mean step, code 16 | at least 0.5 | 0.958 | | | CI run | met |
+| calibration done | done | done | done | done | CI run | met |
+| cycles from release to done | at most 150 | 141 | 141 | 141 | CI run | met |
+| nonlinearity after calibration | at most 0.3 % | 0.212 % (code 0) | 0.115 % (code 0) | 0.050 % (code 0) | CI run | met (see below) |
+| span at the calibrated code | at least 80 ps | 148.3 ps | 241.9 ps | 109.5 ps | CI run | met |
+| offset, untrimmed, 3 sigma of span | within 8 % | -50.3 to +50.2 % (sigma 16.8 %, 30 samples) | | | CI run | missed |
+| power while converting | at most 2 mW | 0.507 mW | | | CI run | met |
+| startup: cycles to boosted gate drive | at most 5 | 1 | 1 | 1 | CI run | met |
+| nonlinearity after calibration, stretch | at most 0.15 % | 0.212 % | 0.115 % | 0.050 % | CI run | printed |
+| model span, SNDR | 5 %, 40 dB | | | | model not built | open |
+| logic bench, reset test, flow | 0, 0, 0, 0 ns | | | | not built | open |
 
-The calibrate bench did not give its figures in that run. At ss_cold the whole circuit's operating
-point fails, at tt the search logic was not loaded (the run folder's path had capital letters, which
-ngspice lowers; this is mended since but not rerun), and at ff_hot one of its ngspice runs stopped
-making progress.
+The calibration rows are met, but not yet by a calibration that finds the best code. The search went
+16, 8, 4, 2, 0 and kept 0 at every corner, so each decision came out expansive. The rebuilt checker
+(source-and-sink bridges read plate against plate) still leaves a zero-signal residue of -4.6 code
+steps at tt, +1.2 at ss_cold and -12.9 at ff_hot for an M = 3 decision on its own bench, against 0.5.
+`make sweep32` puts the best code at 5 at tt (0.038 %), where code 0 gives 0.21 %, and at 0 to 3
+at ff_hot, so the rows pass because the bottom of the range lies close to the best code at these
+corners. The sweeps leave out the idle checker's load on OUTP and OUTN, which moves the
+compression at code 16 by 0.3 % (about 1.4 codes). Each of these stands in `signoff/pending`.
 
-The trim itself works on the converter path. `make sweep32` at tt (converter path: core, clock
-generator and bias, code held static through kit buffers) gives a nonlinearity of 0.020 % at code
-10, where the converter's compression and the TA's expansion cancel, rising to 0.35 % at code 0
-and 0.88 % at code 31 (`results/sweep32_tt.csv`, `doc/plots/sweep32_tt.png`). The checker does not
-yet resolve one code step, so calibration can't find that code by itself (`doc/design_notes.rst`).
+The offset row is missed. A breakdown by block group (`make offset_breakdown`) puts most of it in
+the TA's latches, then the converter, then the delay lines (doc/design_notes.rst).
 
+The CI run took 2981 s of wall time and 197 CPU minutes on 8 cores, and calibrate about 47 CPU
+minutes per corner (43 of them for the calibration run), against budgets of 30 minutes on 8 cores and 25 CPU minutes per corner.
 
 ## Using it
 
@@ -64,7 +71,7 @@ Two commands do all the set-up on a fresh machine with the PDK and the tools bel
 | Command | What it does |
 |---|---|
 | `make convert` | Builds the netlists and the search logic, then runs the conversion bench at typical and prints the 17-level curve (t_00_ps to t_16_ps), its span, nonlinearity and smallest step. |
-| `make test` | Builds everything, runs the unit tests of the measurement code, then `signoff run signoff/freta.toml` with every bench at every corner (about an hour on 8 cores). CI runs it through `.ci/run`, which also checks the tools and prints `signoff/pending`. |
+| `make test` | Builds everything, runs the unit tests of the measurement code, then `signoff run signoff/freta.toml` with every bench at every corner (about 50 minutes on 8 cores). CI runs it through `.ci/run`, which also checks the tools, prints `signoff/pending` and prints the wall and CPU time of `make test`. |
 
 The project needs `signoff`, the sign-off command installed on the machine, together with ngspice
 (with its vlnggen script), xschem, Verilator and a C++ compiler (the search runs inside ngspice
@@ -74,8 +81,15 @@ run ends in SIGNOFF OPEN, and `signoff/pending` lists each open row with its rea
 
 `make sweep32 CORNER=tt` runs the 17-level sweep at all 32 codes, with the code held static as
 FORCE holds it, on what shapes the curve: the core with the checker's ladder and tap switches idle
-on C_S, the clock generator and the bias (about 6 CPU minutes a code; `FRETA_WORKERS` sets the
-number of parallel ngspice runs, 4 by default). It writes `results/sweep32_tt.csv`.
+on C_S, the clock generator and the bias (about 5 CPU minutes a code; `FRETA_WORKERS` sets the
+number of parallel ngspice runs, 4 by default). It writes `results/sweep32_tt.csv`. Other targets outside CI:
+
+| Target | What it does |
+|---|---|
+| `make offset_breakdown` | The 30-sample offset run with mismatch in one block group at a time (`GROUPS=...` to choose) |
+| `make checker_mismatch` | The checker bench at ss_cold on a copy with a deliberate 5 % source-sink mismatch (`tests/cases/checker_mismatch.patch`) |
+| `make sampler_bench` | Regenerates `benches/sampler.sp` from its device table |
+
 
 ## Layout of the project
 
