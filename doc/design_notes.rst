@@ -411,3 +411,13 @@ Trim found on the converter path only
    compression crossing zero between codes 4 and 5), and at ff_hot at codes 0 to 3 (0.029 to 0.039
    %), the bottom of the range (``results/sweep32_tt.csv``, ``results/sweep32_ff_hot.csv``). The
    range does not follow the corners yet, which is the review's finding 20.
+
+Idle checker's load on the TA outputs
+   With the second checker attached and idle, the convert bench at tt (CI run of ed6ade3) gives a
+   compression of -3.69 % and 0.765 % from the best line at code 16, where the same sweep of the
+   converter with its tap switches and the new clock generator, but without the checker, gives
+   -3.37 % and 0.717 %. With the first checker the two agreed within 0.05 %. So the new
+   integrator's input stage loads OUTP and OUTN in a way that shapes the curve, by about 1.4 codes.
+   The sweeps still leave it out, because adding it would take CI past its 200 CPU minutes, and
+   calibrate's nonlinearity and span at the chosen code come from such a sweep. This stands in
+   ``signoff/pending``.
