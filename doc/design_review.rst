@@ -72,7 +72,7 @@ from a second reading of the plan and were taken up with the first transistor-le
      - The CPU estimate left out the extracted core's own offset run and the fault reruns.
      - serious
      - Faults aim at short benches, whole CI under 120 CPU minutes.
-     - CI log prints the signoff run's time.
+     - CI log prints the wall and CPU time of ``make test`` (see finding 24). No fault is built yet.
    * - 10
      - Binary legs from one device each can give a negative T_off step at the 15 to 16 carry.
      - minor
@@ -186,8 +186,9 @@ measured facts. Its findings continue the table.
      - serious
      - Leaner checker, calibration run ends at DONE, sweeps on the core with its tap switches,
        clocks and bias.
-     - The CI log prints the wall and CPU time of ``make test``. Calibrate still takes about 40 CPU
-       minutes per corner (design notes, Simulation cost), so this is not met.
+     - The CI log prints the wall and CPU time of ``make test``: 50 minutes and 197 CPU minutes on
+       8 cores in the CI run of ed6ade3. Calibrate still takes about 47 CPU minutes per corner
+       (design notes, Simulation cost), so the plan's 35 is not met.
    * - 25
      - An ngspice run under d_cosim at ff_hot stopped making progress after its operating point.
      - serious
