@@ -99,7 +99,9 @@ number of parallel ngspice runs, 4 by default). It writes `results/sweep32_tt.cs
 | `spice/` | Hand-written levels above the leaves: `freta_core`, `freta_checker`, `freta_top` |
 | `rtl/` | `freta_search.sv` and its vector wrapper for ngspice's d_cosim |
 | `benches/` | ngspice decks, and the calibrate and 32-code sweep commands |
-| `freta/` | Measurement code (edges, transfer curve, offset, power, TA fit) |
+| `freta/` | Measurement code (edges, transfer curve, offset, power, TA fit) and the whole-circuit run helpers |
+| `scripts/` | Offset breakdown, the sampler bench's generator, and the plot scripts (which need matplotlib) |
+| `results/` | 32-code sweeps, each naming the run that made it |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `doc/` | Datasheet, design review and design notes |
-| `tests/` | Unit tests of the measurement code |
+| `tests/` | Unit tests of the measurement code, and `tests/cases/` with the checker's deliberate mismatch patch |
