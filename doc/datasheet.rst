@@ -64,8 +64,8 @@ Ports
 Performance
 -----------
 
-All figures are from schematic simulations. "CI run" is the sign-off run of commit ed6ade3 in a
-fresh clone. Block figures come from each block's bench, run with ``signoff sim`` at the corner
+All figures are from schematic simulations. "CI run" is the sign-off run of commit 064622b in a
+fresh clone, whose figures equal those of the earlier run of ed6ade3. Block figures come from each block's bench, run with ``signoff sim`` at the corner
 given, and are the project's own checks of the design review's findings.
 
 .. list-table::

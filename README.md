@@ -32,7 +32,8 @@ output with twice the half-scale output, and a successive-approximation search p
 
 Every figure below comes from schematic simulations (junction areas and estimated wire loads, no
 layout). "CI run" is `.ci/run` (that is `make test`, with `signoff run signoff/freta.toml`) on commit
-ed6ade3 in a fresh clone, which ended SIGNOFF OPEN; the block figures come from the benches named,
+064622b in a fresh clone, which ended SIGNOFF OPEN; an earlier run of ed6ade3 gave the same figures.
+The block figures come from the benches named,
 run with `signoff sim` at the corner given. doc/datasheet.rst has the block figures.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run | Status |
@@ -61,8 +62,9 @@ compression at code 16 by 0.3 % (about 1.4 codes). Each of these stands in `sign
 The offset row is missed. A breakdown by block group (`make offset_breakdown`) puts most of it in
 the TA's latches, then the converter, then the delay lines (doc/design_notes.rst).
 
-The CI run took 2981 s of wall time and 197 CPU minutes on 8 cores, and calibrate about 47 CPU
-minutes per corner (43 of them for the calibration run), against budgets of 30 minutes on 8 cores and 25 CPU minutes per corner.
+The CI run took 2443 s of wall time and 175.5 CPU minutes on 8 cores (the run of ed6ade3, with other
+simulations on the machine, took 2981 s and 197 CPU minutes), and calibrate about 47 CPU minutes per
+corner (43 of them for the calibration run), against budgets of 30 minutes on 8 cores and 25 CPU minutes per corner.
 
 ## Using it
 
