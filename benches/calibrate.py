@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from freta import measure, sweep  # noqa: E402
-from freta.runs import PERIOD, RELEASE, BenchError, conversion_sweep, environment, simulate, top_sources  # noqa: E402
+from freta.runs import PERIOD, RELEASE, TOP, BenchError, conversion_sweep, environment, simulate, top_sources  # noqa: E402
 
 LIMIT_CYCLES = 150         # the specification's limit from release to done
 
@@ -18,9 +18,7 @@ def calibration(folder, vdd):
     body = top_sources(vdd) + [
         "vinp vinp 0 {vcm}",
         "vinn vinn 0 {vcm}",
-        "xdut vdd 0 clk rst_n force cf0 cf1 cf2 cf3 cf4 vinp vinn vref iref outp outn done c0 c1 c2 c3 c4 freta_top",
-        "xloadp tdcp outp vdd 0 sg13g2_buf_1",
-        "xloadn tdcn outn vdd 0 sg13g2_buf_1",
+    ] + TOP + [
         "rdone done donelate 10k",
         "cdone donelate 0 100f",
         ".control",

@@ -29,7 +29,7 @@ def main():
     names = ["code", "span_ps", "inl_pct", "compression_pct", "min_step_ratio", "fold_ps"]
     with (folder / "sweep32.csv").open("w", newline="") as output:
         writer = csv.writer(output)
-        writer.writerow([f"# made by benches/sweep32.py (make sweep32) at corner {environment('SIGNOFF_CORNER')}, schematic, core with the checker's tap switches and ladder idle on C_S, clock generator and bias, code held static as FORCE holds it"])
+        writer.writerow([f"# made by benches/sweep32.py (make sweep32) at corner {environment('SIGNOFF_CORNER')}, schematic, whole circuit (freta_top with FORCE holding the code, checker attached and idle)"])
         writer.writerow(names)
         for code in CODES:
             writer.writerow([code] + [f"{results[code][name]:.5g}" for name in names[1:]])

@@ -270,10 +270,11 @@ Simulation cost of the whole circuit
    - Shorter runs. The calibration run now stops about 0.7 ns after DONE rises (141 cycles after
      release), instead of running 160 cycles, and the calibrate bench no longer sweeps the reset
      code, whose curve the convert bench gives.
-   - Leaner sweeps. The sweep at the chosen code and ``make sweep32`` simulate the core with the
-     checker's ladder and tap switches idle on C_S, the clock generator and the bias (331 MOS), with
-     no logic, integrator or comparator. One such sweep takes about 4.7 CPU minutes against 7.7 for
-     the whole circuit.
+   - Leaner sweeps, since undone. The sweep at the chosen code and ``make sweep32`` simulated the
+     core with the checker's ladder and tap switches idle on C_S, the clock generator and the bias
+     (331 MOS), with no logic, integrator or comparator, in about 4.7 CPU minutes against 7.7 for the
+     whole circuit. That path drifted from the whole circuit (see Idle checker's load on the TA
+     outputs), so both sweeps run the whole circuit with FORCE again (6.7 CPU minutes at tt).
 
    With these, calibrate at ss_cold took 45.4 CPU minutes with the first checker (``signoff sim
    signoff/freta.toml calibrate --corner ss_cold``), about 40 of them for the 148 cycles of
@@ -418,6 +419,10 @@ Idle checker's load on the TA outputs
    converter with its tap switches and the new clock generator, but without the checker, gives
    -3.37 % and 0.717 %. With the first checker the two agreed within 0.05 %. So the new
    integrator's input stage loads OUTP and OUTN in a way that shapes the curve, by about 1.4 codes.
+   The sweeps had their own copy of the top level's wiring, which could not follow such a change.
+   They now instantiate freta_top with FORCE, as the convert bench does. At code 16 and tt the
+   sweep gives the convert bench's 17 times to 0.001 ps (a one-code run of the sweep beside
+   ``signoff sim signoff/freta.toml convert --corner tt``).
    The sweeps still leave it out, because adding it would take CI past its 200 CPU minutes, and
    calibrate's nonlinearity and span at the chosen code come from such a sweep. This stands in
    ``signoff/pending``.

@@ -11,6 +11,13 @@ RAMP = 2e-9                # supply ramp, every whole-circuit run starts from it
 RELEASE = 30.5e-9          # RST_N rises in cycle 7, once the checker bias has started (25 ns)
 SWEEP_STOP = 118e-9
 
+# The top level with the TDC's load on each output
+TOP = [
+    "xdut vdd 0 clk rst_n force cf0 cf1 cf2 cf3 cf4 vinp vinn vref iref outp outn done c0 c1 c2 c3 c4 freta_top",
+    "xloadp tdcp outp vdd 0 sg13g2_buf_1",
+    "xloadn tdcn outn vdd 0 sg13g2_buf_1",
+]
+
 # A run whose CPU time has not moved for this many polls is stalled. The Icarus shim of d_cosim
 # could leave ngspice and the Verilog thread both waiting, with no CPU used and no end.
 POLL_SECONDS = 5
@@ -87,8 +94,10 @@ def simulate(folder, name, body, logic=False):
     return text
 
 
-def supplies(vdd):
-    """Supply ramp, bench references and the 250 MHz clock, which swings to the ramping supply."""
+def top_sources(vdd, code=None):
+    """Supply ramp, bench references, the 250 MHz clock, which swings to the ramping supply, and
+    reset and FORCE of the top level. With a code, FORCE holds it; without, the search runs."""
+    bits = [0] * 5 if code is None else [(code >> bit) & 1 for bit in range(5)]
     return [
         f"vdd vdd 0 pwl(0 0 {RAMP:.4g} {vdd})",
         f"vddref vddref 0 {vdd}",
@@ -98,17 +107,9 @@ def supplies(vdd):
         "vclkunit clkunit 0 pulse(0 1 0 50p 50p 1.95n 4n)",
         "bclk clks 0 v = v(vdd)*v(clkunit)",
         "rclk clks clk 50",
-    ]
-
-
-def top_sources(vdd, code=None):
-    """Reset and FORCE of the top level. With a code, FORCE holds it; without, the search runs."""
-    bits = [0] * 5 if code is None else [(code >> bit) & 1 for bit in range(5)]
-    lines = [
         f"vrst rst_n 0 pwl(0 0 {RELEASE:.4g} 0 {RELEASE + 50e-12:.4g} {vdd})",
         f"vforce force 0 {vdd if code is not None else 0}",
-    ]
-    return supplies(vdd) + lines + [f"vcf{bit} cf{bit} 0 {vdd * value}" for bit, value in enumerate(bits)]
+    ] + [f"vcf{bit} cf{bit} 0 {vdd * value}" for bit, value in enumerate(bits)]
 
 
 def sweep_lines():
@@ -120,43 +121,10 @@ def sweep_lines():
     return found.group(1).splitlines()
 
 
-def converter_lines(vdd, code):
-    """The converter as the top level holds it with FORCE: core, clock generator, bias, input gating,
-    and the checker's ladder and tap switches idle on C_S. The search logic, integrator and comparator
-    are left out, since they are idle and do not shape the curve; the code comes through kit buffers."""
-    bits = [(code >> bit) & 1 for bit in range(5)]
-    lines = supplies(vdd) + [
-        "xbias vdd 0 iref vbn vbp vbni vbpi freta_bias",
-        "xclk vdd 0 clk trk dis disb ref freta_clkgen",
-        "vcalsrc calsrc 0 0",
-        "xbcal cal calsrc vdd 0 sg13g2_buf_2",
-        "xtrkb trkb trk vdd 0 sg13g2_inv_1",
-        "xtrkin trkin trkb cal vdd 0 sg13g2_nor2_1",
-        "xcore vdd 0 trkin dis disb vinp vinn vsp vsn vbn vbp c0 c1 c2 c3 c4 outp outn freta_core",
-        "xladder vdd 0 vref cal fsp hsp cm hsn fsn freta_ladder",
-        "xtapp vdd 0 trk t0 t1 t2 t3 fsp hsp fsn hsn vsp freta_tapswitch",
-        "xtapn vdd 0 trk t0 t1 t2 t3 fsn hsn fsp hsp vsn freta_tapswitch",
-        "cwire_fsp fsp 0 15f",
-        "cwire_hsp hsp 0 15f",
-        "cwire_hsn hsn 0 15f",
-        "cwire_fsn fsn 0 15f",
-        "cwire_outp outp 0 12f",
-        "cwire_outn outn 0 12f",
-        "cwire_vsp vsp 0 3f",
-        "cwire_vsn vsn 0 3f",
-        "xloadp tdcp outp vdd 0 sg13g2_buf_1",
-        "xloadn tdcn outn vdd 0 sg13g2_buf_1",
-    ]
-    lines += [f"vt{tap} t{tap}s 0 0" for tap in range(4)]
-    lines += [f"xbt{tap} t{tap} t{tap}s vdd 0 sg13g2_buf_1" for tap in range(4)]
-    lines += [f"vc{bit} c{bit}s 0 {vdd * value}" for bit, value in enumerate(bits)]
-    lines += [f"xbc{bit} c{bit} c{bit}s vdd 0 sg13g2_buf_2" for bit in range(5)]
-    return lines
-
-
 def conversion_sweep(folder, vdd, code, name):
-    """Output times of the 17-level sweep and the two over-range levels at a static code."""
-    body = converter_lines(vdd, code) + sweep_lines() + [
+    """Output times of the 17-level sweep and the two over-range levels, on the whole circuit with
+    FORCE holding the code and the checker attached and idle."""
+    body = top_sources(vdd, code) + sweep_lines() + TOP + [
         ".control",
         "save v(outp) v(outn)",
         f"tran 5p {SWEEP_STOP:.4g} uic",
@@ -164,5 +132,5 @@ def conversion_sweep(folder, vdd, code, name):
         ".endc",
     ]
     work = Path(folder) / name
-    simulate(work, name, "\n".join(body))
+    simulate(work, name, "\n".join(body), logic=True)
     return sweep.sweep_times(measure.read_wrdata(work / f"{name}.dat", ["outp", "outn"]))

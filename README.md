@@ -81,10 +81,9 @@ through Verilator's d_cosim shim), Icarus Verilog and the IHP SG13G2 PDK under `
 its verdict, and only SIGNOFF PASS is signed off. While rows of the specification are open, the
 run ends in SIGNOFF OPEN, and `signoff/pending` lists each open row with its reason.
 
-`make sweep32 CORNER=tt` runs the 17-level sweep at all 32 codes, with the code held static as
-FORCE holds it, on what shapes the curve: the core with the checker's ladder and tap switches idle
-on C_S, the clock generator and the bias (about 5 CPU minutes a code; `FRETA_WORKERS` sets the
-number of parallel ngspice runs, 4 by default). It writes `results/sweep32_tt.csv`. Other targets outside CI:
+`make sweep32 CORNER=tt` runs the 17-level sweep at all 32 codes on the whole circuit, with FORCE
+holding each code and the checker attached and idle (about 7 CPU minutes a code at tt;
+`FRETA_WORKERS` sets the number of parallel ngspice runs, 4 by default). It writes `results/sweep32_tt.csv`. Other targets outside CI:
 
 | Target | What it does |
 |---|---|
