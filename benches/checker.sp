@@ -5,7 +5,7 @@ Freta checker: whole decisions of the calibration sequence, zero-signal residue 
 * the mean output time after CLK less the buffer, tout the output pulse width, and tlate the latest
 * edge seen (+1.5 FS at code 16). They come from whole-circuit runs with FORCE (tt at code 2, ss_cold
 * and ff_hot at code 16 from a supply ramp). tfs is T(+FS) near the optimum code, and one code step is
-* that much of [T(+FS) - T(-FS)] - 2[T(+HS) - T(-HS)] per set of four conversions: 0.45 ps at tt,
+* that much of [T(+FS) - T(-FS)] - 2[T(+HS) - T(-HS)] per set of six conversions: 0.45 ps at tt,
 * half of it at ff_hot, and at ss_cold the ff_hot figure scaled by the converter's time scale (2.1).
 .param slow={vdd < 1.17} fast={vdd > 1.23}
 .param tdel={slow ? 4.09n : (fast ? 3.06n : 3.41n)}
@@ -15,8 +15,10 @@ Freta checker: whole decisions of the calibration sequence, zero-signal residue 
 .param step={slow ? 0.47p : (fast ? 0.225p : 0.45p)}
 
 * DECISIONS
-* b: M = 3, one step compressive; c: M = 3, one step expansive; d: M = 12, no signal. The M = 3
-* residue with no signal is the mean of b and c.
+* b: M = 2, one step compressive; c: M = 2, one step expansive; d: M = 8, no signal. The M = 2
+* residue with no signal is the mean of b and c. Each block of twelve conversions follows the search
+* logic's plan on bridge pair 0: +FS -HS -HS, -FS +HS +HS, +HS +HS -FS, -HS -HS +FS, with the
+* signs swapped in odd blocks.
 .param sig_b=1 sig_c=-1 sig_d=0
 .param ths_b={tfs/2 + sig_b*step/4} ths_c={tfs/2 + sig_c*step/4} ths_d={tfs/2 + sig_d*step/4}
 
@@ -37,184 +39,184 @@ cdis dis 0 30f
 cdisb disb 0 30f
 
 * OUTPUT EDGES FROM THE TA
-voutp outpsrc 0 pwl(0 0 {8.0n+tdel+0.5*0} 0 {8.0n+tdel+30p+0.5*0} {vdd} {8.0n+tdel+tout} {vdd}
-+ {8.0n+tdel+tout+30p} 0 {12.0n+tdel+0.5*0} 0 {12.0n+tdel+30p+0.5*0} {vdd} {12.0n+tdel+tout} {vdd}
-+ {12.0n+tdel+tout+30p} 0 {16.0n+tdel+0.5*0} 0 {16.0n+tdel+30p+0.5*0} {vdd} {16.0n+tdel+tout} {vdd}
-+ {16.0n+tdel+tout+30p} 0 {20.0n+tdel+0.5*0} 0 {20.0n+tdel+30p+0.5*0} {vdd} {20.0n+tdel+tout} {vdd}
-+ {20.0n+tdel+tout+30p} 0 {24.0n+tdel+0.5*0} 0 {24.0n+tdel+30p+0.5*0} {vdd} {24.0n+tdel+tout} {vdd}
-+ {24.0n+tdel+tout+30p} 0 {28.0n+tdel+0.5*0} 0 {28.0n+tdel+30p+0.5*0} {vdd} {28.0n+tdel+tout} {vdd}
-+ {28.0n+tdel+tout+30p} 0 {32.0n+tdel+0.5*0} 0 {32.0n+tdel+30p+0.5*0} {vdd} {32.0n+tdel+tout} {vdd}
-+ {32.0n+tdel+tout+30p} 0 {36.0n+tdel+0.5*0} 0 {36.0n+tdel+30p+0.5*0} {vdd} {36.0n+tdel+tout} {vdd}
-+ {36.0n+tdel+tout+30p} 0 {40.0n+tdel+0.5*tfs} 0 {40.0n+tdel+30p+0.5*tfs} {vdd} {40.0n+tdel+tout} {vdd}
-+ {40.0n+tdel+tout+30p} 0 {44.0n+tdel+0.5*(-ths_b)} 0 {44.0n+tdel+30p+0.5*(-ths_b)} {vdd} {44.0n+tdel+tout} {vdd}
-+ {44.0n+tdel+tout+30p} 0 {48.0n+tdel+0.5*ths_b} 0 {48.0n+tdel+30p+0.5*ths_b} {vdd} {48.0n+tdel+tout} {vdd}
-+ {48.0n+tdel+tout+30p} 0 {52.0n+tdel+0.5*(-tfs)} 0 {52.0n+tdel+30p+0.5*(-tfs)} {vdd} {52.0n+tdel+tout} {vdd}
-+ {52.0n+tdel+tout+30p} 0 {56.0n+tdel+0.5*ths_b} 0 {56.0n+tdel+30p+0.5*ths_b} {vdd} {56.0n+tdel+tout} {vdd}
-+ {56.0n+tdel+tout+30p} 0 {60.0n+tdel+0.5*(-tfs)} 0 {60.0n+tdel+30p+0.5*(-tfs)} {vdd} {60.0n+tdel+tout} {vdd}
-+ {60.0n+tdel+tout+30p} 0 {64.0n+tdel+0.5*tfs} 0 {64.0n+tdel+30p+0.5*tfs} {vdd} {64.0n+tdel+tout} {vdd}
-+ {64.0n+tdel+tout+30p} 0 {68.0n+tdel+0.5*(-ths_b)} 0 {68.0n+tdel+30p+0.5*(-ths_b)} {vdd} {68.0n+tdel+tout} {vdd}
-+ {68.0n+tdel+tout+30p} 0 {72.0n+tdel+0.5*tfs} 0 {72.0n+tdel+30p+0.5*tfs} {vdd} {72.0n+tdel+tout} {vdd}
-+ {72.0n+tdel+tout+30p} 0 {76.0n+tdel+0.5*(-ths_b)} 0 {76.0n+tdel+30p+0.5*(-ths_b)} {vdd} {76.0n+tdel+tout} {vdd}
-+ {76.0n+tdel+tout+30p} 0 {80.0n+tdel+0.5*ths_b} 0 {80.0n+tdel+30p+0.5*ths_b} {vdd} {80.0n+tdel+tout} {vdd}
-+ {80.0n+tdel+tout+30p} 0 {84.0n+tdel+0.5*(-tfs)} 0 {84.0n+tdel+30p+0.5*(-tfs)} {vdd} {84.0n+tdel+tout} {vdd}
-+ {84.0n+tdel+tout+30p} 0 {88.0n+tdel+0.5*0} 0 {88.0n+tdel+30p+0.5*0} {vdd} {88.0n+tdel+tout} {vdd}
-+ {88.0n+tdel+tout+30p} 0 {92.0n+tdel+0.5*0} 0 {92.0n+tdel+30p+0.5*0} {vdd} {92.0n+tdel+tout} {vdd}
-+ {92.0n+tdel+tout+30p} 0 {96.0n+tdel+0.5*0} 0 {96.0n+tdel+30p+0.5*0} {vdd} {96.0n+tdel+tout} {vdd}
-+ {96.0n+tdel+tout+30p} 0 {100.0n+tdel+0.5*tfs} 0 {100.0n+tdel+30p+0.5*tfs} {vdd} {100.0n+tdel+tout} {vdd}
-+ {100.0n+tdel+tout+30p} 0 {104.0n+tdel+0.5*(-ths_c)} 0 {104.0n+tdel+30p+0.5*(-ths_c)} {vdd} {104.0n+tdel+tout} {vdd}
-+ {104.0n+tdel+tout+30p} 0 {108.0n+tdel+0.5*ths_c} 0 {108.0n+tdel+30p+0.5*ths_c} {vdd} {108.0n+tdel+tout} {vdd}
-+ {108.0n+tdel+tout+30p} 0 {112.0n+tdel+0.5*(-tfs)} 0 {112.0n+tdel+30p+0.5*(-tfs)} {vdd} {112.0n+tdel+tout} {vdd}
-+ {112.0n+tdel+tout+30p} 0 {116.0n+tdel+0.5*ths_c} 0 {116.0n+tdel+30p+0.5*ths_c} {vdd} {116.0n+tdel+tout} {vdd}
-+ {116.0n+tdel+tout+30p} 0 {120.0n+tdel+0.5*(-tfs)} 0 {120.0n+tdel+30p+0.5*(-tfs)} {vdd} {120.0n+tdel+tout} {vdd}
-+ {120.0n+tdel+tout+30p} 0 {124.0n+tdel+0.5*tfs} 0 {124.0n+tdel+30p+0.5*tfs} {vdd} {124.0n+tdel+tout} {vdd}
-+ {124.0n+tdel+tout+30p} 0 {128.0n+tdel+0.5*(-ths_c)} 0 {128.0n+tdel+30p+0.5*(-ths_c)} {vdd} {128.0n+tdel+tout} {vdd}
-+ {128.0n+tdel+tout+30p} 0 {132.0n+tdel+0.5*tfs} 0 {132.0n+tdel+30p+0.5*tfs} {vdd} {132.0n+tdel+tout} {vdd}
-+ {132.0n+tdel+tout+30p} 0 {136.0n+tdel+0.5*(-ths_c)} 0 {136.0n+tdel+30p+0.5*(-ths_c)} {vdd} {136.0n+tdel+tout} {vdd}
-+ {136.0n+tdel+tout+30p} 0 {140.0n+tdel+0.5*ths_c} 0 {140.0n+tdel+30p+0.5*ths_c} {vdd} {140.0n+tdel+tout} {vdd}
-+ {140.0n+tdel+tout+30p} 0 {144.0n+tdel+0.5*(-tfs)} 0 {144.0n+tdel+30p+0.5*(-tfs)} {vdd} {144.0n+tdel+tout} {vdd}
-+ {144.0n+tdel+tout+30p} 0 {148.0n+tdel+0.5*0} 0 {148.0n+tdel+30p+0.5*0} {vdd} {148.0n+tdel+tout} {vdd}
-+ {148.0n+tdel+tout+30p} 0 {152.0n+tdel+0.5*0} 0 {152.0n+tdel+30p+0.5*0} {vdd} {152.0n+tdel+tout} {vdd}
-+ {152.0n+tdel+tout+30p} 0 {156.0n+tdel+0.5*0} 0 {156.0n+tdel+30p+0.5*0} {vdd} {156.0n+tdel+tout} {vdd}
-+ {156.0n+tdel+tout+30p} 0 {160.0n+tdel+0.5*tfs} 0 {160.0n+tdel+30p+0.5*tfs} {vdd} {160.0n+tdel+tout} {vdd}
-+ {160.0n+tdel+tout+30p} 0 {164.0n+tdel+0.5*(-ths_d)} 0 {164.0n+tdel+30p+0.5*(-ths_d)} {vdd} {164.0n+tdel+tout} {vdd}
-+ {164.0n+tdel+tout+30p} 0 {168.0n+tdel+0.5*ths_d} 0 {168.0n+tdel+30p+0.5*ths_d} {vdd} {168.0n+tdel+tout} {vdd}
-+ {168.0n+tdel+tout+30p} 0 {172.0n+tdel+0.5*(-tfs)} 0 {172.0n+tdel+30p+0.5*(-tfs)} {vdd} {172.0n+tdel+tout} {vdd}
-+ {172.0n+tdel+tout+30p} 0 {176.0n+tdel+0.5*ths_d} 0 {176.0n+tdel+30p+0.5*ths_d} {vdd} {176.0n+tdel+tout} {vdd}
-+ {176.0n+tdel+tout+30p} 0 {180.0n+tdel+0.5*(-tfs)} 0 {180.0n+tdel+30p+0.5*(-tfs)} {vdd} {180.0n+tdel+tout} {vdd}
-+ {180.0n+tdel+tout+30p} 0 {184.0n+tdel+0.5*tfs} 0 {184.0n+tdel+30p+0.5*tfs} {vdd} {184.0n+tdel+tout} {vdd}
-+ {184.0n+tdel+tout+30p} 0 {188.0n+tdel+0.5*(-ths_d)} 0 {188.0n+tdel+30p+0.5*(-ths_d)} {vdd} {188.0n+tdel+tout} {vdd}
-+ {188.0n+tdel+tout+30p} 0 {192.0n+tdel+0.5*tfs} 0 {192.0n+tdel+30p+0.5*tfs} {vdd} {192.0n+tdel+tout} {vdd}
-+ {192.0n+tdel+tout+30p} 0 {196.0n+tdel+0.5*(-ths_d)} 0 {196.0n+tdel+30p+0.5*(-ths_d)} {vdd} {196.0n+tdel+tout} {vdd}
-+ {196.0n+tdel+tout+30p} 0 {200.0n+tdel+0.5*ths_d} 0 {200.0n+tdel+30p+0.5*ths_d} {vdd} {200.0n+tdel+tout} {vdd}
-+ {200.0n+tdel+tout+30p} 0 {204.0n+tdel+0.5*(-tfs)} 0 {204.0n+tdel+30p+0.5*(-tfs)} {vdd} {204.0n+tdel+tout} {vdd}
-+ {204.0n+tdel+tout+30p} 0 {208.0n+tdel+0.5*(-tfs)} 0 {208.0n+tdel+30p+0.5*(-tfs)} {vdd} {208.0n+tdel+tout} {vdd}
-+ {208.0n+tdel+tout+30p} 0 {212.0n+tdel+0.5*ths_d} 0 {212.0n+tdel+30p+0.5*ths_d} {vdd} {212.0n+tdel+tout} {vdd}
-+ {212.0n+tdel+tout+30p} 0 {216.0n+tdel+0.5*(-ths_d)} 0 {216.0n+tdel+30p+0.5*(-ths_d)} {vdd} {216.0n+tdel+tout} {vdd}
-+ {216.0n+tdel+tout+30p} 0 {220.0n+tdel+0.5*tfs} 0 {220.0n+tdel+30p+0.5*tfs} {vdd} {220.0n+tdel+tout} {vdd}
-+ {220.0n+tdel+tout+30p} 0 {224.0n+tdel+0.5*(-ths_d)} 0 {224.0n+tdel+30p+0.5*(-ths_d)} {vdd} {224.0n+tdel+tout} {vdd}
-+ {224.0n+tdel+tout+30p} 0 {228.0n+tdel+0.5*tfs} 0 {228.0n+tdel+30p+0.5*tfs} {vdd} {228.0n+tdel+tout} {vdd}
-+ {228.0n+tdel+tout+30p} 0 {232.0n+tdel+0.5*(-tfs)} 0 {232.0n+tdel+30p+0.5*(-tfs)} {vdd} {232.0n+tdel+tout} {vdd}
-+ {232.0n+tdel+tout+30p} 0 {236.0n+tdel+0.5*ths_d} 0 {236.0n+tdel+30p+0.5*ths_d} {vdd} {236.0n+tdel+tout} {vdd}
-+ {236.0n+tdel+tout+30p} 0 {240.0n+tdel+0.5*(-tfs)} 0 {240.0n+tdel+30p+0.5*(-tfs)} {vdd} {240.0n+tdel+tout} {vdd}
-+ {240.0n+tdel+tout+30p} 0 {244.0n+tdel+0.5*ths_d} 0 {244.0n+tdel+30p+0.5*ths_d} {vdd} {244.0n+tdel+tout} {vdd}
-+ {244.0n+tdel+tout+30p} 0 {248.0n+tdel+0.5*(-ths_d)} 0 {248.0n+tdel+30p+0.5*(-ths_d)} {vdd} {248.0n+tdel+tout} {vdd}
-+ {248.0n+tdel+tout+30p} 0 {252.0n+tdel+0.5*tfs} 0 {252.0n+tdel+30p+0.5*tfs} {vdd} {252.0n+tdel+tout} {vdd}
-+ {252.0n+tdel+tout+30p} 0 {256.0n+tdel+0.5*tfs} 0 {256.0n+tdel+30p+0.5*tfs} {vdd} {256.0n+tdel+tout} {vdd}
-+ {256.0n+tdel+tout+30p} 0 {260.0n+tdel+0.5*(-ths_d)} 0 {260.0n+tdel+30p+0.5*(-ths_d)} {vdd} {260.0n+tdel+tout} {vdd}
-+ {260.0n+tdel+tout+30p} 0 {264.0n+tdel+0.5*ths_d} 0 {264.0n+tdel+30p+0.5*ths_d} {vdd} {264.0n+tdel+tout} {vdd}
-+ {264.0n+tdel+tout+30p} 0 {268.0n+tdel+0.5*(-tfs)} 0 {268.0n+tdel+30p+0.5*(-tfs)} {vdd} {268.0n+tdel+tout} {vdd}
-+ {268.0n+tdel+tout+30p} 0 {272.0n+tdel+0.5*ths_d} 0 {272.0n+tdel+30p+0.5*ths_d} {vdd} {272.0n+tdel+tout} {vdd}
-+ {272.0n+tdel+tout+30p} 0 {276.0n+tdel+0.5*(-tfs)} 0 {276.0n+tdel+30p+0.5*(-tfs)} {vdd} {276.0n+tdel+tout} {vdd}
-+ {276.0n+tdel+tout+30p} 0 {280.0n+tdel+0.5*tfs} 0 {280.0n+tdel+30p+0.5*tfs} {vdd} {280.0n+tdel+tout} {vdd}
-+ {280.0n+tdel+tout+30p} 0 {284.0n+tdel+0.5*(-ths_d)} 0 {284.0n+tdel+30p+0.5*(-ths_d)} {vdd} {284.0n+tdel+tout} {vdd}
-+ {284.0n+tdel+tout+30p} 0 {288.0n+tdel+0.5*tfs} 0 {288.0n+tdel+30p+0.5*tfs} {vdd} {288.0n+tdel+tout} {vdd}
-+ {288.0n+tdel+tout+30p} 0 {292.0n+tdel+0.5*(-ths_d)} 0 {292.0n+tdel+30p+0.5*(-ths_d)} {vdd} {292.0n+tdel+tout} {vdd}
-+ {292.0n+tdel+tout+30p} 0 {296.0n+tdel+0.5*ths_d} 0 {296.0n+tdel+30p+0.5*ths_d} {vdd} {296.0n+tdel+tout} {vdd}
-+ {296.0n+tdel+tout+30p} 0 {300.0n+tdel+0.5*(-tfs)} 0 {300.0n+tdel+30p+0.5*(-tfs)} {vdd} {300.0n+tdel+tout} {vdd}
-+ {300.0n+tdel+tout+30p} 0 {304.0n+tdel+0.5*(-tfs)} 0 {304.0n+tdel+30p+0.5*(-tfs)} {vdd} {304.0n+tdel+tout} {vdd}
-+ {304.0n+tdel+tout+30p} 0 {308.0n+tdel+0.5*ths_d} 0 {308.0n+tdel+30p+0.5*ths_d} {vdd} {308.0n+tdel+tout} {vdd}
-+ {308.0n+tdel+tout+30p} 0 {312.0n+tdel+0.5*(-ths_d)} 0 {312.0n+tdel+30p+0.5*(-ths_d)} {vdd} {312.0n+tdel+tout} {vdd}
-+ {312.0n+tdel+tout+30p} 0 {316.0n+tdel+0.5*tfs} 0 {316.0n+tdel+30p+0.5*tfs} {vdd} {316.0n+tdel+tout} {vdd}
-+ {316.0n+tdel+tout+30p} 0 {320.0n+tdel+0.5*(-ths_d)} 0 {320.0n+tdel+30p+0.5*(-ths_d)} {vdd} {320.0n+tdel+tout} {vdd}
-+ {320.0n+tdel+tout+30p} 0 {324.0n+tdel+0.5*tfs} 0 {324.0n+tdel+30p+0.5*tfs} {vdd} {324.0n+tdel+tout} {vdd}
-+ {324.0n+tdel+tout+30p} 0 {328.0n+tdel+0.5*(-tfs)} 0 {328.0n+tdel+30p+0.5*(-tfs)} {vdd} {328.0n+tdel+tout} {vdd}
-+ {328.0n+tdel+tout+30p} 0 {332.0n+tdel+0.5*ths_d} 0 {332.0n+tdel+30p+0.5*ths_d} {vdd} {332.0n+tdel+tout} {vdd}
-+ {332.0n+tdel+tout+30p} 0 {336.0n+tdel+0.5*(-tfs)} 0 {336.0n+tdel+30p+0.5*(-tfs)} {vdd} {336.0n+tdel+tout} {vdd}
-+ {336.0n+tdel+tout+30p} 0 {340.0n+tdel+0.5*ths_d} 0 {340.0n+tdel+30p+0.5*ths_d} {vdd} {340.0n+tdel+tout} {vdd}
-+ {340.0n+tdel+tout+30p} 0 {344.0n+tdel+0.5*(-ths_d)} 0 {344.0n+tdel+30p+0.5*(-ths_d)} {vdd} {344.0n+tdel+tout} {vdd}
-+ {344.0n+tdel+tout+30p} 0 {348.0n+tdel+0.5*tfs} 0 {348.0n+tdel+30p+0.5*tfs} {vdd} {348.0n+tdel+tout} {vdd}
-+ {348.0n+tdel+tout+30p} 0 {352.0n+tdel+0.5*0} 0 {352.0n+tdel+30p+0.5*0} {vdd} {352.0n+tdel+tout} {vdd}
-+ {352.0n+tdel+tout+30p} 0 {356.0n+tdel+0.5*0} 0 {356.0n+tdel+30p+0.5*0} {vdd} {356.0n+tdel+tout} {vdd}
-+ {356.0n+tdel+tout+30p} 0)
-voutn outnsrc 0 pwl(0 0 {8.0n+tdel-0.5*0} 0 {8.0n+tdel+30p-0.5*0} {vdd} {8.0n+tdel+tout} {vdd}
-+ {8.0n+tdel+tout+30p} 0 {12.0n+tdel-0.5*0} 0 {12.0n+tdel+30p-0.5*0} {vdd} {12.0n+tdel+tout} {vdd}
-+ {12.0n+tdel+tout+30p} 0 {16.0n+tdel-0.5*0} 0 {16.0n+tdel+30p-0.5*0} {vdd} {16.0n+tdel+tout} {vdd}
-+ {16.0n+tdel+tout+30p} 0 {20.0n+tdel-0.5*0} 0 {20.0n+tdel+30p-0.5*0} {vdd} {20.0n+tdel+tout} {vdd}
-+ {20.0n+tdel+tout+30p} 0 {24.0n+tdel-0.5*0} 0 {24.0n+tdel+30p-0.5*0} {vdd} {24.0n+tdel+tout} {vdd}
-+ {24.0n+tdel+tout+30p} 0 {28.0n+tdel-0.5*0} 0 {28.0n+tdel+30p-0.5*0} {vdd} {28.0n+tdel+tout} {vdd}
-+ {28.0n+tdel+tout+30p} 0 {32.0n+tdel-0.5*0} 0 {32.0n+tdel+30p-0.5*0} {vdd} {32.0n+tdel+tout} {vdd}
-+ {32.0n+tdel+tout+30p} 0 {36.0n+tdel-0.5*0} 0 {36.0n+tdel+30p-0.5*0} {vdd} {36.0n+tdel+tout} {vdd}
-+ {36.0n+tdel+tout+30p} 0 {40.0n+tdel-0.5*tfs} 0 {40.0n+tdel+30p-0.5*tfs} {vdd} {40.0n+tdel+tout} {vdd}
-+ {40.0n+tdel+tout+30p} 0 {44.0n+tdel-0.5*(-ths_b)} 0 {44.0n+tdel+30p-0.5*(-ths_b)} {vdd} {44.0n+tdel+tout} {vdd}
-+ {44.0n+tdel+tout+30p} 0 {48.0n+tdel-0.5*ths_b} 0 {48.0n+tdel+30p-0.5*ths_b} {vdd} {48.0n+tdel+tout} {vdd}
-+ {48.0n+tdel+tout+30p} 0 {52.0n+tdel-0.5*(-tfs)} 0 {52.0n+tdel+30p-0.5*(-tfs)} {vdd} {52.0n+tdel+tout} {vdd}
-+ {52.0n+tdel+tout+30p} 0 {56.0n+tdel-0.5*ths_b} 0 {56.0n+tdel+30p-0.5*ths_b} {vdd} {56.0n+tdel+tout} {vdd}
-+ {56.0n+tdel+tout+30p} 0 {60.0n+tdel-0.5*(-tfs)} 0 {60.0n+tdel+30p-0.5*(-tfs)} {vdd} {60.0n+tdel+tout} {vdd}
-+ {60.0n+tdel+tout+30p} 0 {64.0n+tdel-0.5*tfs} 0 {64.0n+tdel+30p-0.5*tfs} {vdd} {64.0n+tdel+tout} {vdd}
-+ {64.0n+tdel+tout+30p} 0 {68.0n+tdel-0.5*(-ths_b)} 0 {68.0n+tdel+30p-0.5*(-ths_b)} {vdd} {68.0n+tdel+tout} {vdd}
-+ {68.0n+tdel+tout+30p} 0 {72.0n+tdel-0.5*tfs} 0 {72.0n+tdel+30p-0.5*tfs} {vdd} {72.0n+tdel+tout} {vdd}
-+ {72.0n+tdel+tout+30p} 0 {76.0n+tdel-0.5*(-ths_b)} 0 {76.0n+tdel+30p-0.5*(-ths_b)} {vdd} {76.0n+tdel+tout} {vdd}
-+ {76.0n+tdel+tout+30p} 0 {80.0n+tdel-0.5*ths_b} 0 {80.0n+tdel+30p-0.5*ths_b} {vdd} {80.0n+tdel+tout} {vdd}
-+ {80.0n+tdel+tout+30p} 0 {84.0n+tdel-0.5*(-tfs)} 0 {84.0n+tdel+30p-0.5*(-tfs)} {vdd} {84.0n+tdel+tout} {vdd}
-+ {84.0n+tdel+tout+30p} 0 {88.0n+tdel-0.5*0} 0 {88.0n+tdel+30p-0.5*0} {vdd} {88.0n+tdel+tout} {vdd}
-+ {88.0n+tdel+tout+30p} 0 {92.0n+tdel-0.5*0} 0 {92.0n+tdel+30p-0.5*0} {vdd} {92.0n+tdel+tout} {vdd}
-+ {92.0n+tdel+tout+30p} 0 {96.0n+tdel-0.5*0} 0 {96.0n+tdel+30p-0.5*0} {vdd} {96.0n+tdel+tout} {vdd}
-+ {96.0n+tdel+tout+30p} 0 {100.0n+tdel-0.5*tfs} 0 {100.0n+tdel+30p-0.5*tfs} {vdd} {100.0n+tdel+tout} {vdd}
-+ {100.0n+tdel+tout+30p} 0 {104.0n+tdel-0.5*(-ths_c)} 0 {104.0n+tdel+30p-0.5*(-ths_c)} {vdd} {104.0n+tdel+tout} {vdd}
-+ {104.0n+tdel+tout+30p} 0 {108.0n+tdel-0.5*ths_c} 0 {108.0n+tdel+30p-0.5*ths_c} {vdd} {108.0n+tdel+tout} {vdd}
-+ {108.0n+tdel+tout+30p} 0 {112.0n+tdel-0.5*(-tfs)} 0 {112.0n+tdel+30p-0.5*(-tfs)} {vdd} {112.0n+tdel+tout} {vdd}
-+ {112.0n+tdel+tout+30p} 0 {116.0n+tdel-0.5*ths_c} 0 {116.0n+tdel+30p-0.5*ths_c} {vdd} {116.0n+tdel+tout} {vdd}
-+ {116.0n+tdel+tout+30p} 0 {120.0n+tdel-0.5*(-tfs)} 0 {120.0n+tdel+30p-0.5*(-tfs)} {vdd} {120.0n+tdel+tout} {vdd}
-+ {120.0n+tdel+tout+30p} 0 {124.0n+tdel-0.5*tfs} 0 {124.0n+tdel+30p-0.5*tfs} {vdd} {124.0n+tdel+tout} {vdd}
-+ {124.0n+tdel+tout+30p} 0 {128.0n+tdel-0.5*(-ths_c)} 0 {128.0n+tdel+30p-0.5*(-ths_c)} {vdd} {128.0n+tdel+tout} {vdd}
-+ {128.0n+tdel+tout+30p} 0 {132.0n+tdel-0.5*tfs} 0 {132.0n+tdel+30p-0.5*tfs} {vdd} {132.0n+tdel+tout} {vdd}
-+ {132.0n+tdel+tout+30p} 0 {136.0n+tdel-0.5*(-ths_c)} 0 {136.0n+tdel+30p-0.5*(-ths_c)} {vdd} {136.0n+tdel+tout} {vdd}
-+ {136.0n+tdel+tout+30p} 0 {140.0n+tdel-0.5*ths_c} 0 {140.0n+tdel+30p-0.5*ths_c} {vdd} {140.0n+tdel+tout} {vdd}
-+ {140.0n+tdel+tout+30p} 0 {144.0n+tdel-0.5*(-tfs)} 0 {144.0n+tdel+30p-0.5*(-tfs)} {vdd} {144.0n+tdel+tout} {vdd}
-+ {144.0n+tdel+tout+30p} 0 {148.0n+tdel-0.5*0} 0 {148.0n+tdel+30p-0.5*0} {vdd} {148.0n+tdel+tout} {vdd}
-+ {148.0n+tdel+tout+30p} 0 {152.0n+tdel-0.5*0} 0 {152.0n+tdel+30p-0.5*0} {vdd} {152.0n+tdel+tout} {vdd}
-+ {152.0n+tdel+tout+30p} 0 {156.0n+tdel-0.5*0} 0 {156.0n+tdel+30p-0.5*0} {vdd} {156.0n+tdel+tout} {vdd}
-+ {156.0n+tdel+tout+30p} 0 {160.0n+tdel-0.5*tfs} 0 {160.0n+tdel+30p-0.5*tfs} {vdd} {160.0n+tdel+tout} {vdd}
-+ {160.0n+tdel+tout+30p} 0 {164.0n+tdel-0.5*(-ths_d)} 0 {164.0n+tdel+30p-0.5*(-ths_d)} {vdd} {164.0n+tdel+tout} {vdd}
-+ {164.0n+tdel+tout+30p} 0 {168.0n+tdel-0.5*ths_d} 0 {168.0n+tdel+30p-0.5*ths_d} {vdd} {168.0n+tdel+tout} {vdd}
-+ {168.0n+tdel+tout+30p} 0 {172.0n+tdel-0.5*(-tfs)} 0 {172.0n+tdel+30p-0.5*(-tfs)} {vdd} {172.0n+tdel+tout} {vdd}
-+ {172.0n+tdel+tout+30p} 0 {176.0n+tdel-0.5*ths_d} 0 {176.0n+tdel+30p-0.5*ths_d} {vdd} {176.0n+tdel+tout} {vdd}
-+ {176.0n+tdel+tout+30p} 0 {180.0n+tdel-0.5*(-tfs)} 0 {180.0n+tdel+30p-0.5*(-tfs)} {vdd} {180.0n+tdel+tout} {vdd}
-+ {180.0n+tdel+tout+30p} 0 {184.0n+tdel-0.5*tfs} 0 {184.0n+tdel+30p-0.5*tfs} {vdd} {184.0n+tdel+tout} {vdd}
-+ {184.0n+tdel+tout+30p} 0 {188.0n+tdel-0.5*(-ths_d)} 0 {188.0n+tdel+30p-0.5*(-ths_d)} {vdd} {188.0n+tdel+tout} {vdd}
-+ {188.0n+tdel+tout+30p} 0 {192.0n+tdel-0.5*tfs} 0 {192.0n+tdel+30p-0.5*tfs} {vdd} {192.0n+tdel+tout} {vdd}
-+ {192.0n+tdel+tout+30p} 0 {196.0n+tdel-0.5*(-ths_d)} 0 {196.0n+tdel+30p-0.5*(-ths_d)} {vdd} {196.0n+tdel+tout} {vdd}
-+ {196.0n+tdel+tout+30p} 0 {200.0n+tdel-0.5*ths_d} 0 {200.0n+tdel+30p-0.5*ths_d} {vdd} {200.0n+tdel+tout} {vdd}
-+ {200.0n+tdel+tout+30p} 0 {204.0n+tdel-0.5*(-tfs)} 0 {204.0n+tdel+30p-0.5*(-tfs)} {vdd} {204.0n+tdel+tout} {vdd}
-+ {204.0n+tdel+tout+30p} 0 {208.0n+tdel-0.5*(-tfs)} 0 {208.0n+tdel+30p-0.5*(-tfs)} {vdd} {208.0n+tdel+tout} {vdd}
-+ {208.0n+tdel+tout+30p} 0 {212.0n+tdel-0.5*ths_d} 0 {212.0n+tdel+30p-0.5*ths_d} {vdd} {212.0n+tdel+tout} {vdd}
-+ {212.0n+tdel+tout+30p} 0 {216.0n+tdel-0.5*(-ths_d)} 0 {216.0n+tdel+30p-0.5*(-ths_d)} {vdd} {216.0n+tdel+tout} {vdd}
-+ {216.0n+tdel+tout+30p} 0 {220.0n+tdel-0.5*tfs} 0 {220.0n+tdel+30p-0.5*tfs} {vdd} {220.0n+tdel+tout} {vdd}
-+ {220.0n+tdel+tout+30p} 0 {224.0n+tdel-0.5*(-ths_d)} 0 {224.0n+tdel+30p-0.5*(-ths_d)} {vdd} {224.0n+tdel+tout} {vdd}
-+ {224.0n+tdel+tout+30p} 0 {228.0n+tdel-0.5*tfs} 0 {228.0n+tdel+30p-0.5*tfs} {vdd} {228.0n+tdel+tout} {vdd}
-+ {228.0n+tdel+tout+30p} 0 {232.0n+tdel-0.5*(-tfs)} 0 {232.0n+tdel+30p-0.5*(-tfs)} {vdd} {232.0n+tdel+tout} {vdd}
-+ {232.0n+tdel+tout+30p} 0 {236.0n+tdel-0.5*ths_d} 0 {236.0n+tdel+30p-0.5*ths_d} {vdd} {236.0n+tdel+tout} {vdd}
-+ {236.0n+tdel+tout+30p} 0 {240.0n+tdel-0.5*(-tfs)} 0 {240.0n+tdel+30p-0.5*(-tfs)} {vdd} {240.0n+tdel+tout} {vdd}
-+ {240.0n+tdel+tout+30p} 0 {244.0n+tdel-0.5*ths_d} 0 {244.0n+tdel+30p-0.5*ths_d} {vdd} {244.0n+tdel+tout} {vdd}
-+ {244.0n+tdel+tout+30p} 0 {248.0n+tdel-0.5*(-ths_d)} 0 {248.0n+tdel+30p-0.5*(-ths_d)} {vdd} {248.0n+tdel+tout} {vdd}
-+ {248.0n+tdel+tout+30p} 0 {252.0n+tdel-0.5*tfs} 0 {252.0n+tdel+30p-0.5*tfs} {vdd} {252.0n+tdel+tout} {vdd}
-+ {252.0n+tdel+tout+30p} 0 {256.0n+tdel-0.5*tfs} 0 {256.0n+tdel+30p-0.5*tfs} {vdd} {256.0n+tdel+tout} {vdd}
-+ {256.0n+tdel+tout+30p} 0 {260.0n+tdel-0.5*(-ths_d)} 0 {260.0n+tdel+30p-0.5*(-ths_d)} {vdd} {260.0n+tdel+tout} {vdd}
-+ {260.0n+tdel+tout+30p} 0 {264.0n+tdel-0.5*ths_d} 0 {264.0n+tdel+30p-0.5*ths_d} {vdd} {264.0n+tdel+tout} {vdd}
-+ {264.0n+tdel+tout+30p} 0 {268.0n+tdel-0.5*(-tfs)} 0 {268.0n+tdel+30p-0.5*(-tfs)} {vdd} {268.0n+tdel+tout} {vdd}
-+ {268.0n+tdel+tout+30p} 0 {272.0n+tdel-0.5*ths_d} 0 {272.0n+tdel+30p-0.5*ths_d} {vdd} {272.0n+tdel+tout} {vdd}
-+ {272.0n+tdel+tout+30p} 0 {276.0n+tdel-0.5*(-tfs)} 0 {276.0n+tdel+30p-0.5*(-tfs)} {vdd} {276.0n+tdel+tout} {vdd}
-+ {276.0n+tdel+tout+30p} 0 {280.0n+tdel-0.5*tfs} 0 {280.0n+tdel+30p-0.5*tfs} {vdd} {280.0n+tdel+tout} {vdd}
-+ {280.0n+tdel+tout+30p} 0 {284.0n+tdel-0.5*(-ths_d)} 0 {284.0n+tdel+30p-0.5*(-ths_d)} {vdd} {284.0n+tdel+tout} {vdd}
-+ {284.0n+tdel+tout+30p} 0 {288.0n+tdel-0.5*tfs} 0 {288.0n+tdel+30p-0.5*tfs} {vdd} {288.0n+tdel+tout} {vdd}
-+ {288.0n+tdel+tout+30p} 0 {292.0n+tdel-0.5*(-ths_d)} 0 {292.0n+tdel+30p-0.5*(-ths_d)} {vdd} {292.0n+tdel+tout} {vdd}
-+ {292.0n+tdel+tout+30p} 0 {296.0n+tdel-0.5*ths_d} 0 {296.0n+tdel+30p-0.5*ths_d} {vdd} {296.0n+tdel+tout} {vdd}
-+ {296.0n+tdel+tout+30p} 0 {300.0n+tdel-0.5*(-tfs)} 0 {300.0n+tdel+30p-0.5*(-tfs)} {vdd} {300.0n+tdel+tout} {vdd}
-+ {300.0n+tdel+tout+30p} 0 {304.0n+tdel-0.5*(-tfs)} 0 {304.0n+tdel+30p-0.5*(-tfs)} {vdd} {304.0n+tdel+tout} {vdd}
-+ {304.0n+tdel+tout+30p} 0 {308.0n+tdel-0.5*ths_d} 0 {308.0n+tdel+30p-0.5*ths_d} {vdd} {308.0n+tdel+tout} {vdd}
-+ {308.0n+tdel+tout+30p} 0 {312.0n+tdel-0.5*(-ths_d)} 0 {312.0n+tdel+30p-0.5*(-ths_d)} {vdd} {312.0n+tdel+tout} {vdd}
-+ {312.0n+tdel+tout+30p} 0 {316.0n+tdel-0.5*tfs} 0 {316.0n+tdel+30p-0.5*tfs} {vdd} {316.0n+tdel+tout} {vdd}
-+ {316.0n+tdel+tout+30p} 0 {320.0n+tdel-0.5*(-ths_d)} 0 {320.0n+tdel+30p-0.5*(-ths_d)} {vdd} {320.0n+tdel+tout} {vdd}
-+ {320.0n+tdel+tout+30p} 0 {324.0n+tdel-0.5*tfs} 0 {324.0n+tdel+30p-0.5*tfs} {vdd} {324.0n+tdel+tout} {vdd}
-+ {324.0n+tdel+tout+30p} 0 {328.0n+tdel-0.5*(-tfs)} 0 {328.0n+tdel+30p-0.5*(-tfs)} {vdd} {328.0n+tdel+tout} {vdd}
-+ {328.0n+tdel+tout+30p} 0 {332.0n+tdel-0.5*ths_d} 0 {332.0n+tdel+30p-0.5*ths_d} {vdd} {332.0n+tdel+tout} {vdd}
-+ {332.0n+tdel+tout+30p} 0 {336.0n+tdel-0.5*(-tfs)} 0 {336.0n+tdel+30p-0.5*(-tfs)} {vdd} {336.0n+tdel+tout} {vdd}
-+ {336.0n+tdel+tout+30p} 0 {340.0n+tdel-0.5*ths_d} 0 {340.0n+tdel+30p-0.5*ths_d} {vdd} {340.0n+tdel+tout} {vdd}
-+ {340.0n+tdel+tout+30p} 0 {344.0n+tdel-0.5*(-ths_d)} 0 {344.0n+tdel+30p-0.5*(-ths_d)} {vdd} {344.0n+tdel+tout} {vdd}
-+ {344.0n+tdel+tout+30p} 0 {348.0n+tdel-0.5*tfs} 0 {348.0n+tdel+30p-0.5*tfs} {vdd} {348.0n+tdel+tout} {vdd}
-+ {348.0n+tdel+tout+30p} 0 {352.0n+tdel-0.5*0} 0 {352.0n+tdel+30p-0.5*0} {vdd} {352.0n+tdel+tout} {vdd}
-+ {352.0n+tdel+tout+30p} 0 {356.0n+tdel-0.5*0} 0 {356.0n+tdel+30p-0.5*0} {vdd} {356.0n+tdel+tout} {vdd}
-+ {356.0n+tdel+tout+30p} 0)
+voutp outpsrc 0 pwl(0 0
++ {8.0n+tdel+0.5*0} 0 {8.0n+tdel+30p+0.5*0} {vdd} {8.0n+tdel+tout} {vdd} {8.0n+tdel+tout+30p} 0
++ {12.0n+tdel+0.5*0} 0 {12.0n+tdel+30p+0.5*0} {vdd} {12.0n+tdel+tout} {vdd} {12.0n+tdel+tout+30p} 0
++ {16.0n+tdel+0.5*0} 0 {16.0n+tdel+30p+0.5*0} {vdd} {16.0n+tdel+tout} {vdd} {16.0n+tdel+tout+30p} 0
++ {20.0n+tdel+0.5*0} 0 {20.0n+tdel+30p+0.5*0} {vdd} {20.0n+tdel+tout} {vdd} {20.0n+tdel+tout+30p} 0
++ {24.0n+tdel+0.5*0} 0 {24.0n+tdel+30p+0.5*0} {vdd} {24.0n+tdel+tout} {vdd} {24.0n+tdel+tout+30p} 0
++ {28.0n+tdel+0.5*0} 0 {28.0n+tdel+30p+0.5*0} {vdd} {28.0n+tdel+tout} {vdd} {28.0n+tdel+tout+30p} 0
++ {32.0n+tdel+0.5*0} 0 {32.0n+tdel+30p+0.5*0} {vdd} {32.0n+tdel+tout} {vdd} {32.0n+tdel+tout+30p} 0
++ {36.0n+tdel+0.5*0} 0 {36.0n+tdel+30p+0.5*0} {vdd} {36.0n+tdel+tout} {vdd} {36.0n+tdel+tout+30p} 0
++ {40.0n+tdel+0.5*tfs} 0 {40.0n+tdel+30p+0.5*tfs} {vdd} {40.0n+tdel+tout} {vdd} {40.0n+tdel+tout+30p} 0
++ {44.0n+tdel+0.5*(-ths_b)} 0 {44.0n+tdel+30p+0.5*(-ths_b)} {vdd} {44.0n+tdel+tout} {vdd} {44.0n+tdel+tout+30p} 0
++ {48.0n+tdel+0.5*(-ths_b)} 0 {48.0n+tdel+30p+0.5*(-ths_b)} {vdd} {48.0n+tdel+tout} {vdd} {48.0n+tdel+tout+30p} 0
++ {52.0n+tdel+0.5*(-tfs)} 0 {52.0n+tdel+30p+0.5*(-tfs)} {vdd} {52.0n+tdel+tout} {vdd} {52.0n+tdel+tout+30p} 0
++ {56.0n+tdel+0.5*ths_b} 0 {56.0n+tdel+30p+0.5*ths_b} {vdd} {56.0n+tdel+tout} {vdd} {56.0n+tdel+tout+30p} 0
++ {60.0n+tdel+0.5*ths_b} 0 {60.0n+tdel+30p+0.5*ths_b} {vdd} {60.0n+tdel+tout} {vdd} {60.0n+tdel+tout+30p} 0
++ {64.0n+tdel+0.5*ths_b} 0 {64.0n+tdel+30p+0.5*ths_b} {vdd} {64.0n+tdel+tout} {vdd} {64.0n+tdel+tout+30p} 0
++ {68.0n+tdel+0.5*ths_b} 0 {68.0n+tdel+30p+0.5*ths_b} {vdd} {68.0n+tdel+tout} {vdd} {68.0n+tdel+tout+30p} 0
++ {72.0n+tdel+0.5*(-tfs)} 0 {72.0n+tdel+30p+0.5*(-tfs)} {vdd} {72.0n+tdel+tout} {vdd} {72.0n+tdel+tout+30p} 0
++ {76.0n+tdel+0.5*(-ths_b)} 0 {76.0n+tdel+30p+0.5*(-ths_b)} {vdd} {76.0n+tdel+tout} {vdd} {76.0n+tdel+tout+30p} 0
++ {80.0n+tdel+0.5*(-ths_b)} 0 {80.0n+tdel+30p+0.5*(-ths_b)} {vdd} {80.0n+tdel+tout} {vdd} {80.0n+tdel+tout+30p} 0
++ {84.0n+tdel+0.5*tfs} 0 {84.0n+tdel+30p+0.5*tfs} {vdd} {84.0n+tdel+tout} {vdd} {84.0n+tdel+tout+30p} 0
++ {88.0n+tdel+0.5*0} 0 {88.0n+tdel+30p+0.5*0} {vdd} {88.0n+tdel+tout} {vdd} {88.0n+tdel+tout+30p} 0
++ {92.0n+tdel+0.5*0} 0 {92.0n+tdel+30p+0.5*0} {vdd} {92.0n+tdel+tout} {vdd} {92.0n+tdel+tout+30p} 0
++ {96.0n+tdel+0.5*0} 0 {96.0n+tdel+30p+0.5*0} {vdd} {96.0n+tdel+tout} {vdd} {96.0n+tdel+tout+30p} 0
++ {100.0n+tdel+0.5*tfs} 0 {100.0n+tdel+30p+0.5*tfs} {vdd} {100.0n+tdel+tout} {vdd} {100.0n+tdel+tout+30p} 0
++ {104.0n+tdel+0.5*(-ths_c)} 0 {104.0n+tdel+30p+0.5*(-ths_c)} {vdd} {104.0n+tdel+tout} {vdd} {104.0n+tdel+tout+30p} 0
++ {108.0n+tdel+0.5*(-ths_c)} 0 {108.0n+tdel+30p+0.5*(-ths_c)} {vdd} {108.0n+tdel+tout} {vdd} {108.0n+tdel+tout+30p} 0
++ {112.0n+tdel+0.5*(-tfs)} 0 {112.0n+tdel+30p+0.5*(-tfs)} {vdd} {112.0n+tdel+tout} {vdd} {112.0n+tdel+tout+30p} 0
++ {116.0n+tdel+0.5*ths_c} 0 {116.0n+tdel+30p+0.5*ths_c} {vdd} {116.0n+tdel+tout} {vdd} {116.0n+tdel+tout+30p} 0
++ {120.0n+tdel+0.5*ths_c} 0 {120.0n+tdel+30p+0.5*ths_c} {vdd} {120.0n+tdel+tout} {vdd} {120.0n+tdel+tout+30p} 0
++ {124.0n+tdel+0.5*ths_c} 0 {124.0n+tdel+30p+0.5*ths_c} {vdd} {124.0n+tdel+tout} {vdd} {124.0n+tdel+tout+30p} 0
++ {128.0n+tdel+0.5*ths_c} 0 {128.0n+tdel+30p+0.5*ths_c} {vdd} {128.0n+tdel+tout} {vdd} {128.0n+tdel+tout+30p} 0
++ {132.0n+tdel+0.5*(-tfs)} 0 {132.0n+tdel+30p+0.5*(-tfs)} {vdd} {132.0n+tdel+tout} {vdd} {132.0n+tdel+tout+30p} 0
++ {136.0n+tdel+0.5*(-ths_c)} 0 {136.0n+tdel+30p+0.5*(-ths_c)} {vdd} {136.0n+tdel+tout} {vdd} {136.0n+tdel+tout+30p} 0
++ {140.0n+tdel+0.5*(-ths_c)} 0 {140.0n+tdel+30p+0.5*(-ths_c)} {vdd} {140.0n+tdel+tout} {vdd} {140.0n+tdel+tout+30p} 0
++ {144.0n+tdel+0.5*tfs} 0 {144.0n+tdel+30p+0.5*tfs} {vdd} {144.0n+tdel+tout} {vdd} {144.0n+tdel+tout+30p} 0
++ {148.0n+tdel+0.5*0} 0 {148.0n+tdel+30p+0.5*0} {vdd} {148.0n+tdel+tout} {vdd} {148.0n+tdel+tout+30p} 0
++ {152.0n+tdel+0.5*0} 0 {152.0n+tdel+30p+0.5*0} {vdd} {152.0n+tdel+tout} {vdd} {152.0n+tdel+tout+30p} 0
++ {156.0n+tdel+0.5*0} 0 {156.0n+tdel+30p+0.5*0} {vdd} {156.0n+tdel+tout} {vdd} {156.0n+tdel+tout+30p} 0
++ {160.0n+tdel+0.5*tfs} 0 {160.0n+tdel+30p+0.5*tfs} {vdd} {160.0n+tdel+tout} {vdd} {160.0n+tdel+tout+30p} 0
++ {164.0n+tdel+0.5*(-ths_d)} 0 {164.0n+tdel+30p+0.5*(-ths_d)} {vdd} {164.0n+tdel+tout} {vdd} {164.0n+tdel+tout+30p} 0
++ {168.0n+tdel+0.5*(-ths_d)} 0 {168.0n+tdel+30p+0.5*(-ths_d)} {vdd} {168.0n+tdel+tout} {vdd} {168.0n+tdel+tout+30p} 0
++ {172.0n+tdel+0.5*(-tfs)} 0 {172.0n+tdel+30p+0.5*(-tfs)} {vdd} {172.0n+tdel+tout} {vdd} {172.0n+tdel+tout+30p} 0
++ {176.0n+tdel+0.5*ths_d} 0 {176.0n+tdel+30p+0.5*ths_d} {vdd} {176.0n+tdel+tout} {vdd} {176.0n+tdel+tout+30p} 0
++ {180.0n+tdel+0.5*ths_d} 0 {180.0n+tdel+30p+0.5*ths_d} {vdd} {180.0n+tdel+tout} {vdd} {180.0n+tdel+tout+30p} 0
++ {184.0n+tdel+0.5*ths_d} 0 {184.0n+tdel+30p+0.5*ths_d} {vdd} {184.0n+tdel+tout} {vdd} {184.0n+tdel+tout+30p} 0
++ {188.0n+tdel+0.5*ths_d} 0 {188.0n+tdel+30p+0.5*ths_d} {vdd} {188.0n+tdel+tout} {vdd} {188.0n+tdel+tout+30p} 0
++ {192.0n+tdel+0.5*(-tfs)} 0 {192.0n+tdel+30p+0.5*(-tfs)} {vdd} {192.0n+tdel+tout} {vdd} {192.0n+tdel+tout+30p} 0
++ {196.0n+tdel+0.5*(-ths_d)} 0 {196.0n+tdel+30p+0.5*(-ths_d)} {vdd} {196.0n+tdel+tout} {vdd} {196.0n+tdel+tout+30p} 0
++ {200.0n+tdel+0.5*(-ths_d)} 0 {200.0n+tdel+30p+0.5*(-ths_d)} {vdd} {200.0n+tdel+tout} {vdd} {200.0n+tdel+tout+30p} 0
++ {204.0n+tdel+0.5*tfs} 0 {204.0n+tdel+30p+0.5*tfs} {vdd} {204.0n+tdel+tout} {vdd} {204.0n+tdel+tout+30p} 0
++ {208.0n+tdel+0.5*(-tfs)} 0 {208.0n+tdel+30p+0.5*(-tfs)} {vdd} {208.0n+tdel+tout} {vdd} {208.0n+tdel+tout+30p} 0
++ {212.0n+tdel+0.5*ths_d} 0 {212.0n+tdel+30p+0.5*ths_d} {vdd} {212.0n+tdel+tout} {vdd} {212.0n+tdel+tout+30p} 0
++ {216.0n+tdel+0.5*ths_d} 0 {216.0n+tdel+30p+0.5*ths_d} {vdd} {216.0n+tdel+tout} {vdd} {216.0n+tdel+tout+30p} 0
++ {220.0n+tdel+0.5*tfs} 0 {220.0n+tdel+30p+0.5*tfs} {vdd} {220.0n+tdel+tout} {vdd} {220.0n+tdel+tout+30p} 0
++ {224.0n+tdel+0.5*(-ths_d)} 0 {224.0n+tdel+30p+0.5*(-ths_d)} {vdd} {224.0n+tdel+tout} {vdd} {224.0n+tdel+tout+30p} 0
++ {228.0n+tdel+0.5*(-ths_d)} 0 {228.0n+tdel+30p+0.5*(-ths_d)} {vdd} {228.0n+tdel+tout} {vdd} {228.0n+tdel+tout+30p} 0
++ {232.0n+tdel+0.5*(-ths_d)} 0 {232.0n+tdel+30p+0.5*(-ths_d)} {vdd} {232.0n+tdel+tout} {vdd} {232.0n+tdel+tout+30p} 0
++ {236.0n+tdel+0.5*(-ths_d)} 0 {236.0n+tdel+30p+0.5*(-ths_d)} {vdd} {236.0n+tdel+tout} {vdd} {236.0n+tdel+tout+30p} 0
++ {240.0n+tdel+0.5*tfs} 0 {240.0n+tdel+30p+0.5*tfs} {vdd} {240.0n+tdel+tout} {vdd} {240.0n+tdel+tout+30p} 0
++ {244.0n+tdel+0.5*ths_d} 0 {244.0n+tdel+30p+0.5*ths_d} {vdd} {244.0n+tdel+tout} {vdd} {244.0n+tdel+tout+30p} 0
++ {248.0n+tdel+0.5*ths_d} 0 {248.0n+tdel+30p+0.5*ths_d} {vdd} {248.0n+tdel+tout} {vdd} {248.0n+tdel+tout+30p} 0
++ {252.0n+tdel+0.5*(-tfs)} 0 {252.0n+tdel+30p+0.5*(-tfs)} {vdd} {252.0n+tdel+tout} {vdd} {252.0n+tdel+tout+30p} 0
++ {256.0n+tdel+0.5*tfs} 0 {256.0n+tdel+30p+0.5*tfs} {vdd} {256.0n+tdel+tout} {vdd} {256.0n+tdel+tout+30p} 0
++ {260.0n+tdel+0.5*(-ths_d)} 0 {260.0n+tdel+30p+0.5*(-ths_d)} {vdd} {260.0n+tdel+tout} {vdd} {260.0n+tdel+tout+30p} 0
++ {264.0n+tdel+0.5*(-ths_d)} 0 {264.0n+tdel+30p+0.5*(-ths_d)} {vdd} {264.0n+tdel+tout} {vdd} {264.0n+tdel+tout+30p} 0
++ {268.0n+tdel+0.5*(-tfs)} 0 {268.0n+tdel+30p+0.5*(-tfs)} {vdd} {268.0n+tdel+tout} {vdd} {268.0n+tdel+tout+30p} 0
++ {272.0n+tdel+0.5*ths_d} 0 {272.0n+tdel+30p+0.5*ths_d} {vdd} {272.0n+tdel+tout} {vdd} {272.0n+tdel+tout+30p} 0
++ {276.0n+tdel+0.5*ths_d} 0 {276.0n+tdel+30p+0.5*ths_d} {vdd} {276.0n+tdel+tout} {vdd} {276.0n+tdel+tout+30p} 0
++ {280.0n+tdel+0.5*ths_d} 0 {280.0n+tdel+30p+0.5*ths_d} {vdd} {280.0n+tdel+tout} {vdd} {280.0n+tdel+tout+30p} 0
++ {284.0n+tdel+0.5*ths_d} 0 {284.0n+tdel+30p+0.5*ths_d} {vdd} {284.0n+tdel+tout} {vdd} {284.0n+tdel+tout+30p} 0
++ {288.0n+tdel+0.5*(-tfs)} 0 {288.0n+tdel+30p+0.5*(-tfs)} {vdd} {288.0n+tdel+tout} {vdd} {288.0n+tdel+tout+30p} 0
++ {292.0n+tdel+0.5*(-ths_d)} 0 {292.0n+tdel+30p+0.5*(-ths_d)} {vdd} {292.0n+tdel+tout} {vdd} {292.0n+tdel+tout+30p} 0
++ {296.0n+tdel+0.5*(-ths_d)} 0 {296.0n+tdel+30p+0.5*(-ths_d)} {vdd} {296.0n+tdel+tout} {vdd} {296.0n+tdel+tout+30p} 0
++ {300.0n+tdel+0.5*tfs} 0 {300.0n+tdel+30p+0.5*tfs} {vdd} {300.0n+tdel+tout} {vdd} {300.0n+tdel+tout+30p} 0
++ {304.0n+tdel+0.5*(-tfs)} 0 {304.0n+tdel+30p+0.5*(-tfs)} {vdd} {304.0n+tdel+tout} {vdd} {304.0n+tdel+tout+30p} 0
++ {308.0n+tdel+0.5*ths_d} 0 {308.0n+tdel+30p+0.5*ths_d} {vdd} {308.0n+tdel+tout} {vdd} {308.0n+tdel+tout+30p} 0
++ {312.0n+tdel+0.5*ths_d} 0 {312.0n+tdel+30p+0.5*ths_d} {vdd} {312.0n+tdel+tout} {vdd} {312.0n+tdel+tout+30p} 0
++ {316.0n+tdel+0.5*tfs} 0 {316.0n+tdel+30p+0.5*tfs} {vdd} {316.0n+tdel+tout} {vdd} {316.0n+tdel+tout+30p} 0
++ {320.0n+tdel+0.5*(-ths_d)} 0 {320.0n+tdel+30p+0.5*(-ths_d)} {vdd} {320.0n+tdel+tout} {vdd} {320.0n+tdel+tout+30p} 0
++ {324.0n+tdel+0.5*(-ths_d)} 0 {324.0n+tdel+30p+0.5*(-ths_d)} {vdd} {324.0n+tdel+tout} {vdd} {324.0n+tdel+tout+30p} 0
++ {328.0n+tdel+0.5*(-ths_d)} 0 {328.0n+tdel+30p+0.5*(-ths_d)} {vdd} {328.0n+tdel+tout} {vdd} {328.0n+tdel+tout+30p} 0
++ {332.0n+tdel+0.5*(-ths_d)} 0 {332.0n+tdel+30p+0.5*(-ths_d)} {vdd} {332.0n+tdel+tout} {vdd} {332.0n+tdel+tout+30p} 0
++ {336.0n+tdel+0.5*tfs} 0 {336.0n+tdel+30p+0.5*tfs} {vdd} {336.0n+tdel+tout} {vdd} {336.0n+tdel+tout+30p} 0
++ {340.0n+tdel+0.5*ths_d} 0 {340.0n+tdel+30p+0.5*ths_d} {vdd} {340.0n+tdel+tout} {vdd} {340.0n+tdel+tout+30p} 0
++ {344.0n+tdel+0.5*ths_d} 0 {344.0n+tdel+30p+0.5*ths_d} {vdd} {344.0n+tdel+tout} {vdd} {344.0n+tdel+tout+30p} 0
++ {348.0n+tdel+0.5*(-tfs)} 0 {348.0n+tdel+30p+0.5*(-tfs)} {vdd} {348.0n+tdel+tout} {vdd} {348.0n+tdel+tout+30p} 0
++ {352.0n+tdel+0.5*0} 0 {352.0n+tdel+30p+0.5*0} {vdd} {352.0n+tdel+tout} {vdd} {352.0n+tdel+tout+30p} 0
++ {356.0n+tdel+0.5*0} 0 {356.0n+tdel+30p+0.5*0} {vdd} {356.0n+tdel+tout} {vdd} {356.0n+tdel+tout+30p} 0)
+voutn outnsrc 0 pwl(0 0
++ {8.0n+tdel-0.5*0} 0 {8.0n+tdel+30p-0.5*0} {vdd} {8.0n+tdel+tout} {vdd} {8.0n+tdel+tout+30p} 0
++ {12.0n+tdel-0.5*0} 0 {12.0n+tdel+30p-0.5*0} {vdd} {12.0n+tdel+tout} {vdd} {12.0n+tdel+tout+30p} 0
++ {16.0n+tdel-0.5*0} 0 {16.0n+tdel+30p-0.5*0} {vdd} {16.0n+tdel+tout} {vdd} {16.0n+tdel+tout+30p} 0
++ {20.0n+tdel-0.5*0} 0 {20.0n+tdel+30p-0.5*0} {vdd} {20.0n+tdel+tout} {vdd} {20.0n+tdel+tout+30p} 0
++ {24.0n+tdel-0.5*0} 0 {24.0n+tdel+30p-0.5*0} {vdd} {24.0n+tdel+tout} {vdd} {24.0n+tdel+tout+30p} 0
++ {28.0n+tdel-0.5*0} 0 {28.0n+tdel+30p-0.5*0} {vdd} {28.0n+tdel+tout} {vdd} {28.0n+tdel+tout+30p} 0
++ {32.0n+tdel-0.5*0} 0 {32.0n+tdel+30p-0.5*0} {vdd} {32.0n+tdel+tout} {vdd} {32.0n+tdel+tout+30p} 0
++ {36.0n+tdel-0.5*0} 0 {36.0n+tdel+30p-0.5*0} {vdd} {36.0n+tdel+tout} {vdd} {36.0n+tdel+tout+30p} 0
++ {40.0n+tdel-0.5*tfs} 0 {40.0n+tdel+30p-0.5*tfs} {vdd} {40.0n+tdel+tout} {vdd} {40.0n+tdel+tout+30p} 0
++ {44.0n+tdel-0.5*(-ths_b)} 0 {44.0n+tdel+30p-0.5*(-ths_b)} {vdd} {44.0n+tdel+tout} {vdd} {44.0n+tdel+tout+30p} 0
++ {48.0n+tdel-0.5*(-ths_b)} 0 {48.0n+tdel+30p-0.5*(-ths_b)} {vdd} {48.0n+tdel+tout} {vdd} {48.0n+tdel+tout+30p} 0
++ {52.0n+tdel-0.5*(-tfs)} 0 {52.0n+tdel+30p-0.5*(-tfs)} {vdd} {52.0n+tdel+tout} {vdd} {52.0n+tdel+tout+30p} 0
++ {56.0n+tdel-0.5*ths_b} 0 {56.0n+tdel+30p-0.5*ths_b} {vdd} {56.0n+tdel+tout} {vdd} {56.0n+tdel+tout+30p} 0
++ {60.0n+tdel-0.5*ths_b} 0 {60.0n+tdel+30p-0.5*ths_b} {vdd} {60.0n+tdel+tout} {vdd} {60.0n+tdel+tout+30p} 0
++ {64.0n+tdel-0.5*ths_b} 0 {64.0n+tdel+30p-0.5*ths_b} {vdd} {64.0n+tdel+tout} {vdd} {64.0n+tdel+tout+30p} 0
++ {68.0n+tdel-0.5*ths_b} 0 {68.0n+tdel+30p-0.5*ths_b} {vdd} {68.0n+tdel+tout} {vdd} {68.0n+tdel+tout+30p} 0
++ {72.0n+tdel-0.5*(-tfs)} 0 {72.0n+tdel+30p-0.5*(-tfs)} {vdd} {72.0n+tdel+tout} {vdd} {72.0n+tdel+tout+30p} 0
++ {76.0n+tdel-0.5*(-ths_b)} 0 {76.0n+tdel+30p-0.5*(-ths_b)} {vdd} {76.0n+tdel+tout} {vdd} {76.0n+tdel+tout+30p} 0
++ {80.0n+tdel-0.5*(-ths_b)} 0 {80.0n+tdel+30p-0.5*(-ths_b)} {vdd} {80.0n+tdel+tout} {vdd} {80.0n+tdel+tout+30p} 0
++ {84.0n+tdel-0.5*tfs} 0 {84.0n+tdel+30p-0.5*tfs} {vdd} {84.0n+tdel+tout} {vdd} {84.0n+tdel+tout+30p} 0
++ {88.0n+tdel-0.5*0} 0 {88.0n+tdel+30p-0.5*0} {vdd} {88.0n+tdel+tout} {vdd} {88.0n+tdel+tout+30p} 0
++ {92.0n+tdel-0.5*0} 0 {92.0n+tdel+30p-0.5*0} {vdd} {92.0n+tdel+tout} {vdd} {92.0n+tdel+tout+30p} 0
++ {96.0n+tdel-0.5*0} 0 {96.0n+tdel+30p-0.5*0} {vdd} {96.0n+tdel+tout} {vdd} {96.0n+tdel+tout+30p} 0
++ {100.0n+tdel-0.5*tfs} 0 {100.0n+tdel+30p-0.5*tfs} {vdd} {100.0n+tdel+tout} {vdd} {100.0n+tdel+tout+30p} 0
++ {104.0n+tdel-0.5*(-ths_c)} 0 {104.0n+tdel+30p-0.5*(-ths_c)} {vdd} {104.0n+tdel+tout} {vdd} {104.0n+tdel+tout+30p} 0
++ {108.0n+tdel-0.5*(-ths_c)} 0 {108.0n+tdel+30p-0.5*(-ths_c)} {vdd} {108.0n+tdel+tout} {vdd} {108.0n+tdel+tout+30p} 0
++ {112.0n+tdel-0.5*(-tfs)} 0 {112.0n+tdel+30p-0.5*(-tfs)} {vdd} {112.0n+tdel+tout} {vdd} {112.0n+tdel+tout+30p} 0
++ {116.0n+tdel-0.5*ths_c} 0 {116.0n+tdel+30p-0.5*ths_c} {vdd} {116.0n+tdel+tout} {vdd} {116.0n+tdel+tout+30p} 0
++ {120.0n+tdel-0.5*ths_c} 0 {120.0n+tdel+30p-0.5*ths_c} {vdd} {120.0n+tdel+tout} {vdd} {120.0n+tdel+tout+30p} 0
++ {124.0n+tdel-0.5*ths_c} 0 {124.0n+tdel+30p-0.5*ths_c} {vdd} {124.0n+tdel+tout} {vdd} {124.0n+tdel+tout+30p} 0
++ {128.0n+tdel-0.5*ths_c} 0 {128.0n+tdel+30p-0.5*ths_c} {vdd} {128.0n+tdel+tout} {vdd} {128.0n+tdel+tout+30p} 0
++ {132.0n+tdel-0.5*(-tfs)} 0 {132.0n+tdel+30p-0.5*(-tfs)} {vdd} {132.0n+tdel+tout} {vdd} {132.0n+tdel+tout+30p} 0
++ {136.0n+tdel-0.5*(-ths_c)} 0 {136.0n+tdel+30p-0.5*(-ths_c)} {vdd} {136.0n+tdel+tout} {vdd} {136.0n+tdel+tout+30p} 0
++ {140.0n+tdel-0.5*(-ths_c)} 0 {140.0n+tdel+30p-0.5*(-ths_c)} {vdd} {140.0n+tdel+tout} {vdd} {140.0n+tdel+tout+30p} 0
++ {144.0n+tdel-0.5*tfs} 0 {144.0n+tdel+30p-0.5*tfs} {vdd} {144.0n+tdel+tout} {vdd} {144.0n+tdel+tout+30p} 0
++ {148.0n+tdel-0.5*0} 0 {148.0n+tdel+30p-0.5*0} {vdd} {148.0n+tdel+tout} {vdd} {148.0n+tdel+tout+30p} 0
++ {152.0n+tdel-0.5*0} 0 {152.0n+tdel+30p-0.5*0} {vdd} {152.0n+tdel+tout} {vdd} {152.0n+tdel+tout+30p} 0
++ {156.0n+tdel-0.5*0} 0 {156.0n+tdel+30p-0.5*0} {vdd} {156.0n+tdel+tout} {vdd} {156.0n+tdel+tout+30p} 0
++ {160.0n+tdel-0.5*tfs} 0 {160.0n+tdel+30p-0.5*tfs} {vdd} {160.0n+tdel+tout} {vdd} {160.0n+tdel+tout+30p} 0
++ {164.0n+tdel-0.5*(-ths_d)} 0 {164.0n+tdel+30p-0.5*(-ths_d)} {vdd} {164.0n+tdel+tout} {vdd} {164.0n+tdel+tout+30p} 0
++ {168.0n+tdel-0.5*(-ths_d)} 0 {168.0n+tdel+30p-0.5*(-ths_d)} {vdd} {168.0n+tdel+tout} {vdd} {168.0n+tdel+tout+30p} 0
++ {172.0n+tdel-0.5*(-tfs)} 0 {172.0n+tdel+30p-0.5*(-tfs)} {vdd} {172.0n+tdel+tout} {vdd} {172.0n+tdel+tout+30p} 0
++ {176.0n+tdel-0.5*ths_d} 0 {176.0n+tdel+30p-0.5*ths_d} {vdd} {176.0n+tdel+tout} {vdd} {176.0n+tdel+tout+30p} 0
++ {180.0n+tdel-0.5*ths_d} 0 {180.0n+tdel+30p-0.5*ths_d} {vdd} {180.0n+tdel+tout} {vdd} {180.0n+tdel+tout+30p} 0
++ {184.0n+tdel-0.5*ths_d} 0 {184.0n+tdel+30p-0.5*ths_d} {vdd} {184.0n+tdel+tout} {vdd} {184.0n+tdel+tout+30p} 0
++ {188.0n+tdel-0.5*ths_d} 0 {188.0n+tdel+30p-0.5*ths_d} {vdd} {188.0n+tdel+tout} {vdd} {188.0n+tdel+tout+30p} 0
++ {192.0n+tdel-0.5*(-tfs)} 0 {192.0n+tdel+30p-0.5*(-tfs)} {vdd} {192.0n+tdel+tout} {vdd} {192.0n+tdel+tout+30p} 0
++ {196.0n+tdel-0.5*(-ths_d)} 0 {196.0n+tdel+30p-0.5*(-ths_d)} {vdd} {196.0n+tdel+tout} {vdd} {196.0n+tdel+tout+30p} 0
++ {200.0n+tdel-0.5*(-ths_d)} 0 {200.0n+tdel+30p-0.5*(-ths_d)} {vdd} {200.0n+tdel+tout} {vdd} {200.0n+tdel+tout+30p} 0
++ {204.0n+tdel-0.5*tfs} 0 {204.0n+tdel+30p-0.5*tfs} {vdd} {204.0n+tdel+tout} {vdd} {204.0n+tdel+tout+30p} 0
++ {208.0n+tdel-0.5*(-tfs)} 0 {208.0n+tdel+30p-0.5*(-tfs)} {vdd} {208.0n+tdel+tout} {vdd} {208.0n+tdel+tout+30p} 0
++ {212.0n+tdel-0.5*ths_d} 0 {212.0n+tdel+30p-0.5*ths_d} {vdd} {212.0n+tdel+tout} {vdd} {212.0n+tdel+tout+30p} 0
++ {216.0n+tdel-0.5*ths_d} 0 {216.0n+tdel+30p-0.5*ths_d} {vdd} {216.0n+tdel+tout} {vdd} {216.0n+tdel+tout+30p} 0
++ {220.0n+tdel-0.5*tfs} 0 {220.0n+tdel+30p-0.5*tfs} {vdd} {220.0n+tdel+tout} {vdd} {220.0n+tdel+tout+30p} 0
++ {224.0n+tdel-0.5*(-ths_d)} 0 {224.0n+tdel+30p-0.5*(-ths_d)} {vdd} {224.0n+tdel+tout} {vdd} {224.0n+tdel+tout+30p} 0
++ {228.0n+tdel-0.5*(-ths_d)} 0 {228.0n+tdel+30p-0.5*(-ths_d)} {vdd} {228.0n+tdel+tout} {vdd} {228.0n+tdel+tout+30p} 0
++ {232.0n+tdel-0.5*(-ths_d)} 0 {232.0n+tdel+30p-0.5*(-ths_d)} {vdd} {232.0n+tdel+tout} {vdd} {232.0n+tdel+tout+30p} 0
++ {236.0n+tdel-0.5*(-ths_d)} 0 {236.0n+tdel+30p-0.5*(-ths_d)} {vdd} {236.0n+tdel+tout} {vdd} {236.0n+tdel+tout+30p} 0
++ {240.0n+tdel-0.5*tfs} 0 {240.0n+tdel+30p-0.5*tfs} {vdd} {240.0n+tdel+tout} {vdd} {240.0n+tdel+tout+30p} 0
++ {244.0n+tdel-0.5*ths_d} 0 {244.0n+tdel+30p-0.5*ths_d} {vdd} {244.0n+tdel+tout} {vdd} {244.0n+tdel+tout+30p} 0
++ {248.0n+tdel-0.5*ths_d} 0 {248.0n+tdel+30p-0.5*ths_d} {vdd} {248.0n+tdel+tout} {vdd} {248.0n+tdel+tout+30p} 0
++ {252.0n+tdel-0.5*(-tfs)} 0 {252.0n+tdel+30p-0.5*(-tfs)} {vdd} {252.0n+tdel+tout} {vdd} {252.0n+tdel+tout+30p} 0
++ {256.0n+tdel-0.5*tfs} 0 {256.0n+tdel+30p-0.5*tfs} {vdd} {256.0n+tdel+tout} {vdd} {256.0n+tdel+tout+30p} 0
++ {260.0n+tdel-0.5*(-ths_d)} 0 {260.0n+tdel+30p-0.5*(-ths_d)} {vdd} {260.0n+tdel+tout} {vdd} {260.0n+tdel+tout+30p} 0
++ {264.0n+tdel-0.5*(-ths_d)} 0 {264.0n+tdel+30p-0.5*(-ths_d)} {vdd} {264.0n+tdel+tout} {vdd} {264.0n+tdel+tout+30p} 0
++ {268.0n+tdel-0.5*(-tfs)} 0 {268.0n+tdel+30p-0.5*(-tfs)} {vdd} {268.0n+tdel+tout} {vdd} {268.0n+tdel+tout+30p} 0
++ {272.0n+tdel-0.5*ths_d} 0 {272.0n+tdel+30p-0.5*ths_d} {vdd} {272.0n+tdel+tout} {vdd} {272.0n+tdel+tout+30p} 0
++ {276.0n+tdel-0.5*ths_d} 0 {276.0n+tdel+30p-0.5*ths_d} {vdd} {276.0n+tdel+tout} {vdd} {276.0n+tdel+tout+30p} 0
++ {280.0n+tdel-0.5*ths_d} 0 {280.0n+tdel+30p-0.5*ths_d} {vdd} {280.0n+tdel+tout} {vdd} {280.0n+tdel+tout+30p} 0
++ {284.0n+tdel-0.5*ths_d} 0 {284.0n+tdel+30p-0.5*ths_d} {vdd} {284.0n+tdel+tout} {vdd} {284.0n+tdel+tout+30p} 0
++ {288.0n+tdel-0.5*(-tfs)} 0 {288.0n+tdel+30p-0.5*(-tfs)} {vdd} {288.0n+tdel+tout} {vdd} {288.0n+tdel+tout+30p} 0
++ {292.0n+tdel-0.5*(-ths_d)} 0 {292.0n+tdel+30p-0.5*(-ths_d)} {vdd} {292.0n+tdel+tout} {vdd} {292.0n+tdel+tout+30p} 0
++ {296.0n+tdel-0.5*(-ths_d)} 0 {296.0n+tdel+30p-0.5*(-ths_d)} {vdd} {296.0n+tdel+tout} {vdd} {296.0n+tdel+tout+30p} 0
++ {300.0n+tdel-0.5*tfs} 0 {300.0n+tdel+30p-0.5*tfs} {vdd} {300.0n+tdel+tout} {vdd} {300.0n+tdel+tout+30p} 0
++ {304.0n+tdel-0.5*(-tfs)} 0 {304.0n+tdel+30p-0.5*(-tfs)} {vdd} {304.0n+tdel+tout} {vdd} {304.0n+tdel+tout+30p} 0
++ {308.0n+tdel-0.5*ths_d} 0 {308.0n+tdel+30p-0.5*ths_d} {vdd} {308.0n+tdel+tout} {vdd} {308.0n+tdel+tout+30p} 0
++ {312.0n+tdel-0.5*ths_d} 0 {312.0n+tdel+30p-0.5*ths_d} {vdd} {312.0n+tdel+tout} {vdd} {312.0n+tdel+tout+30p} 0
++ {316.0n+tdel-0.5*tfs} 0 {316.0n+tdel+30p-0.5*tfs} {vdd} {316.0n+tdel+tout} {vdd} {316.0n+tdel+tout+30p} 0
++ {320.0n+tdel-0.5*(-ths_d)} 0 {320.0n+tdel+30p-0.5*(-ths_d)} {vdd} {320.0n+tdel+tout} {vdd} {320.0n+tdel+tout+30p} 0
++ {324.0n+tdel-0.5*(-ths_d)} 0 {324.0n+tdel+30p-0.5*(-ths_d)} {vdd} {324.0n+tdel+tout} {vdd} {324.0n+tdel+tout+30p} 0
++ {328.0n+tdel-0.5*(-ths_d)} 0 {328.0n+tdel+30p-0.5*(-ths_d)} {vdd} {328.0n+tdel+tout} {vdd} {328.0n+tdel+tout+30p} 0
++ {332.0n+tdel-0.5*(-ths_d)} 0 {332.0n+tdel+30p-0.5*(-ths_d)} {vdd} {332.0n+tdel+tout} {vdd} {332.0n+tdel+tout+30p} 0
++ {336.0n+tdel-0.5*tfs} 0 {336.0n+tdel+30p-0.5*tfs} {vdd} {336.0n+tdel+tout} {vdd} {336.0n+tdel+tout+30p} 0
++ {340.0n+tdel-0.5*ths_d} 0 {340.0n+tdel+30p-0.5*ths_d} {vdd} {340.0n+tdel+tout} {vdd} {340.0n+tdel+tout+30p} 0
++ {344.0n+tdel-0.5*ths_d} 0 {344.0n+tdel+30p-0.5*ths_d} {vdd} {344.0n+tdel+tout} {vdd} {344.0n+tdel+tout+30p} 0
++ {348.0n+tdel-0.5*(-tfs)} 0 {348.0n+tdel+30p-0.5*(-tfs)} {vdd} {348.0n+tdel+tout} {vdd} {348.0n+tdel+tout+30p} 0
++ {352.0n+tdel-0.5*0} 0 {352.0n+tdel+30p-0.5*0} {vdd} {352.0n+tdel+tout} {vdd} {352.0n+tdel+tout+30p} 0
++ {356.0n+tdel-0.5*0} 0 {356.0n+tdel+30p-0.5*0} {vdd} {356.0n+tdel+tout} {vdd} {356.0n+tdel+tout+30p} 0)
 xbop outp outpsrc vdd 0 sg13g2_buf_2
 xbon outn outnsrc vdd 0 sg13g2_buf_2
 cwoutp outp 0 8f
@@ -286,69 +288,36 @@ vcms cmssrc 0 pwl(0 0 6.100n 0 6.130n {vdd} 8.100n {vdd} 8.130n 0 10.100n 0
 + 332.130n 0 334.100n 0 334.130n {vdd} 336.100n {vdd} 336.130n 0 338.100n 0
 + 338.130n {vdd} 340.100n {vdd} 340.130n 0 342.100n 0 342.130n {vdd} 344.100n {vdd}
 + 344.130n 0 346.100n 0 346.130n {vdd} 348.100n {vdd} 348.130n 0)
-vorient orientsrc 0 pwl(0 0 42.100n 0 42.130n {vdd} 50.100n {vdd} 50.130n 0 66.100n 0
-+ 66.130n {vdd} 82.100n {vdd} 82.130n 0 102.100n 0 102.130n {vdd} 110.100n {vdd}
-+ 110.130n 0 126.100n 0 126.130n {vdd} 142.100n {vdd} 142.130n 0 162.100n 0
-+ 162.130n {vdd} 170.100n {vdd} 170.130n 0 186.100n 0 186.130n {vdd} 202.100n {vdd}
-+ 202.130n 0 218.100n 0 218.130n {vdd} 234.100n {vdd} 234.130n 0 250.100n 0
-+ 250.130n {vdd} 266.100n {vdd} 266.130n 0 282.100n 0 282.130n {vdd} 298.100n {vdd}
-+ 298.130n 0 314.100n 0 314.130n {vdd} 330.100n {vdd} 330.130n 0 346.100n 0
-+ 346.130n {vdd} 354.100n {vdd} 354.130n 0)
-vun0 un0src 0 pwl(0 {vdd} 46.100n {vdd} 46.130n 0 54.100n 0 54.130n {vdd} 58.100n {vdd}
-+ 58.130n 0 62.100n 0 62.130n {vdd} 70.100n {vdd} 70.130n 0 78.100n 0
-+ 78.130n {vdd} 86.100n {vdd} 86.130n 0 90.100n 0 90.130n {vdd} 106.100n {vdd}
-+ 106.130n 0 114.100n 0 114.130n {vdd} 118.100n {vdd} 118.130n 0 122.100n 0
-+ 122.130n {vdd} 130.100n {vdd} 130.130n 0 138.100n 0 138.130n {vdd} 146.100n {vdd}
-+ 146.130n 0 150.100n 0 150.130n {vdd} 166.100n {vdd} 166.130n 0 174.100n 0
-+ 174.130n {vdd} 178.100n {vdd} 178.130n 0 182.100n 0 182.130n {vdd} 190.100n {vdd}
-+ 190.130n 0 198.100n 0 198.130n {vdd} 206.100n {vdd} 206.130n 0 210.100n 0
-+ 210.130n {vdd} 214.100n {vdd} 214.130n 0 222.100n 0 222.130n {vdd} 226.100n {vdd}
-+ 226.130n 0 230.100n 0 230.130n {vdd} 238.100n {vdd} 238.130n 0 246.100n 0
-+ 246.130n {vdd} 254.100n {vdd} 254.130n 0 258.100n 0 258.130n {vdd} 262.100n {vdd}
-+ 262.130n 0 270.100n 0 270.130n {vdd} 274.100n {vdd} 274.130n 0 278.100n 0
-+ 278.130n {vdd} 286.100n {vdd} 286.130n 0 294.100n 0 294.130n {vdd} 302.100n {vdd}
-+ 302.130n 0 306.100n 0 306.130n {vdd} 310.100n {vdd} 310.130n 0 318.100n 0
-+ 318.130n {vdd} 322.100n {vdd} 322.130n 0 326.100n 0 326.130n {vdd} 334.100n {vdd}
-+ 334.130n 0 342.100n 0 342.130n {vdd} 350.100n {vdd} 350.130n 0 354.100n 0
-+ 354.130n {vdd} 361.000n {vdd} 361.030n 0)
-vun1 un1src 0 pwl(0 {vdd} 46.100n {vdd} 46.130n 0 50.100n 0 50.130n {vdd} 54.100n {vdd}
-+ 54.130n 0 62.100n 0 62.130n {vdd} 66.100n {vdd} 66.130n 0 70.100n 0
-+ 70.130n {vdd} 78.100n {vdd} 78.130n 0 86.100n 0 86.130n {vdd} 106.100n {vdd}
-+ 106.130n 0 110.100n 0 110.130n {vdd} 114.100n {vdd} 114.130n 0 122.100n 0
-+ 122.130n {vdd} 126.100n {vdd} 126.130n 0 130.100n 0 130.130n {vdd} 138.100n {vdd}
-+ 138.130n 0 146.100n 0 146.130n {vdd} 166.100n {vdd} 166.130n 0 170.100n 0
-+ 170.130n {vdd} 174.100n {vdd} 174.130n 0 182.100n 0 182.130n {vdd} 186.100n {vdd}
-+ 186.130n 0 190.100n 0 190.130n {vdd} 198.100n {vdd} 198.130n 0 206.100n 0
-+ 206.130n {vdd} 214.100n {vdd} 214.130n 0 218.100n 0 218.130n {vdd} 222.100n {vdd}
-+ 222.130n 0 230.100n 0 230.130n {vdd} 234.100n {vdd} 234.130n 0 238.100n 0
-+ 238.130n {vdd} 246.100n {vdd} 246.130n 0 254.100n 0 254.130n {vdd} 262.100n {vdd}
-+ 262.130n 0 266.100n 0 266.130n {vdd} 270.100n {vdd} 270.130n 0 278.100n 0
-+ 278.130n {vdd} 282.100n {vdd} 282.130n 0 286.100n 0 286.130n {vdd} 294.100n {vdd}
-+ 294.130n 0 302.100n 0 302.130n {vdd} 310.100n {vdd} 310.130n 0 314.100n 0
-+ 314.130n {vdd} 318.100n {vdd} 318.130n 0 326.100n 0 326.130n {vdd} 330.100n {vdd}
-+ 330.130n 0 334.100n 0 334.130n {vdd} 342.100n {vdd} 342.130n 0 350.100n 0
-+ 350.130n {vdd} 361.000n {vdd} 361.030n 0)
-vun2 un2src 0 pwl(0 {vdd} 42.100n {vdd} 42.130n 0 46.100n 0 46.130n {vdd} 50.100n {vdd}
-+ 50.130n 0 54.100n 0 54.130n {vdd} 62.100n {vdd} 62.130n 0 66.100n 0
-+ 66.130n {vdd} 70.100n {vdd} 70.130n 0 74.100n 0 74.130n {vdd} 78.100n {vdd}
-+ 78.130n 0 86.100n 0 86.130n {vdd} 102.100n {vdd} 102.130n 0 106.100n 0
-+ 106.130n {vdd} 110.100n {vdd} 110.130n 0 114.100n 0 114.130n {vdd} 122.100n {vdd}
-+ 122.130n 0 126.100n 0 126.130n {vdd} 130.100n {vdd} 130.130n 0 134.100n 0
-+ 134.130n {vdd} 138.100n {vdd} 138.130n 0 146.100n 0 146.130n {vdd} 162.100n {vdd}
-+ 162.130n 0 166.100n 0 166.130n {vdd} 170.100n {vdd} 170.130n 0 174.100n 0
-+ 174.130n {vdd} 182.100n {vdd} 182.130n 0 186.100n 0 186.130n {vdd} 190.100n {vdd}
-+ 190.130n 0 194.100n 0 194.130n {vdd} 198.100n {vdd} 198.130n 0 206.100n 0
-+ 206.130n {vdd} 210.100n {vdd} 210.130n 0 214.100n 0 214.130n {vdd} 218.100n {vdd}
-+ 218.130n 0 222.100n 0 222.130n {vdd} 230.100n {vdd} 230.130n 0 234.100n 0
-+ 234.130n {vdd} 238.100n {vdd} 238.130n 0 242.100n 0 242.130n {vdd} 246.100n {vdd}
-+ 246.130n 0 254.100n 0 254.130n {vdd} 258.100n {vdd} 258.130n 0 262.100n 0
-+ 262.130n {vdd} 266.100n {vdd} 266.130n 0 270.100n 0 270.130n {vdd} 278.100n {vdd}
-+ 278.130n 0 282.100n 0 282.130n {vdd} 286.100n {vdd} 286.130n 0 290.100n 0
-+ 290.130n {vdd} 294.100n {vdd} 294.130n 0 302.100n 0 302.130n {vdd} 306.100n {vdd}
-+ 306.130n 0 310.100n 0 310.130n {vdd} 314.100n {vdd} 314.130n 0 318.100n 0
-+ 318.130n {vdd} 326.100n {vdd} 326.130n 0 330.100n 0 330.130n {vdd} 334.100n {vdd}
-+ 334.130n 0 338.100n 0 338.130n {vdd} 342.100n {vdd} 342.130n 0 350.100n 0
-+ 350.130n {vdd} 361.000n {vdd} 361.030n 0)
+vorient orientsrc 0 pwl(0 0
++ 42.100n 0 42.130n {vdd}
++ 54.100n {vdd} 54.130n 0
++ 78.100n 0 78.130n {vdd}
++ 90.100n {vdd} 90.130n 0
++ 102.100n 0 102.130n {vdd}
++ 114.100n {vdd} 114.130n 0
++ 138.100n 0 138.130n {vdd}
++ 150.100n {vdd} 150.130n 0
++ 162.100n 0 162.130n {vdd}
++ 174.100n {vdd} 174.130n 0
++ 198.100n 0 198.130n {vdd}
++ 210.100n {vdd} 210.130n 0
++ 222.100n 0 222.130n {vdd}
++ 246.100n {vdd} 246.130n 0
++ 258.100n 0 258.130n {vdd}
++ 270.100n {vdd} 270.130n 0
++ 294.100n 0 294.130n {vdd}
++ 306.100n {vdd} 306.130n 0
++ 318.100n 0 318.130n {vdd}
++ 342.100n {vdd} 342.130n 0)
+vun0 un0src 0 pwl(0 {vdd}
++ 42.100n {vdd} 42.130n 0
++ 90.100n 0 90.130n {vdd}
++ 102.100n {vdd} 102.130n 0
++ 150.100n 0 150.130n {vdd}
++ 162.100n {vdd} 162.130n 0
++ 354.100n 0 354.130n {vdd})
+vun1 un1src 0 {vdd}
+vun2 un2src 0 {vdd}
 xben en ensrc vdd 0 sg13g2_buf_1
 xbirst irst irstsrc vdd 0 sg13g2_buf_1
 xbaz az azsrc vdd 0 sg13g2_buf_1
@@ -397,14 +366,14 @@ meas tran ref_rise when v(ref)=0.6 rise=1 td=161.0n
 let db = (vb_b - va_b) - (sb_b - sa_b)
 let dc = (vb_c - va_c) - (sb_c - sa_c)
 let dd = (vb_d - va_d) - (sb_d - sa_d)
-let step3_mv = 1e3 * (db - dc) / 2
-let residue_steps_m3 = 1e3 * (db + dc) / 2 / step3_mv
-let residue_steps_m12 = 1e3 * dd / (4 * step3_mv)
-let ra = abs(residue_steps_m3)
-let rb = abs(residue_steps_m12)
+let step2_mv = 1e3 * (db - dc) / 2
+let residue_steps_m2 = 1e3 * (db + dc) / 2 / step2_mv
+let residue_steps_m8 = 1e3 * dd / (4 * step2_mv)
+let ra = abs(residue_steps_m2)
+let rb = abs(residue_steps_m8)
 let residue_steps = (ra + rb + abs(ra - rb)) / 2
-let residue_ps_m3 = residue_steps_m3 * step_ps
-let residue_ps_m12 = residue_steps_m12 * step_ps
+let residue_ps_m2 = residue_steps_m2 * step_ps
+let residue_ps_m8 = residue_steps_m8 * step_ps
 let half = vddv / 2
 let dec_plus = 0
 let dec_minus = 0
@@ -420,12 +389,12 @@ let sink_headroom_mv = 1e3 * sn_min
 let vd_mv = 1e3 * vd_end
 let ref_margin_ps = 1e12 * (ref_rise - 160.0e-9) - 1e3 * tlate_ns
 echo "step_ps = $&step_ps"
-echo "step3_mv = $&step3_mv"
-echo "residue_steps_m3 = $&residue_steps_m3"
-echo "residue_steps_m12 = $&residue_steps_m12"
+echo "step2_mv = $&step2_mv"
+echo "residue_steps_m2 = $&residue_steps_m2"
+echo "residue_steps_m8 = $&residue_steps_m8"
 echo "residue_steps = $&residue_steps"
-echo "residue_ps_m3 = $&residue_ps_m3"
-echo "residue_ps_m12 = $&residue_ps_m12"
+echo "residue_ps_m2 = $&residue_ps_m2"
+echo "residue_ps_m8 = $&residue_ps_m8"
 echo "dec_plus = $&dec_plus"
 echo "dec_minus = $&dec_minus"
 echo "plate_cm_mv = $&plate_cm_mv"

@@ -226,6 +226,74 @@ Second checker
    offset divided by a preamplifier gain of about 40 at the plates' 0.53 V common mode is not
    enough. Six of the 30 samples also failed the clock-to-decision measure.
 
+Two bridge pairs at once
+   We split the second checker's residue by conversion type. The ``checker`` bench at tt was run
+   with the plates' waveforms written out, and each conversion's change of V(PB) - V(PA) was read
+   from 3 ns after its cycle starts to 3 ns after the next one starts. In the M = 12 decision with
+   no signal, a half-scale conversion (two bridge pairs, half the interval) gave 0.8 % less than a
+   full-scale one (one pair, the whole interval) before REF, and a slow tail after REF took back
+   0.69 % of a full-scale step and 0.40 % of a half-scale one. The net 0.5 % is the whole residue
+   (-0.033 mV per pair of conversions, -0.78 mV over 24 pairs, as measured). Half-size steering
+   switches and cascodes, plates of twice the area, 1 pF on the cascode gates with 0.5 pF on VBPI and
+   VBNI, and a commutator four times wider all left the 0.7 to 0.9 % in place, and with both
+   intervals doubled it doubled in ps. So it is a gain that changes with the number of pairs
+   running together, which no ordering of conversions can cancel.
+
+   Every conversion now uses bridge pair 0 alone, and half scale gets its weight of two from twice
+   as many conversions. A block of twelve conversions (+FS -HS -HS, -FS +HS +HS, +HS +HS -FS, -HS
+   -HS +FS, signs swapped in odd blocks) holds two sets, so M = 2, 2, 2, 2, 4 and 8 keeps DONE at
+   140 cycles. Each triple ends with no difference at zero signal, so the plates flip orientation
+   only there. Pairs 1 and 2 stay idle, steered into VD. A cut with them removed (47 instances
+   instead of 119 MOS, 5.2 against 7.3 CPU minutes on the bench) gave +1.67 steps at tt and +5.43
+   at ss_cold against +0.19 and +1.69 with them idle, and the cause of that difference is not
+   established, so they stay. Each attempt on the ``checker`` bench at tt unless it says otherwise,
+   with the step at M = 3 (before) or M = 2 (after) and the residue at the short and the long
+   decision:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - Change
+        - Step
+        - Residue
+      * - tt
+        - half-size steering switches and cascodes
+        - 0.088 mV
+        - -3.73 / -2.44
+      * - tt
+        - plates of twice the area
+        - 0.062 mV
+        - -3.36 / -2.33
+      * - tt
+        - 1 pF on VCP and VCN, 0.5 pF on VBPI and VBNI
+        - 0.085 mV
+        - -4.74 / -3.13
+      * - tt
+        - commutator four times wider
+        - 0.055 mV
+        - -5.61 / -2.21
+      * - tt
+        - intervals doubled (bench only)
+        - 0.083 mV
+        - -10.3 / -5.54, the same in ps doubled
+      * - tt, ss_cold, ff_hot
+        - one bridge pair per conversion, pairs 1 and 2 removed
+        - 0.057, 0.051, 0.027 mV
+        - +2.85 / +1.67, +8.75 / +5.43, -3.41 / -1.95
+      * - tt, ss_cold, ff_hot
+        - one bridge pair per conversion, pairs 1 and 2 idle (kept)
+        - 0.062, 0.091, 0.026 mV
+        - +0.52 / +0.19, +3.22 / +1.69, -3.25 / -1.69
+
+   With one pair the full-scale and half-scale steps still differ by 0.3 to 0.6 % at ss_cold and
+   ff_hot, with opposite signs, so the charge is not yet proportional to the interval at those
+   corners. The comparator decided 1 (compressive) in both one-step cases at every corner, also at
+   ff_hot, where the plates ended 0.058 and 0.109 mV below zero at the bench's measuring instant.
+   So the comparator's offset without mismatch, or the plates' change between that instant and the
+   strobe, is above 0.1 mV, which is 1.6 steps at tt and 4 at ff_hot for M = 2. We have not yet
+   separated the two.
+
 Cascode gates driven to the bias rails
    Switching the cascode gates between bias rails gave 500 ps edges from a weak pull-up, and each
    packet kicked the rails. Steering switches under fixed cascodes replaced them.

@@ -11,7 +11,7 @@ module freta_search (
   output logic       cal,             // ladder on, input switches off
   output logic [3:0] tapsel,          // one-hot: +FS, +HS, -FS, -HS
   output logic [2:0] unit_n,          // bridge pairs in use, active low
-  output logic       orient,          // plate orientation of both pairs' bridges
+  output logic       orient,          // plate orientation of both bridges
   output logic       irst,
   output logic       cms,             // common-mode correction phase
   output logic       az,
@@ -20,8 +20,8 @@ module freta_search (
 
   // DECISION PLAN
   // Steps 8, 4, 2, 2, 1 then a last keep-or-lower decision. The repeated 2 lets a wrong early
-  // decision of up to two codes be corrected later. M is a multiple of three so that the
-  // rotated unit cells give an exact 2:1 ratio.
+  // decision of up to two codes be corrected later. A block of twelve conversions holds two sets
+  // (M = 2), and the decisions take 1, 1, 1, 1, 2 and 4 blocks.
   localparam int LAST = 5;
 
   function automatic logic [4:0] step_of(input logic [2:0] index);
@@ -35,11 +35,11 @@ module freta_search (
     endcase
   endfunction
 
-  function automatic logic [4:0] pairs_of(input logic [2:0] index);
+  function automatic logic [5:0] conversions_of(input logic [2:0] index);
     case (index)
-      3'd4:    pairs_of = 5'd12;
-      3'd5:    pairs_of = 5'd24;
-      default: pairs_of = 5'd6;
+      3'd4:    conversions_of = 6'd24;
+      3'd5:    conversions_of = 6'd48;
+      default: conversions_of = 6'd12;
     endcase
   endfunction
 
@@ -54,12 +54,11 @@ module freta_search (
   // SEQUENCER STATE
   state_t     state;
   logic [2:0] decision;
-  logic [5:0] conversion;           // 0 .. 4M-1 within a decision
+  logic [5:0] conversion;           // 0 .. 6M-1 within a decision
   logic [5:0] trial;                // one bit of headroom for the clamp
   logic       finished;
 
-  wire [4:0] pairs      = pairs_of(decision);
-  wire       last_conversion = conversion == {pairs, 1'b0} - 6'd1;
+  wire last_conversion = conversion == conversions_of(decision) - 6'd1;
 
   function automatic logic [5:0] clamp(input logic signed [6:0] value);
     if (value < 0)       clamp = 6'd0;
@@ -118,29 +117,20 @@ module freta_search (
   end
 
   // CONVERSION PLAN
-  // A block of twelve conversions uses every bridge pair for +FS and -FS once and for +HS and -HS
-  // twice, so the 2:1 ratio holds for each pair. Pairs of conversions share one orientation, with
-  // full scale and half scale taking turns to go first. Odd blocks swap the taps' signs and the
-  // orientation, which cancels a linear drift per bridge over six and twelve sets.
+  // Every conversion uses bridge pair 0, and half scale gets its weight of two from twice as many
+  // conversions. Two pairs run at once were each about 0.8 % weaker than one alone, which no
+  // ordering cancels. Pairs 1 and 2 stay idle, steered into VD. A triple of one full-scale and two half-scale conversions shares one
+  // orientation and ends with no difference at zero signal, so the plates flip only there. Full
+  // scale goes first in the first half of a block and last in the second, and odd blocks swap the
+  // taps' signs and the orientation, which cancels a linear drift over each block.
   localparam logic [3:0] PFS = 4'b0001, PHS = 4'b0010, NFS = 4'b0100, NHS = 4'b1000;
 
   function automatic logic [3:0] block_tap(input logic [3:0] index);
     case (index)
-      4'd0, 4'd6, 4'd8:   block_tap = PFS;
-      4'd1, 4'd7, 4'd9:   block_tap = NHS;
-      4'd2, 4'd4, 4'd10:  block_tap = PHS;
-      default:            block_tap = NFS;
-    endcase
-  endfunction
-
-  function automatic logic [2:0] block_unit(input logic [3:0] index);
-    case (index)
-      4'd0, 4'd5:  block_unit = 3'b100;
-      4'd1, 4'd4:  block_unit = 3'b011;
-      4'd2, 4'd7:  block_unit = 3'b101;
-      4'd3, 4'd6:  block_unit = 3'b010;
-      4'd8, 4'd11: block_unit = 3'b001;
-      default:     block_unit = 3'b110;
+      4'd0, 4'd11:                block_tap = PFS;
+      4'd3, 4'd8:                 block_tap = NFS;
+      4'd1, 4'd2, 4'd9, 4'd10:    block_tap = NHS;
+      default:                    block_tap = PHS;
     endcase
   endfunction
 
@@ -178,7 +168,7 @@ module freta_search (
       orient <= 1'b0;
       cmpclk <= 1'b0;
     end else begin
-      unit_n <= converting ? ~block_unit(4'(conversion % 6'd12)) : 3'b111;
+      unit_n <= {2'b11, !converting};
       if (converting) orient <= orient_for(conversion);
       cmpclk <= active && state == COMPARE;
     end
