@@ -76,6 +76,82 @@ Non-monotonic T_off steps
    16 to 17 steps reversed. The delay bench gives 3 ns per code, and the search leaves two reset
    cycles after every code change.
 
+Converter offset set by the comparator's slow trip, not fixed yet
+   In the converter's share of the offset (5.8 % sigma) the boot gives almost nothing (0.072 % at
+   code 0, ``make offset_breakdown GROUPS=boot``) and the discharge cell the rest (5.96 %). On a
+   scratch three-level copy of the discharge bench with mismatch in one device group at a time (30
+   samples, tt) the output buffer gave 4.19 %, the NOR 3.43 %, the discharge NMOS 2.46 % and the
+   driver and arming inverter 1.79 %. DIS to TRIP takes about 250 ps at tt, and only about 38 ps of
+   that depends on the input. The weak series pull-up makes TRIPB a slow ramp, so small threshold
+   and current differences become several ps. The attempts, none adopted:
+
+   - a low-threshold output stage with a long-channel NMOS in place of buf_2, and the discharge
+     NMOS as three 0.75 um by 0.3 um instances, with the NOR split into 0.5 um instances: 6.80 %
+     at code 0 and 6.42 % at code 31 (``make offset_breakdown GROUPS=samplers`` on that cut, 30 samples), no
+     better than 5.77 and 5.32 %, because the half span fell by 10 % too. Compression at ff_hot
+     fell to 1.50 % and the knee residual at ss_cold rose to 0.136 %;
+   - the NOR's input devices at L = 0.3 um: 3.0 % on the scratch bench, but compression fell to
+     0.7 to 1.4 % at tt for any V_M from 0.52 to 0.58 V, and the converter's power rose 30 to 40
+     %. The knee comes from the slow trip of the minimum-length NOR, so matching and compression
+     pull against each other in this comparator;
+   - the arming inverter fed from GATE, or from a buffer of GATEB, left a half span of 13 to 19 ps,
+     and an inv_8 gate driver delayed the gate edge against ARM and removed the compression (0.09 %).
+
+Starving current from a replica of the discharge device, not adopted yet
+   T_off comes from IREF alone, so it does not follow the converter's time scale, which changes 2.1
+   times over the corners. A cut of the delay line and bias takes the starving current from a
+   replica of the discharge NMOS (W 0.2 um, L 0.3 um, gate at VDD), whose drain a PMOS diode holds
+   near 0.62 V. Its delay bench prints T_off over a converter time proxy (a 60 fF cap_cmim falling
+   from 0.8 to 0.55 V through a 1.5 um by 0.3 um NMOS with its gate at VDD). That ratio changes by
+   at most 8.4 % at code 0, 5.1 % at code 16 and 8.8 % at code 31 between tt, ss_cold and ff_hot
+   (that cut's delay bench, schematic). The proxy's device is at L = 0.3 um, while the discharge
+   device is still at 0.13 um, so tracking against the converter itself is not shown yet. At tt
+   T_off runs from 401 ps at code 0 to 142 ps at code 31, so the tt optimum (215.7 ps of line
+   delay) lies at codes 14 to 16. Failures met on the way:
+
+   - a tail switched on by the edge dumped the long-channel tails' channel charge into RAMP and the
+     shared VBN (kicks of 67 to 80 mV), and the tracking spread was 43 %; with a mirror per line it
+     was 58 %. The tail now never stops. MN1 is always on, and a precharge PMOS carries the tail
+     current between edges;
+   - a steering pair (MN1 on IN, a second device on the inverted input) moved T_off by 2.8 ps per
+     line at code 0 from the two devices' mismatch, so one always-on cascode replaced it;
+   - with IN still high, RAMP and TAIL fell to ground after the crossing and kicked VBN by 75 to
+     100 mV at code 31, so MN5, gated by OUT, takes the tail once the output has switched;
+   - a 29 um single-finger PMOS copy had a threshold 87 mV above its 20 um diode and carried 29
+     instead of 80 uA, so the mirror devices are 4 um instances;
+   - with a 0.3 um wide replica the ratio spread 11.8 % at code 0, because the ramp swing follows
+     VDD. The 0.2 um replica's narrow-width shift cancels most of it, which rests on the kit
+     model's narrow-width behaviour.
+
+   The cost is current. The tail conducts all the time, so a line draws 258 uA at tt against 31.7
+   uA now, and every attempt to switch it broke the tracking. The power bench at tt gives 1.192 mW
+   with it (``signoff sim signoff/freta.toml power --corner tt`` on that cut). VBN carries about 1.6 pF of tail
+   gate from 77 uA, so it settles with a time constant of about 5 ns. The delay lines' share of the
+   offset is 0.54 % sigma at code 0 and 0.57 % at code 31 with it (``make offset_breakdown
+   GROUPS=delay`` on that cut, 30 samples), against 1.80 and 1.57 % now.
+
+   It is not in the design yet, because calibration still ends at code 0 (see One bridge pair in
+   the whole circuit), and with this cut code 0 lies far below the optimum. On the whole circuit
+   at tt it gives 0.514 % from the best line at code 0 (span 102.2 ps, compression +1.91 %, a
+   one-code run of the sweep) and 0.160 % at code 16 (compression -0.44 %, convert bench), so the
+   calibrated nonlinearity row would fail. It goes in once the checker's decisions in the whole
+   circuit follow the converter.
+
+TA latches from own devices, not adopted
+   The TA's latches are kit NAND2 cells of minimum length, and they carry most of the offset. On a
+   scratch bench with mismatch only in the TA, threshold mismatch alone gave 14.1 % of span and
+   current factor and size mismatch alone 9.0 %, against 20.4 % with both (15 samples each). Latches
+   built from our own devices at L of 0.3 to 0.8 um reached 1.96 % with ideal input edges, but with
+   the delay lines' real edges the small latch inputs and reset devices dominate, because DELN rises
+   at only about 10 mV/ps. The best cut that still fit the law at code 0 gave 8.04 % at code 0 and
+   4.55 % at code 31 (``make offset_breakdown GROUPS=latches`` on that cut, 30 samples), against 20.2 and
+   12.8 %. It was not adopted, because its resets on the start edge delay that edge, T_off falls,
+   and the TA folds at codes 16 and 31 at tt and ff_hot. Its window fails at every corner, and tau
+   falls to 70 ps at ff_hot and -40 C. Larger latch inputs slowed the line's own output edge
+   instead (the code-0 line delay went from 241 to 459 ps, and the TA lost its expansion). So the
+   next cut needs a sharper DELP and DELN edge from the delay line, and a start edge that stays fast
+   under the reset load.
+
 TA gain near one
    With 24 fF latch loads the first edge flipped the latch before the delayed edge arrived (the
    review's second finding), so the TA was a fixed delay. 150 fF was too slow to resolve in the
@@ -293,6 +369,43 @@ Two bridge pairs at once
    So the comparator's offset without mismatch, or the plates' change between that instant and the
    strobe, is above 0.1 mV, which is 1.6 steps at tt and 4 at ff_hot for M = 2. We have not yet
    separated the two.
+
+One bridge pair in the whole circuit
+   With one bridge pair per conversion the calibrate bench at tt (``signoff sim signoff/freta.toml
+   calibrate --corner tt``) again went 16, 8, 4, 2, 0 and kept code 0. A sweep of codes 2 to 7 on the
+   whole circuit at tt (the sweep with FORCE, the same netlists) gives:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Code
+        - From the best line
+        - Compression
+      * - 2
+        - 0.150 %
+        - +0.385 %
+      * - 3
+        - 0.081 %
+        - +0.237 %
+      * - 4
+        - 0.039 %
+        - +0.007 %
+      * - 5
+        - 0.052 %
+        - -0.264 %
+      * - 6
+        - 0.098 %
+        - -0.538 %
+      * - 7
+        - 0.169 %
+        - -0.849 %
+
+   The best code is 4. At code 2 the converter is compressive by 2 x 81 ps x 0.385 % = 0.62 ps per
+   set, about 1.4 of the bench's steps, yet the decision (M = 2) came out expansive. So in the whole
+   circuit the checker leans at least 2 steps toward expansion, where its bench says +0.5. The bench
+   still does not stand for the whole circuit, and the difference has not been found. It drives
+   the integrator with ideal edges through kit buffers at fixed times, while the whole circuit
+   samples the ladder's taps through the tap switches and gives the TA's own edges.
 
 Cascode gates driven to the bias rails
    Switching the cascode gates between bias rails gave 500 ps edges from a weak pull-up, and each

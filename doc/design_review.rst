@@ -144,8 +144,11 @@ measured facts. Its findings continue the table.
      - Integrator rules: sign from plate orientation or bridge polarity, plates read against each
        other, source-and-sink bridges, currents steered and never stopped, balanced signs in an
        ABBA order.
-     - ``checker`` bench at tt, ss_cold and ff_hot: residue -4.6, +1.2 and -12.9 steps at M = 3
-       (-2.5, +0.2 and -5.1 at M = 12) against 0.5, so not met yet (design notes, Second checker).
+     - ``checker`` bench at tt, ss_cold and ff_hot: residue +0.52, +3.2 and -3.3 steps at M = 2
+       (+0.19, +1.7 and -1.7 at M = 8) against 0.5, with one bridge pair per conversion. In the
+       whole circuit at tt the search still ends at code 0 where the best code is 4, so the bench
+       does not yet stand for the whole circuit. Not met (design notes, Two bridge pairs at once,
+       One bridge pair in the whole circuit).
    * - 19
      - Offset sigma 25.6 % of span at tt. T_off is a long starved delay less an unstarved copy, each
        line has its own small mirror, and every matched device has L = 0.13 um.
@@ -159,8 +162,10 @@ measured facts. Its findings continue the table.
        time scale over the corners.
      - serious
      - Starving current from a scaled replica of the discharge device.
-     - Not fixed yet. ``make sweep32`` now runs the converter with the checker's tap switches on
-       C_S (``results/sweep32_tt.csv``); the other corners are not swept yet.
+     - Not fixed yet. ``make sweep32`` now runs the whole circuit with FORCE. A delay line fed from a
+       replica of the discharge device tracks a time proxy within 8.8 % over the corners, but is
+       not in the design while calibration ends at code 0 (design notes, Starving current from a
+       replica of the discharge device, not adopted yet). The other corners are not swept yet.
    * - 21
      - The whole circuit has no operating point at ss_cold, so calibration never ran there.
      - serious
@@ -179,7 +184,9 @@ measured facts. Its findings continue the table.
        half-scale conversion.
      - serious
      - Three rotated pairs of bridges, one bridge per packet.
-     - Six bridges, one per packet, in every ``checker`` run.
+     - One bridge per packet. Two pairs running at once were each 0.8 % weaker than one alone, so
+       every conversion now uses pair 0, and half scale is weighted by twice as many conversions
+       (``checker`` bench).
    * - 24
      - 17 s of CPU per cycle at 535 MOS: calibration alone 39 CPU minutes per corner, and CI 61
        minutes on 8 cores.
