@@ -19,8 +19,9 @@ rises at tt and about 2.2 ns after at ss_cold, after the next CLK rise, and both
 idle about 1.4 ns into the next cycle.
 
 After RST_N is released, the search runs six decisions with the input switches off and the
-reference ladder on. Each decision integrates 4M conversions of the ladder's full-scale and
-half-scale taps (M = 3, 3, 3, 3, 6, 12), and the StrongARM comparator reads the sign. DONE is
+reference ladder on. Each decision integrates 6M conversions of the ladder's full-scale and
+half-scale taps on one bridge pair, twice as many at half scale (M = 2, 2, 2, 2, 4, 8), and the
+StrongARM comparator reads the sign. DONE is
 asserted 140 cycles after release, and CODE then holds the chosen code. With FORCE high the search
 is skipped, CODE follows CODE_FORCE and DONE is asserted.
 
@@ -141,10 +142,10 @@ given, and are the project's own checks of the design review's findings.
      - 1.59 V
      - 1.55 V
      - sampler bench
-   * - Checker residue of a zero-signal decision, M = 3 / M = 12 (limit 0.5 step)
-     - -4.56 / -2.52 steps
-     - +1.15 / +0.22 steps
-     - -12.9 / -5.1 steps
+   * - Checker residue of a zero-signal decision, M = 2 / M = 8 (limit 0.5 step)
+     - +0.52 / +0.19 steps
+     - +3.22 / +1.69 steps
+     - -3.25 / -1.69 steps
      - checker bench
    * - StrongARM residual offset, 30 samples
      - sigma 1.11 mV
