@@ -65,8 +65,8 @@ Ports
 Performance
 -----------
 
-All figures are from schematic simulations. "CI run" is the sign-off run of commit 064622b in a
-fresh clone, whose figures equal those of the earlier run of ed6ade3. Block figures come from each block's bench, run with ``signoff sim`` at the corner
+All figures are from schematic simulations. "CI run" is the sign-off run of commit 6241f8c in a
+fresh clone. Block figures come from each block's bench, run with ``signoff sim`` at the corner
 given, and are the project's own checks of the design review's findings.
 
 .. list-table::
@@ -83,14 +83,14 @@ given, and are the project's own checks of the design review's findings.
      - 0, 141
      - CI run, calibrate
    * - Nonlinearity at the calibrated code (limit 0.3 %)
-     - 0.212 %
-     - 0.115 %
-     - 0.050 %
+     - 0.250 %
+     - 0.084 %
+     - 0.071 %
      - CI run, calibrate
    * - Output span at the calibrated code (limit 80 ps)
-     - 148.3 ps
-     - 241.9 ps
-     - 109.5 ps
+     - 147.6 ps
+     - 242.2 ps
+     - 108.7 ps
      - CI run, calibrate
    * - Output span, nonlinearity and smallest step at code 16 (whole circuit)
      - 292.0 ps, 0.77 %, 0.958
@@ -163,14 +163,14 @@ Curves
 
 .. figure:: plots/transfer_tt.png
 
-   The 17-level curve at tt before trim (FORCE at code 16, convert bench, whole circuit) and at the
-   calibrated code (0, calibrate bench, converter with its tap switches), from the CI run of
-   ed6ade3, with each curve's distance from its best line. Made by ``scripts/plot_transfer.py``.
+   The 17-level curve at tt before trim (FORCE at code 16, convert bench) and at the calibrated
+   code (0, calibrate bench), both on the whole circuit, from the CI run of 6241f8c, with each
+   curve's distance from its best line. Made by ``scripts/plot_transfer.py``.
 
 .. figure:: plots/sweep32_tt.png
 
    Nonlinearity and compression 1 - T(FS)/2T(HS) against the starving code at tt, converter with its
-   tap switches, from ``make sweep32`` (``results/sweep32_tt.csv``). Made by
+   tap switches, from ``make sweep32`` before it ran the whole circuit (``results/sweep32_tt.csv``). Made by
    ``scripts/plot_sweep32.py``.
 
 .. figure:: plots/sweep32_ff_hot.png

@@ -119,10 +119,11 @@ module freta_search (
   // CONVERSION PLAN
   // Every conversion uses bridge pair 0, and half scale gets its weight of two from twice as many
   // conversions. Two pairs run at once were each about 0.8 % weaker than one alone, which no
-  // ordering cancels. Pairs 1 and 2 stay idle, steered into VD. A triple of one full-scale and two half-scale conversions shares one
-  // orientation and ends with no difference at zero signal, so the plates flip only there. Full
-  // scale goes first in the first half of a block and last in the second, and odd blocks swap the
-  // taps' signs and the orientation, which cancels a linear drift over each block.
+  // ordering cancels. Pairs 1 and 2 stay idle, steered into VD. A triple of one full-scale and
+  // two half-scale conversions shares one orientation and ends with no difference at zero signal,
+  // so the plates flip only there. Full scale goes first in the first half of a block and last in
+  // the second, and odd blocks swap the taps' signs and the orientation, which cancels a linear
+  // drift over each block.
   localparam logic [3:0] PFS = 4'b0001, PHS = 4'b0010, NFS = 4'b0100, NHS = 4'b1000;
 
   function automatic logic [3:0] block_tap(input logic [3:0] index);

@@ -32,7 +32,7 @@ output with twice the half-scale output, and a successive-approximation search p
 
 Every figure below comes from schematic simulations (junction areas and estimated wire loads, no
 layout). "CI run" is `.ci/run` (that is `make test`, with `signoff run signoff/freta.toml`) on commit
-064622b in a fresh clone, which ended SIGNOFF OPEN; an earlier run of ed6ade3 gave the same figures.
+6241f8c in a fresh clone, which ended SIGNOFF OPEN.
 The block figures come from the benches named,
 run with `signoff sim` at the corner given. doc/datasheet.rst has the block figures.
 
@@ -41,30 +41,34 @@ run with `signoff sim` at the corner given. doc/datasheet.rst has the block figu
 | convert: smallest step over mean step, code 16 | at least 0.5 | 0.958 | | | CI run | met |
 | calibration done | done | done | done | done | CI run | met |
 | cycles from release to done | at most 150 | 141 | 141 | 141 | CI run | met |
-| nonlinearity after calibration | at most 0.3 % | 0.212 % (code 0) | 0.115 % (code 0) | 0.050 % (code 0) | CI run | met (see below) |
-| span at the calibrated code | at least 80 ps | 148.3 ps | 241.9 ps | 109.5 ps | CI run | met |
+| nonlinearity after calibration | at most 0.3 % | 0.250 % (code 0) | 0.084 % (code 0) | 0.071 % (code 0) | CI run | met (see below) |
+| span at the calibrated code | at least 80 ps | 147.6 ps | 242.2 ps | 108.7 ps | CI run | met |
 | offset, untrimmed, 3 sigma of span | within 8 % | -50.3 to +50.2 % (sigma 16.8 %, 30 samples) | | | CI run | missed |
 | power while converting | at most 2 mW | 0.507 mW | | | CI run | met |
 | startup: cycles to boosted gate drive | at most 5 | 1 | 1 | 1 | CI run | met |
-| nonlinearity after calibration, stretch | at most 0.15 % | 0.212 % | 0.115 % | 0.050 % | CI run | printed |
+| nonlinearity after calibration, stretch | at most 0.15 % | 0.250 % | 0.084 % | 0.071 % | CI run | printed |
 | model span, SNDR | 5 %, 40 dB | | | | model not built | open |
 | logic bench, reset test, flow | 0, 0, 0, 0 ns | | | | not built | open |
 
 The calibration rows are met, but not yet by a calibration that finds the best code. The search went
-16, 8, 4, 2, 0 and kept 0 at every corner, so each decision came out expansive. The rebuilt checker
-(source-and-sink bridges read plate against plate) still leaves a zero-signal residue of -4.6 code
-steps at tt, +1.2 at ss_cold and -12.9 at ff_hot for an M = 3 decision on its own bench, against 0.5.
-`make sweep32` puts the best code at 5 at tt (0.038 %), where code 0 gives 0.21 %, and at 0 to 3
-at ff_hot, so the rows pass because the bottom of the range lies close to the best code at these
-corners. The sweeps leave out the idle checker's load on OUTP and OUTN, which moves the
-compression at code 16 by 0.3 % (about 1.4 codes). Each of these stands in `signoff/pending`.
+16, 8, 4, 2, 0 and kept 0 at every corner, which is what six decisions of 0 (expansive) give. A
+sweep of codes 2 to 7 on the whole circuit at tt puts the best code at 4 (0.039 %), and code 2 is
+compressive there, so the decision at code 2 was wrong. On its own bench the checker now leaves
++0.52 and +0.19 code steps at tt (short and long decision), +3.2 and +1.7 at ss_cold and -3.3 and
+-1.7 at ff_hot, against 0.5, after every conversion was moved onto one bridge pair (two pairs at
+once were each 0.8 % weaker than one alone). The bench and the whole circuit disagree, and that is
+the open fault. The rows pass because the bottom of the range lies close to the best code at these
+corners. The calibrated sweep now runs on the whole circuit with the checker attached, which gives
+0.250 % at code 0 at tt against 0.212 % on the converter path before. Each of these stands in
+`signoff/pending`.
 
 The offset row is missed. A breakdown by block group (`make offset_breakdown`) puts most of it in
-the TA's latches, then the converter, then the delay lines (doc/design_notes.rst).
+the TA's latches, then the converter, then the delay lines. Cuts of each block were measured and
+kept out of the design, because each broke a law or a row elsewhere (doc/design_notes.rst).
 
-The CI run took 2443 s of wall time and 175.5 CPU minutes on 8 cores (the run of ed6ade3, with other
-simulations on the machine, took 2981 s and 197 CPU minutes), and calibrate about 47 CPU minutes per
-corner (43 of them for the calibration run), against budgets of 30 minutes on 8 cores and 25 CPU minutes per corner.
+The CI run took 2490 s of wall time and 166.6 CPU minutes (9963 s user, 32 s system) on 8 cores,
+and each single-threaded calibrate run took 37 to 40 minutes of wall time per corner, against
+budgets of 30 minutes on 8 cores and 25 CPU minutes per corner.
 
 ## Using it
 
