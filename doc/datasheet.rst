@@ -154,7 +154,9 @@ given, and are the project's own checks of the design review's findings.
      - strongarm bench
 
 The calibration rows pass because the search ends at code 0, near the best code at these corners,
-and not because the checker finds the best code (see the README and ``signoff/pending``). The
+and not because the checker finds the best code: in the co-simulation the search logic reads DEC
+before the strobe has resolved, so it lowers the code at every decision (see the README and
+``signoff/pending``). The
 boot's protection device exceeds the kit's 1.5 V drain-source maximum by about 90 mV at ss_cold
 for tens of ps at the end of track.
 

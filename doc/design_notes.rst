@@ -372,7 +372,8 @@ Two bridge pairs at once
 
 One bridge pair in the whole circuit
    With one bridge pair per conversion the calibrate bench at tt (``signoff sim signoff/freta.toml
-   calibrate --corner tt``) again went 16, 8, 4, 2, 0 and kept code 0. A sweep of codes 2 to 7 on the
+   calibrate --corner tt``) again went 16, 8, 4, 2, 0 and kept code 0, as in the CI run of 6241f8c
+   at every corner. A sweep of codes 2 to 7 on the
    whole circuit at tt (the sweep with FORCE, the same netlists) gives:
 
    .. list-table::
@@ -400,12 +401,57 @@ One bridge pair in the whole circuit
         - 0.169 %
         - -0.849 %
 
-   The best code is 4. At code 2 the converter is compressive by 2 x 81 ps x 0.385 % = 0.62 ps per
-   set, about 1.4 of the bench's steps, yet the decision (M = 2) came out expansive. So in the whole
-   circuit the checker leans at least 2 steps toward expansion, where its bench says +0.5. The bench
-   still does not stand for the whole circuit, and the difference has not been found. It drives
-   the integrator with ideal edges through kit buffers at fixed times, while the whole circuit
-   samples the ladder's taps through the tap switches and gives the TA's own edges.
+   The best code is 4, and at code 2 the converter is compressive, yet the search lowered the code
+   at every decision. A second calibration run at tt with DEC and the plates saved shows that the
+   checker did decide compressive in decisions 2 to 6:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Decision
+        - Code
+        - V(PB) - V(PA) at the strobe
+        - DEC after the strobe
+      * - 1
+        - 16
+        - -0.534 mV
+        - 0
+      * - 2
+        - 8
+        - +0.042 mV
+        - 1
+      * - 3
+        - 4
+        - +0.044 mV
+        - 1
+      * - 4
+        - 2
+        - +0.034 mV
+        - 1
+      * - 5
+        - 0
+        - +0.108 mV
+        - 1
+      * - 6
+        - 0
+        - +0.142 mV
+        - 1
+
+   DEC stays high from 0.5 ns after the strobe until CMPCLK falls, yet the search read 0 each time.
+   So the search logic did not see the comparator's decision. The same RTL under Icarus, with DEC
+   following CMPCLK 200 ps later, goes 16, 24, 28, 30, 31, as it must when every decision is 1. A
+   small ngspice deck with the compiled search under d_cosim and DEC following CMPCLK through a
+   0.2 ns RC goes 16, 8, 4, 2, 0, and with DEC held high it goes 16, 24, 28, 30, 31. So under
+   Verilator's d_cosim shim the falling-edge read of DEC in RESET1 takes a value from before the
+   strobe resolved. This also fits the earlier note that the search clock's rising edge reaches
+   the circuit at CLK's fall, as if the shim applied each input change one event late. Every
+   calibration since the move to Verilator has therefore run on decisions of 0, and the calibrated
+   code 0 says nothing about the checker. The fix (a read of DEC that does not depend on the shim's
+   event order, checked by a whole-circuit run that saves DEC) is not made yet.
+
+   The plates themselves still disagree with the sweep at code 8, where the converter is expansive
+   but the plates ended +0.042 mV, and at code 16 they ended at -0.53 mV, about a third of the -1.5
+   mV that the bench's step and the sweep's compression (-3.7 %) predict. That difference between bench and whole circuit is open too.
 
 Cascode gates driven to the bias rails
    Switching the cascode gates between bias rails gave 500 ps edges from a weak pull-up, and each

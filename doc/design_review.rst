@@ -146,9 +146,10 @@ measured facts. Its findings continue the table.
        ABBA order.
      - ``checker`` bench at tt, ss_cold and ff_hot: residue +0.52, +3.2 and -3.3 steps at M = 2
        (+0.19, +1.7 and -1.7 at M = 8) against 0.5, with one bridge pair per conversion. In the
-       whole circuit at tt the search still ends at code 0 where the best code is 4, so the bench
-       does not yet stand for the whole circuit. Not met (design notes, Two bridge pairs at once,
-       One bridge pair in the whole circuit).
+       whole circuit the search logic reads DEC before the strobe resolves under Verilator's
+       d_cosim shim, so every calibration ran on decisions of 0 and ended at code 0 where the best
+       tt code is 4. Not met (design notes, Two bridge pairs at once, One bridge pair in the whole
+       circuit).
    * - 19
      - Offset sigma 25.6 % of span at tt. T_off is a long starved delay less an unstarved copy, each
        line has its own small mirror, and every matched device has L = 0.13 um.

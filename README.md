@@ -50,17 +50,17 @@ run with `signoff sim` at the corner given. doc/datasheet.rst has the block figu
 | model span, SNDR | 5 %, 40 dB | | | | model not built | open |
 | logic bench, reset test, flow | 0, 0, 0, 0 ns | | | | not built | open |
 
-The calibration rows are met, but not yet by a calibration that finds the best code. The search went
-16, 8, 4, 2, 0 and kept 0 at every corner, which is what six decisions of 0 (expansive) give. A
-sweep of codes 2 to 7 on the whole circuit at tt puts the best code at 4 (0.039 %), and code 2 is
-compressive there, so the decision at code 2 was wrong. On its own bench the checker now leaves
-+0.52 and +0.19 code steps at tt (short and long decision), +3.2 and +1.7 at ss_cold and -3.3 and
--1.7 at ff_hot, against 0.5, after every conversion was moved onto one bridge pair (two pairs at
-once were each 0.8 % weaker than one alone). The bench and the whole circuit disagree, and that is
-the open fault. The rows pass because the bottom of the range lies close to the best code at these
-corners. The calibrated sweep now runs on the whole circuit with the checker attached, which gives
-0.250 % at code 0 at tt against 0.212 % on the converter path before. Each of these stands in
-`signoff/pending`.
+The calibration rows are met, but not by a calibration that finds the best code. The search went
+16, 8, 4, 2, 0 and kept 0 at every corner, which is what six decisions of 0 give, while a sweep of
+codes 2 to 7 on the whole circuit at tt puts the best code at 4 (0.039 %). A calibration run that
+saves DEC shows the comparator deciding compressive in decisions 2 to 6 and the search still
+lowering the code: under Verilator's d_cosim shim the search logic reads DEC before the strobe has
+resolved. That read is the open fault, with the checker's own residue (+0.52 and +0.19 code steps
+at tt on its bench, +3.2 and +1.7 at ss_cold, -3.3 and -1.7 at ff_hot, against 0.5, after every
+conversion was moved onto one bridge pair). The rows pass because the bottom of the range lies close
+to the best code at these corners. The calibrated sweep now runs on the whole circuit with the
+checker attached, which gives 0.250 % at code 0 at tt against 0.212 % on the converter path before.
+Each of these stands in `signoff/pending`.
 
 The offset row is missed. A breakdown by block group (`make offset_breakdown`) puts most of it in
 the TA's latches, then the converter, then the delay lines. Cuts of each block were measured and
