@@ -34,9 +34,9 @@ Converter
 Converter expansive with the NOR armed by DISB
    With the NOR armed at the same instant as the discharge gate, the VS-gated PMOS of the NOR made
    the trip time depend on VS below V_M, so there was no floor and the converter came out 3.7 %
-   expansive. The NOR is now armed by DISB delayed through two inverters, and V_M was lowered
-   (2 um pull-down), which gives a knee and 3.5 to 4.2 % compression at the three corners. This
-   departs from the plan's arming by DISB itself, and a skew between DIS and DISB now moves the knee.
+   expansive. The NOR is now armed by DISB delayed through two inverters, and V_M was lowered (2 um
+   pull-down), which gives a knee and 3.5 to 4.2 % compression at the three corners. This departs
+   from the plan's arming by DISB itself, and a skew between DIS and DISB now moves the knee.
 
 First conversion after power-up
    The boost capacitors start empty, so the first conversion after the supply comes up is wrong
@@ -85,17 +85,18 @@ Converter offset set by the comparator's slow trip, not fixed yet
    that depends on the input. The weak series pull-up makes TRIPB a slow ramp, so small threshold
    and current differences become several ps. The attempts, none adopted:
 
-   - a low-threshold output stage with a long-channel NMOS in place of buf_2, and the discharge
-     NMOS as three 0.75 um by 0.3 um instances, with the NOR split into 0.5 um instances: 6.80 %
-     at code 0 and 6.42 % at code 31 (``make offset_breakdown GROUPS=samplers`` on that cut, 30 samples), no
-     better than 5.77 and 5.32 %, because the half span fell by 10 % too. Compression at ff_hot
-     fell to 1.50 % and the knee residual at ss_cold rose to 0.136 %;
+   - a low-threshold output stage with a long-channel NMOS in place of buf_2, and the discharge NMOS
+     as three 0.75 um by 0.3 um instances, with the NOR split into 0.5 um instances: 6.80 % at code
+     0 and 6.42 % at code 31 (``make offset_breakdown GROUPS=samplers`` on that cut, 30 samples), no
+     better than 5.77 and 5.32 %, because the half span fell by 10 % too. Compression at ff_hot fell
+     to 1.50 % and the knee residual at ss_cold rose to 0.136 %;
    - the NOR's input devices at L = 0.3 um: 3.0 % on the scratch bench, but compression fell to
      0.7 to 1.4 % at tt for any V_M from 0.52 to 0.58 V, and the converter's power rose 30 to 40
      %. The knee comes from the slow trip of the minimum-length NOR, so matching and compression
      pull against each other in this comparator;
    - the arming inverter fed from GATE, or from a buffer of GATEB, left a half span of 13 to 19 ps,
-     and an inv_8 gate driver delayed the gate edge against ARM and removed the compression (0.09 %).
+     and an inv_8 gate driver delayed the gate edge against ARM and removed the
+     compression (0.09 %).
 
 Starving current from a replica of the discharge device, not adopted yet
    T_off comes from IREF alone, so it does not follow the converter's time scale, which changes 2.1
@@ -123,11 +124,11 @@ Starving current from a replica of the discharge device, not adopted yet
      VDD. The 0.2 um replica's narrow-width shift cancels most of it, which rests on the kit
      model's narrow-width behaviour.
 
-   The cost is current. The tail conducts all the time, so a line draws 258 uA at tt against 31.7
-   uA now, and every attempt to switch it broke the tracking. The power bench at tt gives 1.192 mW
-   with it (``signoff sim signoff/freta.toml power --corner tt`` on that cut). VBN carries about 1.6 pF of tail
-   gate from 77 uA, so it settles with a time constant of about 5 ns. The delay lines' share of the
-   offset is 0.54 % sigma at code 0 and 0.57 % at code 31 with it (``make offset_breakdown
+   The cost is current. The tail conducts all the time, so a line draws 258 uA at tt against 31.7 uA
+   now, and every attempt to switch it broke the tracking. The power bench at tt gives 1.192 mW with
+   it (``signoff sim signoff/freta.toml power --corner tt`` on that cut). VBN carries about 1.6 pF
+   of tail gate from 77 uA, so it settles with a time constant of about 5 ns. The delay lines' share
+   of the offset is 0.54 % sigma at code 0 and 0.57 % at code 31 with it (``make offset_breakdown
    GROUPS=delay`` on that cut, 30 samples), against 1.80 and 1.57 % now.
 
    It is not in the design yet, because calibration still ends at code 0 (see One bridge pair in
@@ -144,10 +145,10 @@ TA latches from own devices, not adopted
    built from our own devices at L of 0.3 to 0.8 um reached 1.96 % with ideal input edges, but with
    the delay lines' real edges the small latch inputs and reset devices dominate, because DELN rises
    at only about 10 mV/ps. The best cut that still fit the law at code 0 gave 8.04 % at code 0 and
-   4.55 % at code 31 (``make offset_breakdown GROUPS=latches`` on that cut, 30 samples), against 20.2 and
-   12.8 %. It was not adopted, because its resets on the start edge delay that edge, T_off falls,
-   and the TA folds at codes 16 and 31 at tt and ff_hot. Its window fails at every corner, and tau
-   falls to 70 ps at ff_hot and -40 C. Larger latch inputs slowed the line's own output edge
+   4.55 % at code 31 (``make offset_breakdown GROUPS=latches`` on that cut, 30 samples), against
+   20.2 and 12.8 %. It was not adopted, because its resets on the start edge delay that edge, T_off
+   falls, and the TA folds at codes 16 and 31 at tt and ff_hot. Its window fails at every corner,
+   and tau falls to 70 ps at ff_hot and -40 C. Larger latch inputs slowed the line's own output edge
    instead (the code-0 line delay went from 241 to 459 ps, and the TA lost its expansion). So the
    next cut needs a sharper DELP and DELN edge from the delay line, and a start edge that stays fast
    under the reset load.
@@ -224,12 +225,13 @@ Second checker
    The integrator was rebuilt on the plan's rules (119 MOS): three rotated pairs of cascoded
    source-and-sink bridges of 25 uA, one bridge per packet, each steered between a commutator node
    and a dummy node VD so that its current never stops. A four-switch commutator sets the sign on
-   two 0.4 pF plates, which the StrongARM reads against each other. The plates reset to VD
-   (0.44 VDD), and a switched-capacitor loop (0.2 pF per plate to a node K, 0.27 pF to VD each
-   cycle) holds the common mode. The StrongARM (28 MOS) keeps its inputs on the plates during offset
+   two 0.4 pF plates, which the StrongARM reads against each other. The plates reset to VD (0.44
+   VDD), and a switched-capacitor loop (0.2 pF per plate to a node K, 0.27 pF to VD each cycle)
+   holds the common mode. The StrongARM (28 MOS) keeps its inputs on the plates during offset
    cancellation, so the plates' start difference is stored too, and DEC is read while the strobe is
    high. The search runs blocks of 12 conversions in which pairs share one orientation and full and
-   half scale take turns to go first; odd blocks swap signs and orientation. Failures met on the way:
+   half scale take turns to go first; odd blocks swap signs and orientation. Failures met on the
+   way:
 
    - an output-conductance leak can't be cancelled by ordering, because with one unit on full scale
      and two on half scale the sum over a set is fixed, so sources and sinks are both cascoded;
@@ -310,10 +312,10 @@ Two bridge pairs at once
    full-scale one (one pair, the whole interval) before REF, and a slow tail after REF took back
    0.69 % of a full-scale step and 0.40 % of a half-scale one. The net 0.5 % is the whole residue
    (-0.033 mV per pair of conversions, -0.78 mV over 24 pairs, as measured). Half-size steering
-   switches and cascodes, plates of twice the area, 1 pF on the cascode gates with 0.5 pF on VBPI and
-   VBNI, and a commutator four times wider all left the 0.7 to 0.9 % in place, and with both
-   intervals doubled it doubled in ps. So it is a gain that changes with the number of pairs
-   running together, which no ordering of conversions can cancel.
+   switches and cascodes, plates of twice the area, 1 pF on the cascode gates with 0.5 pF on VBPI
+   and VBNI, and a commutator four times wider all left the 0.7 to 0.9 % in place, and with both
+   intervals doubled it doubled in ps. So it is a gain that changes with the number of pairs running
+   together, which no ordering of conversions can cancel.
 
    Every conversion now uses bridge pair 0 alone, and half scale gets its weight of two from twice
    as many conversions. A block of twelve conversions (+FS -HS -HS, -FS +HS +HS, +HS +HS -FS, -HS
@@ -451,7 +453,8 @@ One bridge pair in the whole circuit
 
    The plates themselves still disagree with the sweep at code 8, where the converter is expansive
    but the plates ended +0.042 mV, and at code 16 they ended at -0.53 mV, about a third of the -1.5
-   mV that the bench's step and the sweep's compression (-3.7 %) predict. That difference between bench and whole circuit is open too.
+   mV that the bench's step and the sweep's compression (-3.7 %) predict. That difference between
+   bench and whole circuit is open too.
 
 Cascode gates driven to the bias rails
    Switching the cascode gates between bias rails gave 500 ps edges from a weak pull-up, and each
@@ -536,27 +539,25 @@ Bias settling after the supply ramp
    and decoupling from 10 uA and then settles with a time constant of a few ns. The sweep now holds
    -FS for ten cycles and converts the 17 levels in cycles 10 to 26, which costs a third more
    simulation per sweep. The power bench averages over the 20 cycles from 28 ns.
-
 Output edges after the next clock edge at ss_cold
    At ss_cold the output edges come 4.04 to 4.34 ns into the cycle, after the next CLK rise and
-   about 2 ns after DIS, where they come at 3.43 to 3.65 ns at tt. The measuring windows ended at the
-   cycle's end and found no edge. A window now runs from the conversion half of its cycle to that of
-   the next, since both outputs reset about 1.4 ns into the next cycle and the next conversion starts
-   later.
+   about 2 ns after DIS, where they come at 3.43 to 3.65 ns at tt. The measuring windows ended at
+   the cycle's end and found no edge. A window now runs from the conversion half of its cycle to
+   that of the next, since both outputs reset about 1.4 ns into the next cycle and the next
+   conversion starts later.
 
-A hung ngspice run at ff_hot
-   In the CI run of 7ed3ad2 the reset-code sweep at ff_hot stopped making progress after its
-   operating point, waiting in d_cosim with 4 s of CPU after 40 minutes. A 20 ns deck whose d_cosim
-   logic file is missing runs to its end, so the missing file alone does not hang. The Icarus shim of
-   d_cosim passes control between ngspice and the Verilog thread through condition waits that have
-   no state flag of their own, so an early or spurious wake-up can leave both threads waiting, which
-   matches a process that uses no CPU and never ends. We did not reproduce the hang, so this cause is
-   inferred from the shim and the symptom. The search now runs through Verilator's d_cosim shim
-   (built by ngspice's vlnggen), which steps the logic in ngspice's own thread. The convert bench at
-   tt gave the same 17 output times as with Icarus, to the printed digit. Sweeps that hold a static
-   code no longer run the logic at all. Every ngspice run of the calibrate and sweep benches is
-   watched, and a run whose CPU time stops moving for 24 polls 5 s apart is killed and fails its
-   bench, long before the bench's time-out.
+A hung ngspice run at ff_hot In the CI run of 7ed3ad2 the reset-code sweep at ff_hot stopped making
+progress after its operating point, waiting in d_cosim with 4 s of CPU after 40 minutes. A 20 ns
+deck whose d_cosim logic file is missing runs to its end, so the missing file alone does not hang.
+The Icarus shim of d_cosim passes control between ngspice and the Verilog thread through condition
+waits that have no state flag of their own, so an early or spurious wake-up can leave both threads
+waiting, which matches a process that uses no CPU and never ends. We did not reproduce the hang, so
+this cause is inferred from the shim and the symptom. The search now runs through Verilator's
+d_cosim shim (built by ngspice's vlnggen), which steps the logic in ngspice's own thread. The
+convert bench at tt gave the same 17 output times as with Icarus, to the printed digit. Sweeps that
+hold a static code no longer run the logic at all. Every ngspice run of the calibrate and sweep
+benches is watched, and a run whose CPU time stops moving for 24 polls 5 s apart is killed and fails
+its bench, long before the bench's time-out.
 
 Offset far above its row
    The 30-sample offset run gives a sigma of 25.6 % of span, against 8 % at 3 sigma. We broke it
@@ -602,10 +603,10 @@ Offset far above its row
         - 17.3 %
 
    The TA's latches dominate. They are kit NAND2 cells of minimum length driving 96 fF nodes, so
-   their threshold and current mismatch becomes time before the regeneration starts. We have not
-   yet run a case that separates those two mechanisms. The converter comes next and the delay lines
-   are the smallest part, so the plan's fix for the delay lines alone can't meet the row. Every
-   group misses its share of the budget (delay lines 5.4 % at 3 sigma against 4.5 %, converter 17.3 %
+   their threshold and current mismatch becomes time before the regeneration starts. We have not yet
+   run a case that separates those two mechanisms. The converter comes next and the delay lines are
+   the smallest part, so the plan's fix for the delay lines alone can't meet the row. Every group
+   misses its share of the budget (delay lines 5.4 % at 3 sigma against 4.5 %, converter 17.3 %
    against 3.5 %, TA 60.6 % against 3 %).
 
 Binary steps of the delay lines under mismatch
@@ -625,20 +626,20 @@ Two fits of the TA law
    The TA bench now fits tau and T_off together at codes 0, 16 and 31. Two forms fit the swept
    intervals equally well: the bare law, and the law with the input interval passed straight through
    the latches, since each output is timed from its own start edge. They give very different tau
-   (109 against 33 ps at code 0, tt), and the bench prints both. The bare law reproduces the review's
-   refit (tau 109, 143 and 175 ps with T_off 124, 77 and 61 ps at tt). In either form the window
-   T_off (1 + x_FS) at most 1.5 tau fails at code 0 at ff_hot (ratio 1.003 for the bare law), and
-   x_FS runs from 0.24 to 0.78, above the plan's 0.2 to 0.5.
+   (109 against 33 ps at code 0, tt), and the bench prints both. The bare law reproduces the
+   review's refit (tau 109, 143 and 175 ps with T_off 124, 77 and 61 ps at tt). In either form the
+   window T_off (1 + x_FS) at most 1.5 tau fails at code 0 at ff_hot (ratio 1.003 for the bare law),
+   and x_FS runs from 0.24 to 0.78, above the plan's 0.2 to 0.5.
 
 Trim found on the converter path only
    ``make sweep32`` at tt first ran the converter path (core, clock generator and bias) without the
    checker's tap switches on C_S, and found the best code at 10 (0.020 %). The whole circuit with
    FORCE gave 0.72 % at code 16 and 0.23 % at code 0 in the CI run, against 0.28 % and 0.35 % on the
-   converter path, so the tap switches' load on C_S moves the curve. The sweep now runs the core with
-   the ladder and both tap switch blocks idle on C_S. At tt it finds the best code at 5 (0.038 %,
-   compression crossing zero between codes 4 and 5), and at ff_hot at codes 0 to 3 (0.029 to 0.039
-   %), the bottom of the range (``results/sweep32_tt.csv``, ``results/sweep32_ff_hot.csv``). The
-   range does not follow the corners yet, which is the review's finding 20.
+   converter path, so the tap switches' load on C_S moves the curve. The sweep now runs the core
+   with the ladder and both tap switch blocks idle on C_S. At tt it finds the best code at 5 (0.038
+   %, compression crossing zero between codes 4 and 5), and at ff_hot at codes 0 to 3 (0.029 to
+   0.039 %), the bottom of the range (``results/sweep32_tt.csv``, ``results/sweep32_ff_hot.csv``).
+   The range does not follow the corners yet, which is the review's finding 20.
 
 Idle checker's load on the TA outputs
    With the second checker attached and idle, the convert bench at tt (CI run of ed6ade3) gives a

@@ -202,7 +202,9 @@ measured facts. Its findings continue the table.
      - serious
      - The search runs through Verilator's d_cosim shim, which has no second thread, and a run
        that stops using CPU fails within about two minutes.
-     - ``calibrate`` at ff_hot in CI, and the watchdog's unit test (``tests/test_sweep.py``).
+     - ``calibrate`` at ff_hot in CI, and the watchdog's unit test (``tests/test_sweep.py``). The
+       shim reads DEC before the strobe has resolved, so the search sees decisions of 0 (design
+       notes, One bridge pair in the whole circuit); not fixed yet.
    * - 26
      - The boot's protection device sees 1.59 V for tens of ps at the end of track.
      - minor
