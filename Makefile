@@ -10,7 +10,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 RTL := rtl/freta_search.sv rtl/freta_search_cosim.sv
 
 .DELETE_ON_ERROR:
-.PHONY: all netlists rtl convert pytest signoff test sweep32 checker_mismatch offset_breakdown sampler_bench clean
+.PHONY: all netlists rtl convert pytest signoff test sweep32 checker_mismatch offset_breakdown sampler_bench checker_bench clean
 
 all: build/python.stamp netlists rtl
 
@@ -78,6 +78,10 @@ checker_mismatch: all
 # SAMPLER BENCH, generated from its device table
 sampler_bench:
 	$(PYTHON) scripts/make_sampler_bench.py benches/sampler.sp
+
+# CHECKER BENCH, generated from the search logic's own sequence under Icarus
+checker_bench:
+	$(PYTHON) scripts/make_checker_bench.py benches/checker.sp
 
 # OFFSET BREAKDOWN, outside CI: 30 samples at tt with one block group's mismatch at a time
 offset_breakdown: all

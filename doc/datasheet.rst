@@ -21,8 +21,9 @@ idle about 1.4 ns into the next cycle.
 After RST_N is released, the search runs six decisions with the input switches off and the
 reference ladder on. Each decision integrates 6M conversions of the ladder's full-scale and
 half-scale taps on one bridge pair, twice as many at half scale (M = 2, 2, 2, 2, 4, 8), and the
-StrongARM comparator reads the sign. DONE is
-asserted 140 cycles after release, and CODE then holds the chosen code. With FORCE high the search
+StrongARM comparator reads the sign two cycles after the decision's last conversion. The search
+logic runs on CLK's falling edge, so its controls change while the converter discharges. DONE is
+asserted 146 cycles after release, and CODE then holds the chosen code. With FORCE high the search
 is skipped, CODE follows CODE_FORCE and DONE is asserted.
 
 Ports

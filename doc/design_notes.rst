@@ -243,8 +243,9 @@ Second checker
      imbalance, so the reset is symmetric;
    - with sinks of 2.25 to 2.4 um the plates ran up to 0.61 to 0.74 V at ss_cold and the step
      vanished; the sinks are 2.52 um;
-   - the search clock's rising edge reaches the whole circuit at CLK's fall, so the bridge controls
-     follow the tap selection by one cycle and each decision is applied in the next RESET1.
+   - the search's outputs reached the whole circuit half a cycle after the clock edge that made
+     them (see Search logic half a cycle late), so the bridge controls follow the tap selection by
+     one cycle and each decision is applied in the next RESET1.
 
    The checker still misses its bar (residue within 0.5 step, +1 and -1 step decided right). Each
    attempt, on the ``checker`` bench (``signoff sim signoff/freta.toml checker --corner C``), with
@@ -319,8 +320,8 @@ Two bridge pairs at once
 
    Every conversion now uses bridge pair 0 alone, and half scale gets its weight of two from twice
    as many conversions. A block of twelve conversions (+FS -HS -HS, -FS +HS +HS, +HS +HS -FS, -HS
-   -HS +FS, signs swapped in odd blocks) holds two sets, so M = 2, 2, 2, 2, 4 and 8 keeps DONE at
-   140 cycles. Each triple ends with no difference at zero signal, so the plates flip orientation
+   -HS +FS, signs swapped in odd blocks) holds two sets, so M = 2, 2, 2, 2, 4 and 8 kept DONE at
+   140 cycles (146 since COMPARE lasts two cycles). Each triple ends with no difference at zero signal, so the plates flip orientation
    only there. Pairs 1 and 2 stay idle, steered into VD. A cut with them removed (47 instances
    instead of 119 MOS, 5.2 against 7.3 CPU minutes on the bench) gave +1.67 steps at tt and +5.43
    at ss_cold against +0.19 and +1.69 with them idle, and the cause of that difference is not
@@ -363,14 +364,25 @@ Two bridge pairs at once
         - one bridge pair per conversion, pairs 1 and 2 idle (kept)
         - 0.062, 0.091, 0.026 mV
         - +0.52 / +0.19, +3.22 / +1.69, -3.25 / -1.69
+      * - tt, ss_cold, ff_hot
+        - bench written from the logic's own sequence, search on CLK's falling edge, strobe a cycle
+          later, comparator outputs buffered (all six decisions; M = 2 residue from the +1 and -1
+          step decisions, then the two M = 2 decisions with no signal, M = 4 and M = 8)
+        - 0.062, 0.060, 0.027 mV
+        - +0.52, +0.35, +0.26, +0.19 at tt; +1.40, +0.88, +0.51, +0.37 at ss_cold; -3.12, -3.30,
+          -2.58, -1.63 at ff_hot
 
    With one pair the full-scale and half-scale steps still differ by 0.3 to 0.6 % at ss_cold and
    ff_hot, with opposite signs, so the charge is not yet proportional to the interval at those
    corners. The comparator decided 1 (compressive) in both one-step cases at every corner, also at
    ff_hot, where the plates ended 0.058 and 0.109 mV below zero at the bench's measuring instant.
-   So the comparator's offset without mismatch, or the plates' change between that instant and the
-   strobe, is above 0.1 mV, which is 1.6 steps at tt and 4 at ff_hot for M = 2. We have not yet
-   separated the two.
+   Two causes were found, the preamplifier's recovery at the strobe and a one-sided load on the
+   comparator's output (see Comparator strobed while its preamplifier recovered and Comparator
+   output loaded on one side). With both mended, the bench decides both one-step cases right at tt
+   (``plus_step_right`` and ``minus_step_right`` 1); at ss_cold the residue of +1.40 steps and at
+   ff_hot -3.12 steps turn one of the two cases wrong, and all four decisions with no signal go
+   with the residue's sign. The bar (0.5 step at every corner) is still missed at ss_cold and
+   ff_hot, and by 0.02 step at tt for M = 2.
 
 One bridge pair in the whole circuit
    With one bridge pair per conversion the calibrate bench at tt (``signoff sim signoff/freta.toml
@@ -448,13 +460,112 @@ One bridge pair in the whole circuit
    strobe resolved. This also fits the earlier note that the search clock's rising edge reaches
    the circuit at CLK's fall, as if the shim applied each input change one event late. Every
    calibration since the move to Verilator has therefore run on decisions of 0, and the calibrated
-   code 0 says nothing about the checker. The fix (a read of DEC that does not depend on the shim's
-   event order, checked by a whole-circuit run that saves DEC) is not made yet.
+   code 0 says nothing about the checker. The cause was the bridges' default delays, not the shim's
+   event order; see Search logic half a cycle late.
 
-   The plates themselves still disagree with the sweep at code 8, where the converter is expansive
-   but the plates ended +0.042 mV, and at code 16 they ended at -0.53 mV, about a third of the -1.5
-   mV that the bench's step and the sweep's compression (-3.7 %) predict. That difference between
-   bench and whole circuit is open too.
+   The plates themselves disagreed with the sweep at code 8, where the converter is expansive but
+   the plates ended +0.042 mV, and at code 16 they ended at -0.53 mV, about a third of the -1.5 mV
+   that the bench's step and the sweep's compression (-3.7 %) predict. The conversions of a
+   calibration are less expansive than the sweep's at the same code; see Calibration above the
+   best code.
+
+Comparator strobed while its preamplifier recovered
+   With the search's timing corrected, the checker bench (``signoff sim signoff/freta.toml checker
+   --corner tt``, bench written from the logic) decided compressive for one step of expansion. Its
+   internal nodes showed why: the last conversion of a decision leaves up to 7 mV between the
+   plates until its packet ends, the first preamplifier stage recovers with a time constant of
+   about 0.45 ns, and the strobe came 2.4 ns after the packet, when the stage's output still held
+   -0.2 mV of tail against the 0.27 mV that the plates' -0.037 mV should give. COMPARE now lasts two
+   cycles, so the strobe comes 6.4 ns after the last packet; DONE moves from 140 to 146 cycles
+   (limit 150). At the strobe of the same decision the stage's output then sat at +0.153 mV and the
+   latch inputs at -0.44 mV, as the plates ask.
+
+Comparator output loaded on one side
+   The latch still decided compressive with -0.44 mV on its inputs. ON drove DEC's inverter, whose
+   output carried the bench's 3 fF, while OP's dummy inverter had no load, and the difference in
+   the inverters' Miller capacitance during regeneration was enough: on the strongarm bench a 3 fF
+   load on DEC moved the residual offset from -0.0006 to -0.134 mV (``signoff sim
+   signoff/freta.toml strongarm --corner tt``, the deck copied with a load added). Each side now
+   drives its inverter and then a kit buffer, DEC's buffer on one side and a dummy on the other;
+   with 3 fF or 10 fF on DEC the residual offset is +0.0006 mV, the bisection's resolution, and the
+   decision takes 404 ps instead of 297 ps. In the whole circuit DEC drives only the logic's input
+   bridge, so this fault moved the bench and not the calibrate runs above.
+
+Calibration above the best code
+   Once the search saw the comparator, calibration at tt no longer ended at code 0, but above the
+   best code of the whole-circuit sweep (code 4, 0.033 % from the best line, ``make sweep32
+   CORNER=tt``). Each attempt is a calibrate run at tt (``signoff sim signoff/freta.toml calibrate
+   --corner tt``), schematic:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Search
+        - Code
+        - From the best line
+      * - DEC read at CLK's rising edge
+        - 16, 8, 12, 10, 12, 11, 10
+        - 10
+        - 0.392 %
+      * - and the strobe a cycle later
+        - 16, 8, 12, 10, 8, 9, 9
+        - 9
+        - 0.315 % (sweep)
+      * - and the comparator's outputs buffered
+        - 16, 8, 12, 10, 8, 9, 9
+        - 9
+        - 0.315 %
+
+   The last run at ss_cold ended at code 13 (0.663 %, compression -3.16 %, so far on the expansive
+   side) and at ff_hot at code 0 (search 16, 8, 4, 2, 0, 0).
+
+   A copy of the second run that saved the output edges, C_S and the taps gives the compression of
+   the calibration's own conversions, two-sided, against the sweep's at the same code:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Code
+        - In calibration
+        - Sweep
+      * - 8
+        - -0.26 %
+        - -1.13 %
+      * - 9
+        - -0.52 %
+        - -1.43 %
+      * - 10
+        - -0.85 %
+        - -1.80 %
+      * - 12
+        - -1.40 %
+        - -2.45 %
+      * - 16
+        - -2.42 %
+        - -3.73 %
+
+   At tt one code step is about 0.25 % of compression. In that run the checker decided compressive
+   at codes 8 and 9 (one and two steps expansive by its own conversions) and expansive at 10 (three
+   steps), so it reads about two steps toward compression there, more than the checker bench's
+   +0.35 step with no signal at M = 2. Most of the distance lies in the conversions themselves,
+   which are 0.9 to 1.3 % (four to five steps) less expansive than the sweep's. At code 8 T(+FS) was
+   103.4 ps in calibration and 108.1 ps in the sweep, while C_S held 393.2 mV and 400.0 mV at the
+   end of track, so the ladder's 1.7 % lower full scale does not explain it. The difference comes
+   after the end of track: in calibration C_S loses 36 mV on its high side and 25 mV on its low side
+   between 50 and 150 ps after TRK falls at +FS (32 and 26 mV at +HS), before the discharge proper
+   begins about 150 ps after TRK falls, while in the sweep it holds within 1.1 mV until then. Only
+   the tap switches sample in calibration, and the loss grows with the sampled voltage, as the
+   charge that a bootstrapped switch's gate couples out of C_S grows with the gate's swing (VDD
+   plus the tap voltage). So in calibration C_S starts its discharge about 30 mV lower in common
+   mode and about 3 % smaller than the input path leaves it, and the converter's nonlinearity depends on
+   where its discharge starts. That mechanism is inferred from C_S's voltages; the tap switches'
+   gates were not saved. A FORCE sweep at code 8 with the checker switched on and its bridge pair
+   running every cycle gave -1.114 % against -1.131 %, so the integrator's activity is not the
+   cause. The fix, tap switches that leave C_S as the input switches do (the same switch and
+   turn-off path, or a sampling instant set for both paths by one bottom-plate switch), is not made
+   yet; calibration stays above the best code at tt and the checker_accuracy item stays on the
+   pending list.
 
 Cascode gates driven to the bias rails
    Switching the cascode gates between bias rails gave 500 ps edges from a weak pull-up, and each
@@ -523,6 +634,24 @@ Search logic not loaded in the calibrate bench
    lower-case name, and treats 'Unable to open' in a log as a failed run. With Verilator (see below)
    the library is named in the model's simulation parameter, whose case ngspice keeps.
 
+Search logic half a cycle late
+   XSPICE's adc_bridge delays each input by 1 ns unless its rise_delay and fall_delay are set, and
+   d_cosim delays each output by its delay parameter, 1 ns by default. Together they put every
+   output of the search 2 ns, half a cycle, after the clock edge that made it: in a small ngspice
+   deck with the compiled search and ideal sources (run here, not committed), UN0 fell 2.03 ns
+   after CLK rose with the defaults and 1.13 ns after it with a 100 ps output delay. So CMPCLK rose at CLK's fall, and
+   the falling-edge read of DEC, itself 1 ns late, came before the strobe had resolved: the search
+   read 0 at every decision and calibration always ended at code 0. The input bridges now have 1 ps
+   delays; d_cosim's output delay is a kit flip-flop's clock-to-output from the kit's liberty
+   (sg13g2_dfrbp_1 into a buffer: 0.30, 0.20 and 0.13 ns at the slow, typical and fast corners);
+   and a kit inverter clocks the search on CLK's falling edge. Every control then reaches the
+   blocks where they were designed to see it, 0.2 ns later than before, and DEC is read at CLK's
+   rising edge, half a cycle after the strobe. With DEC following CMPCLK the same deck goes 16, 24,
+   28, 30, 31, and with DEC low 16, 8, 4, 2, 0. The checker bench had copied the late timing into
+   its hand-written sources; it is now written from the search itself under Icarus
+   (``make checker_bench``, ``scripts/make_checker_bench.py``), and a test fails when the
+   committed bench and the logic part.
+
 Operating point of the whole circuit at ss_cold
    The whole circuit's operating point failed at ss_cold (gmin and source stepping both fail),
    because the clock generator's loop and the floating boot nodes have no defined state at DC. Every
@@ -539,6 +668,7 @@ Bias settling after the supply ramp
    and decoupling from 10 uA and then settles with a time constant of a few ns. The sweep now holds
    -FS for ten cycles and converts the 17 levels in cycles 10 to 26, which costs a third more
    simulation per sweep. The power bench averages over the 20 cycles from 28 ns.
+
 Output edges after the next clock edge at ss_cold
    At ss_cold the output edges come 4.04 to 4.34 ns into the cycle, after the next CLK rise and
    about 2 ns after DIS, where they come at 3.43 to 3.65 ns at tt. The measuring windows ended at
@@ -546,18 +676,18 @@ Output edges after the next clock edge at ss_cold
    that of the next, since both outputs reset about 1.4 ns into the next cycle and the next
    conversion starts later.
 
-A hung ngspice run at ff_hot In the CI run of 7ed3ad2 the reset-code sweep at ff_hot stopped making
-progress after its operating point, waiting in d_cosim with 4 s of CPU after 40 minutes. A 20 ns
-deck whose d_cosim logic file is missing runs to its end, so the missing file alone does not hang.
-The Icarus shim of d_cosim passes control between ngspice and the Verilog thread through condition
-waits that have no state flag of their own, so an early or spurious wake-up can leave both threads
-waiting, which matches a process that uses no CPU and never ends. We did not reproduce the hang, so
-this cause is inferred from the shim and the symptom. The search now runs through Verilator's
-d_cosim shim (built by ngspice's vlnggen), which steps the logic in ngspice's own thread. The
-convert bench at tt gave the same 17 output times as with Icarus, to the printed digit. Sweeps that
-hold a static code no longer run the logic at all. Every ngspice run of the calibrate and sweep
-benches is watched, and a run whose CPU time stops moving for 24 polls 5 s apart is killed and fails
-its bench, long before the bench's time-out.
+A hung ngspice run at ff_hot
+   In the CI run of 7ed3ad2 the reset-code sweep at ff_hot stopped making progress after its
+   operating point, waiting in d_cosim with 4 s of CPU after 40 minutes. A 20 ns deck whose d_cosim
+   logic file is missing runs to its end, so the missing file alone does not hang. The Icarus shim
+   of d_cosim passes control between ngspice and the Verilog thread through condition waits that
+   have no state flag of their own, so an early or spurious wake-up can leave both threads waiting,
+   which matches a process that uses no CPU and never ends. We did not reproduce the hang, so this
+   cause is inferred from the shim and the symptom. The search now runs through Verilator's d_cosim
+   shim (built by ngspice's vlnggen), which steps the logic in ngspice's own thread. The convert
+   bench at tt gave the same 17 output times as with Icarus, to the printed digit. Every ngspice run
+   of the calibrate and sweep benches is watched, and a run whose CPU time stops moving for 24 polls
+   5 s apart is killed and fails its bench, long before the bench's time-out.
 
 Offset far above its row
    The 30-sample offset run gives a sigma of 25.6 % of span, against 8 % at 3 sigma. We broke it

@@ -144,12 +144,14 @@ measured facts. Its findings continue the table.
      - Integrator rules: sign from plate orientation or bridge polarity, plates read against each
        other, source-and-sink bridges, currents steered and never stopped, balanced signs in an
        ABBA order.
-     - ``checker`` bench at tt, ss_cold and ff_hot: residue +0.52, +3.2 and -3.3 steps at M = 2
-       (+0.19, +1.7 and -1.7 at M = 8) against 0.5, with one bridge pair per conversion. In the
-       whole circuit the search logic reads DEC before the strobe resolves under Verilator's
-       d_cosim shim, so every calibration ran on decisions of 0 and ended at code 0 where the best
-       tt code is 4. Not met (design notes, Two bridge pairs at once, One bridge pair in the whole
-       circuit).
+     - ``checker`` bench, now written from the search logic's own sequence, at tt, ss_cold and
+       ff_hot: residue +0.52, +1.40 and -3.12 steps at M = 2 (+0.19, +0.37 and -1.63 at M = 8)
+       against 0.5; both one-step cases right at tt only. In the whole circuit the search first
+       read DEC before the strobe resolved (XSPICE's default bridge delays); with that mended,
+       calibration at tt ends at code 9 where the sweep's best is 4, because the
+       calibration's own conversions are four to five steps less expansive than the sweep's
+       (tap-switch turn-off overlapping the discharge). Not met (design notes, Two bridge pairs at
+       once, Search logic half a cycle late, Calibration above the best code).
    * - 19
      - Offset sigma 25.6 % of span at tt. T_off is a long starved delay less an unstarved copy, each
        line has its own small mirror, and every matched device has L = 0.13 um.
@@ -165,8 +167,9 @@ measured facts. Its findings continue the table.
      - Starving current from a scaled replica of the discharge device.
      - Not fixed yet. ``make sweep32`` now runs the whole circuit with FORCE. A delay line fed from a
        replica of the discharge device tracks a time proxy within 8.8 % over the corners, but is
-       not in the design while calibration ends at code 0 (design notes, Starving current from a
-       replica of the discharge device, not adopted yet). The other corners are not swept yet.
+       not in the design yet (design notes, Starving current from a replica of the discharge
+       device, not adopted yet). The whole-circuit sweep at tt puts the best code at 4
+       (results/sweep32_tt.csv); the other corners are not swept yet.
    * - 21
      - The whole circuit has no operating point at ss_cold, so calibration never ran there.
      - serious
@@ -203,8 +206,8 @@ measured facts. Its findings continue the table.
      - The search runs through Verilator's d_cosim shim, which has no second thread, and a run
        that stops using CPU fails within about two minutes.
      - ``calibrate`` at ff_hot in CI, and the watchdog's unit test (``tests/test_sweep.py``). The
-       shim reads DEC before the strobe has resolved, so the search sees decisions of 0 (design
-       notes, One bridge pair in the whole circuit); not fixed yet.
+       later finding that the search read DEC too early came from XSPICE's default bridge delays,
+       not from the shim, and is mended (design notes, Search logic half a cycle late).
    * - 26
      - The boot's protection device sees 1.59 V for tens of ps at the end of track.
      - minor

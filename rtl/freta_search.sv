@@ -1,4 +1,6 @@
 // Start-up trim search of the starving code from the checker's decisions.
+// The top level clocks it on CLK's falling edge: a cycle of this logic is the converter's discharge
+// phase (CLK low) followed by the next track phase (CLK high).
 `timescale 1ps/1ps
 module freta_search (
   input  logic       clk,
@@ -57,6 +59,7 @@ module freta_search (
   logic [5:0] conversion;           // 0 .. 6M-1 within a decision
   logic [5:0] trial;                // one bit of headroom for the clamp
   logic       finished;
+  logic       settled;              // second cycle of COMPARE
 
   wire last_conversion = conversion == conversions_of(decision) - 6'd1;
 
@@ -66,9 +69,9 @@ module freta_search (
     else                 clamp = value[5:0];
   endfunction
 
-  // The comparator is strobed at the end of COMPARE and read half a cycle later, so a decision
-  // is applied at the end of the next RESET1, or of FINAL after the last one. The first decision
-  // has no RESET1, which keeps DONE at 140 cycles.
+  // The comparator is strobed at the end of COMPARE and read half a cycle later, at CLK's rising
+  // edge, so a decision is applied at the end of the next RESET1, or of FINAL after the last one.
+  // The first decision has no RESET1, which keeps DONE at 146 cycles.
   logic dec_held;
   logic [5:0] decided;
   always_comb begin
@@ -87,6 +90,7 @@ module freta_search (
       conversion <= '0;
       trial      <= 6'd16;
       finished   <= 1'b0;
+      settled    <= 1'b0;
     end else if (!finished) begin
       case (state)
         SYNC:
@@ -104,9 +108,13 @@ module freta_search (
           conversion <= conversion + 6'd1;
           if (last_conversion) state <= COMPARE;
         end
-        COMPARE:
-          if (decision == 3'(LAST)) state <= FINAL;
-          else                      state <= RESET1;
+        // The comparator's preamplifier recovers from the last conversion's packet, several mV on
+        // the plates, with a time constant of about 0.45 ns, so COMPARE lasts two cycles.
+        COMPARE: begin
+          settled <= !settled;
+          if (settled && decision == 3'(LAST)) state <= FINAL;
+          else if (settled)                    state <= RESET1;
+        end
         FINAL: begin
           trial    <= decided;
           finished <= 1'b1;
@@ -160,9 +168,10 @@ module freta_search (
   // cancellation, which ends in the middle of RESET2, stores their start difference too.
   assign cms = active && clk && (state == SYNC || state == RESET2 || state == CONVERT);
 
-  // A conversion samples its tap in the cycle after the tap is registered, and its output edges
-  // and REF come in the cycle after that, at every corner. So the bridge controls follow the tap
-  // by one cycle, and the comparator is strobed a cycle after the last conversion.
+  // A conversion samples its tap in the second half of the cycle in which the tap is registered
+  // (the track phase), and its output edges and REF come in the next cycle, at every corner. So
+  // the bridge controls follow the tap by one cycle, and the comparator is strobed a cycle after the
+  // last conversion.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       unit_n <= 3'b111;
@@ -171,7 +180,7 @@ module freta_search (
     end else begin
       unit_n <= {2'b11, !converting};
       if (converting) orient <= orient_for(conversion);
-      cmpclk <= active && state == COMPARE;
+      cmpclk <= active && state == COMPARE && settled;
     end
 
   // The decision is read, and the plates reset and the offset stored, from the falling edge, after
@@ -188,8 +197,8 @@ module freta_search (
       az   <= active && (state == SYNC || state == RESET1 || state == RESET2);
     end
 
-  // The tap selection is registered from the next state, so that it is glitch-free when the
-  // track phase starts; the clock generator raises TRK a non-overlap after the cycle begins.
+  // The tap selection is registered from the next state, so that it is glitch-free and settled
+  // when the track phase starts, half a cycle later.
   logic [3:0] tap_next;
   always_comb begin
     tap_next = 4'b0000;

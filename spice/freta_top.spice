@@ -15,11 +15,20 @@ xchk VDD VSS VREF CAL TRK T0 T1 T2 T3 VSP VSN VBNI VBPI OUTP OUTN REF IRST ORIEN
 + freta_checker
 
 * SEARCH LOGIC
+* The search is clocked on CLK's falling edge (LCLK), so that its registered outputs change while
+* the converter discharges and are settled before the next track phase; the comparator is strobed
+* at a falling edge and its decision read at the next rising edge, half a cycle later.
+xlclk LCLK CLK VDD VSS sg13g2_inv_1
 * Verilator runs the search inside ngspice. Its vectors are listed most significant bit first.
-.model freta_logic_in adc_bridge(in_low=0.6 in_high=0.6)
+* The input bridges add no delay of their own (XSPICE's default is 1 ns, which put every output half
+* a cycle late and made the search read DEC before the strobe had resolved). The output delay is a
+* kit flip-flop's clock-to-output (sg13g2_dfrbp_1 into a buffer, from the kit's liberty: 0.30 ns
+* slow, 0.20 ns typical, 0.13 ns fast).
+.model freta_logic_in adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p)
 .model freta_logic_out dac_bridge(out_low=0 out_high=1.2 t_rise=50p t_fall=50p)
 .model freta_search d_cosim simulation="$ROOT/build/rtl/freta_search.so"
-asample [DEC CF4 CF3 CF2 CF1 CF0 FORCE RST_N CLK] [ddec dcf4 dcf3 dcf2 dcf1 dcf0 dforce drst dclk] freta_logic_in
++ delay={vdd < 1.17 ? 300p : (vdd > 1.23 ? 130p : 200p)}
+asample [DEC CF4 CF3 CF2 CF1 CF0 FORCE RST_N LCLK] [ddec dcf4 dcf3 dcf2 dcf1 dcf0 dforce drst dclk] freta_logic_in
 asearch [ddec dcf4 dcf3 dcf2 dcf1 dcf0 dforce drst dclk]
 + [dcmp daz dirst dcms dor dun2 dun1 dun0 dt3 dt2 dt1 dt0 dcal ddone dc4 dc3 dc2 dc1 dc0] freta_search
 adrive [dcmp daz dirst dcms dor dun2 dun1 dun0 dt3 dt2 dt1 dt0 dcal ddone dc4 dc3 dc2 dc1 dc0]

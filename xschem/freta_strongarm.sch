@@ -191,10 +191,18 @@ C {lab_pin.sym} 660 1300 0 0 {name=l130 lab=VDD}
 T {OUTPUT} -40 1500 0 0 0.3 0.3 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 1560 0 0 {name=x3 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} -40 1560 0 0 {name=l131 lab=ON}
-C {lab_pin.sym} 40 1560 0 0 {name=l132 lab=DEC}
+C {lab_pin.sym} 40 1560 0 0 {name=l132 lab=DECI}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} 0 1720 0 0 {name=x5 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -40 1720 0 0 {name=l135 lab=DECI}
+C {lab_pin.sym} 40 1720 0 0 {name=l136 lab=DEC}
 T {DEC is valid while CLK is high; the search samples it then} -60 1640 0 0 0.2 0.2 {}
+T {buffer: 3 fF on an unbuffered DEC put -0.13 mV of offset on the inputs (strongarm bench)} -60 1780 0 0 0.2 0.2 {}
 T {Multi-finger MOS: drains on inner strips 0.38u long, sources on the two outer strips 0.34u and the other inner ones} -600 -120 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 320 1560 0 0 {name=x4 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 280 1560 0 0 {name=l133 lab=OP}
 C {lab_pin.sym} 360 1560 0 0 {name=l134 lab=OPD}
 T {dummy, loads OP as x3 loads ON} 260 1640 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} 320 1720 0 0 {name=x6 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 280 1720 0 0 {name=l137 lab=OPD}
+C {lab_pin.sym} 360 1720 0 0 {name=l138 lab=OPDD}
+T {dummy, loads OPD as x5 loads DECI} 260 1780 0 0 0.2 0.2 {}
