@@ -66,7 +66,7 @@ Ports
 Performance
 -----------
 
-All figures are from schematic simulations. "CI run" is the sign-off run of commit 6241f8c in a
+All figures are from schematic simulations. "CI run" is the sign-off run of commit 20de599 in a
 fresh clone. Block figures come from each block's bench, run with ``signoff sim`` at the corner
 given, and are the project's own checks of the design review's findings.
 
@@ -79,18 +79,18 @@ given, and are the project's own checks of the design review's findings.
      - ff_hot
      - Run
    * - Calibrated code, cycles from release to DONE
-     - 0, 141
-     - 0, 141
-     - 0, 141
+     - 9, 147
+     - 13, 147
+     - 0, 147
      - CI run, calibrate
    * - Nonlinearity at the calibrated code (limit 0.3 %)
-     - 0.250 %
-     - 0.084 %
-     - 0.071 %
+     - 0.315 %
+     - 0.663 %
+     - 0.083 %
      - CI run, calibrate
    * - Output span at the calibrated code (limit 80 ps)
-     - 147.6 ps
-     - 242.2 ps
+     - 226.2 ps
+     - 432.9 ps
      - 108.7 ps
      - CI run, calibrate
    * - Output span, nonlinearity and smallest step at code 16 (whole circuit)
@@ -99,10 +99,11 @@ given, and are the project's own checks of the design review's findings.
      - not run
      - CI run, convert (tt); convert bench at ss_cold with the first checker
    * - Best code of the 32-code sweep and its nonlinearity
-     - code 5, 0.038 %
+     - code 4, 0.033 %
      - not run
      - codes 0 to 3, 0.029 to 0.039 %
-     - ``make sweep32``, converter with its tap switches
+     - ``make sweep32``: whole circuit at tt (design of 20de599), converter with its tap switches
+       at ff_hot (earlier design)
    * - Power while converting (checker off, limit 2 mW)
      - 0.507 mW
      - not run
@@ -145,19 +146,19 @@ given, and are the project's own checks of the design review's findings.
      - sampler bench
    * - Checker residue of a zero-signal decision, M = 2 / M = 8 (limit 0.5 step)
      - +0.52 / +0.19 steps
-     - +3.22 / +1.69 steps
-     - -3.25 / -1.69 steps
-     - checker bench
-   * - StrongARM residual offset, 30 samples
-     - sigma 1.11 mV
+     - +1.40 / +0.37 steps
+     - -3.12 / -1.63 steps
+     - checker bench, written from the search logic's sequence
+   * - StrongARM residual offset, no mismatch / 30 samples
+     - 0.0006 mV (the bisection's resolution) / sigma 1.11 mV before the outputs were buffered
      - not run
      - not run
      - strongarm bench
 
-The calibration rows pass because the search ends at code 0, near the best code at these corners,
-and not because the checker finds the best code: in the co-simulation the search logic reads DEC
-before the strobe has resolved, so it lowers the code at every decision (see the README and
-``signoff/pending``). The
+The nonlinearity row is missed at tt and ss_cold because calibration lands above the best code:
+at tt it keeps code 9 where the whole-circuit sweep's best is code 4, since the calibration's own
+conversions, sampled from the ladder through the tap switches, are four to five code steps less
+expansive than the input path's (see the README and ``signoff/pending``). The
 boot's protection device exceeds the kit's 1.5 V drain-source maximum by about 90 mV at ss_cold
 for tens of ps at the end of track.
 
@@ -167,15 +168,17 @@ Curves
 .. figure:: plots/transfer_tt.png
 
    The 17-level curve at tt before trim (FORCE at code 16, convert bench) and at the calibrated
-   code (0, calibrate bench), both on the whole circuit, from the CI run of 6241f8c, with each
+   code (0, calibrate bench), both on the whole circuit, from the CI run of 6241f8c (before the search saw the checker), with each
    curve's distance from its best line. Made by ``scripts/plot_transfer.py``.
 
 .. figure:: plots/sweep32_tt.png
 
-   Nonlinearity and compression 1 - T(FS)/2T(HS) against the starving code at tt, converter with its
-   tap switches, from ``make sweep32`` before it ran the whole circuit (``results/sweep32_tt.csv``). Made by
-   ``scripts/plot_sweep32.py``.
+   Nonlinearity and compression 1 - T(FS)/2T(HS) against the starving code at tt, on the whole
+   circuit with FORCE holding each code and the checker attached and idle, schematic, from ``make
+   sweep32 CORNER=tt`` on the design of commit 20de599 (``results/sweep32_tt.csv``): best code 4,
+   0.033 %. Made by ``scripts/plot_sweep32.py``.
 
 .. figure:: plots/sweep32_ff_hot.png
 
-   The same at ff_hot (``results/sweep32_ff_hot.csv``).
+   The same at ff_hot, but on the converter path with its tap switches, from ``make sweep32``
+   before it ran the whole circuit (``results/sweep32_ff_hot.csv``).

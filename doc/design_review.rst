@@ -198,8 +198,10 @@ measured facts. Its findings continue the table.
      - Leaner checker, calibration run ends at DONE, sweeps on the core with its tap switches,
        clocks and bias.
      - The CI log prints the wall and CPU time of ``make test``: 41 minutes and 166.6 CPU minutes
-       on 8 cores in the CI run of 6241f8c. Calibrate still takes 37 to 40 minutes per corner
-       (design notes, Simulation cost), so the plan's 35 is not met.
+       on 8 cores in the CI run of 6241f8c, and 75 minutes and 267 CPU minutes in that of 20de599,
+       which shared the machine with a 32-code sweep for its first 32 minutes. Calibrate takes 37
+       to 40 minutes per corner without other load (design notes, Simulation cost), so the plan's
+       35 is not met.
    * - 25
      - An ngspice run under d_cosim at ff_hot stopped making progress after its operating point.
      - serious

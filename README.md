@@ -32,7 +32,7 @@ output with twice the half-scale output, and a successive-approximation search p
 
 Every figure below comes from schematic simulations (junction areas and estimated wire loads, no
 layout). "CI run" is `.ci/run` (that is `make test`, with `signoff run signoff/freta.toml`) on commit
-6241f8c in a fresh clone, which ended SIGNOFF OPEN.
+20de599 in a fresh clone, which ended SIGNOFF OPEN.
 The block figures come from the benches named,
 run with `signoff sim` at the corner given. doc/datasheet.rst has the block figures.
 
@@ -40,35 +40,42 @@ run with `signoff sim` at the corner given. doc/datasheet.rst has the block figu
 |---|---|---|---|---|---|---|
 | convert: smallest step over mean step, code 16 | at least 0.5 | 0.958 | | | CI run | met |
 | calibration done | done | done | done | done | CI run | met |
-| cycles from release to done | at most 150 | 141 | 141 | 141 | CI run | met |
-| nonlinearity after calibration | at most 0.3 % | 0.250 % (code 0) | 0.084 % (code 0) | 0.071 % (code 0) | CI run | met (see below) |
-| span at the calibrated code | at least 80 ps | 147.6 ps | 242.2 ps | 108.7 ps | CI run | met |
+| cycles from release to done | at most 150 | 147 | 147 | 147 | CI run | met |
+| nonlinearity after calibration | at most 0.3 % | 0.315 % (code 9) | 0.663 % (code 13) | 0.083 % (code 0) | CI run | missed at tt and ss_cold |
+| span at the calibrated code | at least 80 ps | 226.2 ps | 432.9 ps | 108.7 ps | CI run | met |
 | offset, untrimmed, 3 sigma of span | within 8 % | -50.3 to +50.2 % (sigma 16.8 %, 30 samples) | | | CI run | missed |
-| power while converting | at most 2 mW | 0.507 mW | | | CI run | met |
+| power while converting | at most 2 mW | 0.508 mW | | | CI run | met |
 | startup: cycles to boosted gate drive | at most 5 | 1 | 1 | 1 | CI run | met |
-| nonlinearity after calibration, stretch | at most 0.15 % | 0.250 % | 0.084 % | 0.071 % | CI run | printed |
+| nonlinearity after calibration, stretch | at most 0.15 % | 0.315 % | 0.663 % | 0.083 % | CI run | printed |
 | model span, SNDR | 5 %, 40 dB | | | | model not built | open |
 | logic bench, reset test, flow | 0, 0, 0, 0 ns | | | | not built | open |
 
-The calibration rows are met, but not by a calibration that finds the best code. The search went
-16, 8, 4, 2, 0 and kept 0 at every corner, which is what six decisions of 0 give, while a sweep of
-codes 2 to 7 on the whole circuit at tt puts the best code at 4 (0.039 %). A calibration run that
-saves DEC shows the comparator deciding compressive in decisions 2 to 6 and the search still
-lowering the code: under Verilator's d_cosim shim the search logic reads DEC before the strobe has
-resolved. That read is the open fault, with the checker's own residue (+0.52 and +0.19 code steps
-at tt on its bench, +3.2 and +1.7 at ss_cold, -3.3 and -1.7 at ff_hot, against 0.5, after every
-conversion was moved onto one bridge pair). The rows pass because the bottom of the range lies close
-to the best code at these corners. The calibrated sweep now runs on the whole circuit with the
-checker attached, which gives 0.250 % at code 0 at tt against 0.212 % on the converter path before.
-Each of these stands in `signoff/pending`.
+The search now sees the checker's decision, and calibration lands above the best code. Earlier
+runs ended at code 0 at every corner because the search read DEC before the strobe had resolved:
+XSPICE's bridges and d_cosim each added 1 ns by default, which put every output of the logic half
+a cycle late. The bridges now add no delay of their own, d_cosim's delay is a kit flip-flop's
+clock-to-output, and the search is clocked on CLK's falling edge; the comparator is also strobed a
+cycle later, after its preamplifier has recovered from the last packet, and its outputs are
+buffered on both sides. At tt the search goes 16, 8, 12, 10, 8, 9 and keeps 9, where the
+whole-circuit sweep's best code is 4 (0.033 %, `results/sweep32_tt.csv`, made by `make sweep32
+CORNER=tt`, schematic). Most of that distance lies in the calibration's own conversions: with the
+ladder's taps sampled through the tap switches they are four to five code steps less expansive than
+the sweep's at the same code, and C_S loses a signal-dependent 25 to 36 mV at the tap switches'
+turn-off that the input switches do not take. At ss_cold calibration ends at code 13, far on the
+expansive side; at ff_hot it ends at code 0 and the row is met. The checker's own residue on its
+bench, now written from the search logic's sequence, is +0.52, +1.40 and -3.12 code steps at M = 2
+(tt, ss_cold, ff_hot) against 0.5. Each of these stands in `signoff/pending`, and
+doc/design_notes.rst has every attempt with its run.
 
 The offset row is missed. A breakdown by block group (`make offset_breakdown`) puts most of it in
 the TA's latches, then the converter, then the delay lines. Cuts of each block were measured and
 kept out of the design, because each broke a law or a row elsewhere (doc/design_notes.rst).
 
-The CI run took 2490 s of wall time and 166.6 CPU minutes (9963 s user, 32 s system) on 8 cores,
-and each single-threaded calibrate run took 37 to 40 minutes of wall time per corner, against
-budgets of 30 minutes on 8 cores and 25 CPU minutes per corner.
+The CI run of 20de599 took 4528 s of wall time and 267 CPU minutes (15971 s user, 57 s system) on
+8 cores, over the 200 CPU-minute budget; for its first 32 minutes the 32-code sweep (four ngspice
+runs) shared the machine, which slows every run, and the last runs without other load took 166 to
+172 CPU minutes. Each single-threaded calibrate run took 60 to 70 minutes of wall time per corner in
+it, against budgets of 30 minutes on 8 cores and 25 CPU minutes per corner.
 
 ## Using it
 
@@ -77,7 +84,7 @@ Two commands do all the set-up on a fresh machine with the PDK and the tools bel
 | Command | What it does |
 |---|---|
 | `make convert` | Builds the netlists and the search logic, then runs the conversion bench at typical and prints the 17-level curve (t_00_ps to t_16_ps), its span, nonlinearity and smallest step. |
-| `make test` | Builds everything, runs the unit tests of the measurement code, then `signoff run signoff/freta.toml` with every bench at every corner (about 50 minutes on 8 cores). CI runs it through `.ci/run`, which also checks the tools, prints `signoff/pending` and prints the wall and CPU time of `make test`. |
+| `make test` | Builds everything, runs the unit tests of the measurement code, then `signoff run signoff/freta.toml` with every bench at every corner (about 45 to 75 minutes on 8 cores). CI runs it through `.ci/run`, which also checks the tools, prints `signoff/pending` and prints the wall and CPU time of `make test`. |
 
 The project needs `signoff`, the sign-off command installed on the machine, together with ngspice
 (with its vlnggen script), xschem, Verilator and a C++ compiler (the search runs inside ngspice
@@ -94,6 +101,7 @@ holding each code and the checker attached and idle (about 7 CPU minutes a code 
 | `make offset_breakdown` | The 30-sample offset run with mismatch in one block group at a time (`GROUPS=...` to choose) |
 | `make checker_mismatch` | The checker bench at ss_cold on a copy with a deliberate 5 % source-sink mismatch (`tests/cases/checker_mismatch.patch`) |
 | `make sampler_bench` | Regenerates `benches/sampler.sp` from its device table |
+| `make checker_bench` | Regenerates `benches/checker.sp` from the search logic's own sequence under Icarus |
 
 
 ## Layout of the project
@@ -105,7 +113,7 @@ holding each code and the checker attached and idle (about 7 CPU minutes a code 
 | `rtl/` | `freta_search.sv` and its vector wrapper for ngspice's d_cosim |
 | `benches/` | ngspice decks, and the calibrate and 32-code sweep commands |
 | `freta/` | Measurement code (edges, transfer curve, offset, power, TA fit) and the whole-circuit run helpers |
-| `scripts/` | Offset breakdown, the sampler bench's generator, and the plot scripts (which need matplotlib) |
+| `scripts/` | Offset breakdown, the sampler and checker benches' generators, and the plot scripts (which need matplotlib) |
 | `results/` | 32-code sweeps, each naming the run that made it |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `doc/` | Datasheet, design review and design notes |
