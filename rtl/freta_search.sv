@@ -170,8 +170,8 @@ module freta_search (
 
   // A conversion samples its tap in the second half of the cycle in which the tap is registered
   // (the track phase), and its output edges and REF come in the next cycle, at every corner. So
-  // the bridge controls follow the tap by one cycle, and the comparator is strobed a cycle after the
-  // last conversion.
+  // the bridge controls follow the tap by one cycle, and the comparator is strobed two cycles after
+  // the last conversion, at the end of COMPARE.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       unit_n <= 3'b111;

@@ -137,7 +137,7 @@ def main(target):
     # The tap registered at a falling CLK edge is sampled in the track phase that follows and
     # converted in the cycle that starts there; each cycle's edges carry its tap's signal.
     taps = waveform(events, "tapsel")
-    starts, decision_of, first = [], [], []
+    starts, first_of = [], {}
     for k in range(int((end - FIRST_RISE) / PERIOD) + 1):
         start = FIRST_RISE + k * PERIOD
         if start + 6.0 > end:
@@ -148,10 +148,8 @@ def main(target):
                 bits = value
         decision = sum(1 for s in strobes if s < start)
         starts.append((start, bits, decision))
-        if bits != "0000" and (not first or first[-1][1] != decision):
-            first.append((start, decision))
-    # the decisions' first conversions, for the REF check
-    first_of = dict((d, s) for s, d in first)
+        if bits != "0000":
+            first_of.setdefault(decision, start)     # each decision's first conversion
 
     out = []
     out.append("Freta checker: the search's whole calibration sequence, residue with no signal and "
