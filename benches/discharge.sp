@@ -3,8 +3,8 @@ Freta converter, both halves without the time amplifier
 * DUT
 xbootp vdd 0 trk inp vsp freta_boot
 xbootn vdd 0 trk inn vsn freta_boot
-xdisp vdd 0 dis disb vsp tripp freta_discharge
-xdisn vdd 0 dis disb vsn tripn freta_discharge
+xdisp vdd 0 dis disb vsp tripp clr freta_discharge
+xdisn vdd 0 dis disb vsn tripn clr freta_discharge
 ctripp tripp 0 10f
 ctripn tripn 0 10f
 
@@ -15,6 +15,8 @@ vdd vdd 0 {vdd}
 vtrk trk 0 pulse(0 {vdd} 0.2n 50p 50p 1.75n 4n)
 vdis dis 0 pulse({vdd} 0 0.1n 50p 50p 2.1n 4n)
 vdisb disb 0 pulse(0 {vdd} 0.1n 50p 50p 2.1n 4n)
+* The trips are held until this stand-in for REF, 0.2 ns after DIS falls.
+vclr clr 0 pulse(0 {vdd} 0.3n 50p 50p 1.6n 4n)
 
 * INPUT STAIRCASE
 * The first cycle is a warm-up that charges the boost capacitors. Each level

@@ -27,20 +27,20 @@ xb2 c2 c2s vdd 0 sg13g2_buf_2
 xb3 c3 c3s vdd 0 sg13g2_buf_2
 xb4 c4 c4s vdd 0 sg13g2_buf_2
 
-* INPUT: -FS until cycle 3, zero in cycle 4, +FS in cycle 5
-vinp vinps 0 pwl(0 {vcm-0.2} 15n {vcm-0.2} 15.05n {vcm} 19n {vcm} 19.05n {vcm+0.2})
-vinn vinns 0 pwl(0 {vcm+0.2} 15n {vcm+0.2} 15.05n {vcm} 19n {vcm} 19.05n {vcm-0.2})
+* INPUT: -FS in cycles 0 and 1, zero in cycle 2, +FS in cycle 3
+vinp vinps 0 pwl(0 {vcm-0.2} 7n {vcm-0.2} 7.05n {vcm} 11n {vcm} 11.05n {vcm+0.2})
+vinn vinns 0 pwl(0 {vcm+0.2} 7n {vcm+0.2} 7.05n {vcm} 11n {vcm} 11.05n {vcm-0.2})
 rinp vinps vinp 100
 rinn vinns vinn 100
 
 * CORE WITH ITS LOADS
-xcore vdd 0 trk dis disb vinp vinn vsp vsn vbn vbp c0 c1 c2 c3 c4 outp outn freta_core
+xcore vdd 0 trk dis disb ref vinp vinn vsp vsn vbn vbp c0 c1 c2 c3 c4 outp outn freta_core
 xloadp tdcp outp vdd 0 sg13g2_buf_1
 xloadn tdcn outn vdd 0 sg13g2_buf_1
 
 .control
 save v(outp) v(outn)
-tran 5p 24n
+tran 10p 17n
 wrdata offset_0.dat v(outp) v(outn)
 alterparam b0=1
 alterparam b1=1
@@ -48,7 +48,7 @@ alterparam b2=1
 alterparam b3=1
 alterparam b4=1
 reset
-tran 5p 24n
+tran 10p 17n
 wrdata offset_31.dat v(outp) v(outn)
 .endc
 .end

@@ -17,11 +17,15 @@ def convert(folder):
     return sweep.figures(*sweep.sweep_times(columns))
 
 
+# -FS, zero and +FS of the offset deck
+OFFSET_CYCLES = (1, 2, 3)
+
+
 def offset(folder):
     found = {}
     for code in (0, 31):
         columns = measure.read_wrdata(folder / f"offset_{code}.dat", ["outp", "outn"])
-        negative, zero, positive = measure.output_intervals(columns, sweep.conversion_windows([3, 4, 5]), sweep.LEVEL_VOLTS)
+        negative, zero, positive = measure.output_intervals(columns, sweep.conversion_windows(OFFSET_CYCLES), sweep.LEVEL_VOLTS)
         found[f"offset_c{code}_pct"] = measure.offset_pct(zero, positive, negative)
         found[f"span_c{code}_ps"] = (positive - negative) * 1e12
     found["offset_pct"] = measure.larger_magnitude(found["offset_c0_pct"], found["offset_c31_pct"])

@@ -121,6 +121,39 @@ def sweep_lines():
     return found.group(1).splitlines()
 
 
+def sweep_input(first_cycle):
+    """The convert bench's input section with its 17 levels moved to start in first_cycle: -FS
+    until then, each level applied 3 ns into the cycle before it, then -1.5 FS and +1.5 FS."""
+    if first_cycle < 1:
+        raise BenchError(f"the sweep can't start in cycle {first_cycle}")
+
+    def change(cycle):
+        return cycle * PERIOD + 3e-9
+
+    def pwl(sign):
+        points = [f"0 {{vcm_in{sign}lev(0)/2}}"]
+        for level in range(1, 17):
+            start = change(first_cycle + level - 1)
+            points += [f"{start * 1e9:.6g}n {{vcm_in{sign}lev({level - 1})/2}}",
+                       f"{start * 1e9 + 0.05:.6g}n {{vcm_in{sign}lev({level})/2}}"]
+        last = "-" if sign == "+" else "+"
+        low = change(first_cycle + 16)
+        high = change(first_cycle + 17)
+        points += [f"{low * 1e9:.6g}n {{vcm_in{sign}lev(16)/2}}", f"{low * 1e9 + 0.05:.6g}n {{vcm_in{last}0.3}}",
+                   f"{high * 1e9:.6g}n {{vcm_in{last}0.3}}", f"{high * 1e9 + 0.05:.6g}n {{vcm_in{sign}0.3}}"]
+        return "pwl(" + " ".join(points) + ")"
+
+    return [
+        ".param vcm_in={vcm}",
+        ".param lsb=0.05",
+        ".func lev(k) {k*lsb - 0.4}",
+        f"vinp vinps 0 {pwl('+')}",
+        f"vinn vinns 0 {pwl('-')}",
+        "rinp vinps vinp 100",
+        "rinn vinns vinn 100",
+    ]
+
+
 def conversion_sweep(folder, vdd, code, name):
     """Output times of the 17-level sweep and the two over-range levels, on the whole circuit with
     FORCE holding the code and the checker attached and idle."""

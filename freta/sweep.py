@@ -17,10 +17,10 @@ def conversion_windows(cycles):
     return [(k * PERIOD + PERIOD / 2, (k + 1) * PERIOD + PERIOD / 2) for k in cycles]
 
 
-def sweep_times(columns):
+def sweep_times(columns, first_cycle=FIRST_LEVEL_CYCLE):
     """Output times of the 17 levels and of the two over-range levels, in seconds."""
-    curve = measure.output_intervals(columns, conversion_windows(range(FIRST_LEVEL_CYCLE, FIRST_LEVEL_CYCLE + 17)), LEVEL_VOLTS)
-    over = measure.output_intervals(columns, conversion_windows([FIRST_LEVEL_CYCLE + 17, FIRST_LEVEL_CYCLE + 18]), LEVEL_VOLTS)
+    curve = measure.output_intervals(columns, conversion_windows(range(first_cycle, first_cycle + 17)), LEVEL_VOLTS)
+    over = measure.output_intervals(columns, conversion_windows([first_cycle + 17, first_cycle + 18]), LEVEL_VOLTS)
     return curve, over
 
 

@@ -1,13 +1,15 @@
 * Freta converter core: samplers, discharge converters, delay lines and time amplifier
-.subckt freta_core VDD VSS TRK DIS DISB VINP VINN VSP VSN VBN VBP C0 C1 C2 C3 C4 OUTP OUTN
+.subckt freta_core VDD VSS TRK DIS DISB REF VINP VINN VSP VSN VBN VBP C0 C1 C2 C3 C4 OUTP OUTN
 
 * SAMPLERS
 xbootp VDD VSS TRK VINP VSP freta_boot
 xbootn VDD VSS TRK VINN VSN freta_boot
 
 * CONVERTERS
-xdisp VDD VSS DIS DISB VSP TRIPP freta_discharge
-xdisn VDD VSS DIS DISB VSN TRIPN freta_discharge
+* Each trip is held until REF, which follows the latest output edge, because at ss_cold the outputs
+* come after DIS has fallen.
+xdisp VDD VSS DIS DISB VSP TRIPP REF freta_discharge
+xdisn VDD VSS DIS DISB VSN TRIPN REF freta_discharge
 
 * DELAY LINES
 * Line 1 delays edge P toward latch B, line 2 delays edge N toward latch A.
@@ -29,6 +31,7 @@ cwdelp DELP VSS 4f    $ wire estimate, 20 um
 cwdeln DELN VSS 4f    $ wire estimate, 20 um
 cwdis DIS VSS 8f      $ wire estimate, 40 um to both converters
 cwdisb DISB VSS 8f    $ wire estimate, 40 um
+cwref REF VSS 8f      $ wire estimate, 40 um to both converters
 cwtrk TRK VSS 8f      $ wire estimate, 40 um to both samplers
 cwvbn VBN VSS 6f      $ wire estimate, 30 um from the bias block
 cwvbp VBP VSS 6f      $ wire estimate, 30 um

@@ -10,7 +10,7 @@ xtrkb TRKB TRK VDD VSS sg13g2_inv_1
 xtrkin TRKIN TRKB CAL VDD VSS sg13g2_nor2_1
 
 * CONVERTER AND CHECKER
-xcore VDD VSS TRKIN DIS DISB VINP VINN VSP VSN VBN VBP C0 C1 C2 C3 C4 OUTP OUTN freta_core
+xcore VDD VSS TRKIN DIS DISB REF VINP VINN VSP VSN VBN VBP C0 C1 C2 C3 C4 OUTP OUTN freta_core
 xchk VDD VSS VREF CAL TRK T0 T1 T2 T3 VSP VSN VBNI VBPI OUTP OUTN REF IRST ORIENT CMS UN0 UN1 UN2 CMPCLK AZ DEC
 + freta_checker
 

@@ -82,7 +82,7 @@ def test_post_convert_prints_figures(monkeypatch, tmp_path, capsys):
 def test_offset_takes_the_larger_code(monkeypatch, tmp_path, capsys):
     for code, zero in ((0, 1e-12), (31, -3e-12)):
         time = np.linspace(0, 24e-9, 48001)
-        starts = [k * 4e-9 + 2.8e-9 for k in (3, 4, 5)]
+        starts = [k * 4e-9 + 2.8e-9 for k in post.OFFSET_CYCLES]
         outn = edge_wave(time, starts, width=0.8e-9)
         outp = edge_wave(time, [s + d for s, d in zip(starts, (-50e-12, zero, 50e-12))], width=0.8e-9)
         write_wrdata(tmp_path / f"offset_{code}.dat", time, outp, outn)

@@ -10,6 +10,7 @@ C {ipin.sym} -600 80 0 0 {name=p3 lab=DIS}
 C {ipin.sym} -600 120 0 0 {name=p4 lab=DISB}
 C {iopin.sym} -600 160 0 0 {name=p5 lab=VS}
 C {opin.sym} -600 200 0 0 {name=p6 lab=TRIP}
+C {ipin.sym} -600 240 0 0 {name=p7 lab=CLR}
 C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=C1 model=cap_cmim w=5.77e-6 l=5.77e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -30 0 0 {name=l1 lab=VS}
 C {lab_pin.sym} 200 30 0 0 {name=l2 lab=VSS}
@@ -55,5 +56,18 @@ C {lab_pin.sym} 1000 250 0 0 {name=l29 lab=VSS}
 C {lab_pin.sym} 1000 220 0 0 {name=l30 lab=VSS}
 C {sg13g2_stdcells/sg13g2_buf_2.sym} 1240 220 0 0 {name=x5 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 1200 220 0 0 {name=l31 lab=TRIPB}
-C {lab_pin.sym} 1280 220 0 0 {name=l32 lab=TRIP}
-T {output buffer} 1200 260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1280 220 0 0 {name=l32 lab=SET}
+T {comparator buffer} 1200 260 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 200 440 0 0 {name=x6 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 140 420 0 0 {name=l33 lab=SET}
+C {lab_pin.sym} 140 460 0 0 {name=l34 lab=HOLD}
+C {lab_pin.sym} 260 440 0 0 {name=l35 lab=HELDB}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 460 440 0 0 {name=x7 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 400 420 0 0 {name=l36 lab=CLR}
+C {lab_pin.sym} 400 460 0 0 {name=l37 lab=HELDB}
+C {lab_pin.sym} 520 440 0 0 {name=l38 lab=HOLD}
+T {Set-only trip latch. DIS falls before the outputs and REF at ss_cold, so the trip is held here and cleared by REF, which comes after the latest output edge at every corner.} 140 480 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 720 440 0 0 {name=x8 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 680 440 0 0 {name=l39 lab=HELDB}
+C {lab_pin.sym} 760 440 0 0 {name=l40 lab=TRIP}
+T {output buffer} 680 480 0 0 0.2 0.2 {}
