@@ -121,34 +121,53 @@ def sweep_lines():
     return found.group(1).splitlines()
 
 
-def sweep_input(first_cycle):
-    """The convert bench's input section with its 17 levels moved to start in first_cycle: -FS
-    until then, each level applied 3 ns into the cycle before it, then -1.5 FS and +1.5 FS."""
-    if first_cycle < 1:
-        raise BenchError(f"the sweep can't start in cycle {first_cycle}")
+# A block of the 17-level sweep: -FS until its first cycle, the 17 levels, then -1.5 FS and +1.5 FS.
+# Blocks in one run are BLOCK_CYCLES apart, so each code gets settling cycles at -FS after its change.
+BLOCK_SETTLE = 4
+BLOCK_CYCLES = 19 + BLOCK_SETTLE
 
-    def change(cycle):
-        return cycle * PERIOD + 3e-9
 
-    def pwl(sign):
-        points = [f"0 {{vcm_in{sign}lev(0)/2}}"]
-        for level in range(1, 17):
-            start = change(first_cycle + level - 1)
-            points += [f"{start * 1e9:.6g}n {{vcm_in{sign}lev({level - 1})/2}}",
-                       f"{start * 1e9 + 0.05:.6g}n {{vcm_in{sign}lev({level})/2}}"]
-        last = "-" if sign == "+" else "+"
-        low = change(first_cycle + 16)
-        high = change(first_cycle + 17)
-        points += [f"{low * 1e9:.6g}n {{vcm_in{sign}lev(16)/2}}", f"{low * 1e9 + 0.05:.6g}n {{vcm_in{last}0.3}}",
-                   f"{high * 1e9:.6g}n {{vcm_in{last}0.3}}", f"{high * 1e9 + 0.05:.6g}n {{vcm_in{sign}0.3}}"]
+def sweep_schedule(first_cycles):
+    """{cycle: (VINP, VINN) offsets from vcm_in} of every conversion of the sweep blocks starting in
+    first_cycles, -FS between blocks."""
+    schedule = {}
+    for first in sorted(first_cycles):
+        if first < 1 or (schedule and first <= max(schedule)):
+            raise BenchError(f"sweep blocks can't start in cycles {list(first_cycles)}")
+        for cycle in range(max(schedule, default=0) + 1, first):
+            schedule[cycle] = ("+lev(0)/2", "-lev(0)/2")
+        for level in range(17):
+            schedule[first + level] = (f"+lev({level})/2", f"-lev({level})/2")
+        schedule[first + 17] = ("-0.3", "+0.3")
+        schedule[first + 18] = ("+0.3", "-0.3")
+    return schedule
+
+
+def sweep_input(first_cycles):
+    """The convert bench's input section for one or more sweep blocks. Each level is applied 3 ns into
+    the cycle before the one that converts it."""
+    if isinstance(first_cycles, int):
+        first_cycles = [first_cycles]
+    schedule = sweep_schedule(first_cycles)
+
+    def pwl(pin):
+        previous = schedule[min(schedule)][pin]
+        points = [f"0 {{vcm_in{previous}}}"]
+        for cycle in sorted(schedule):
+            level = schedule[cycle][pin]
+            if level == previous:
+                continue
+            start = ((cycle - 1) * PERIOD + 3e-9) * 1e9
+            points += [f"{start:.6g}n {{vcm_in{previous}}}", f"{start + 0.05:.6g}n {{vcm_in{level}}}"]
+            previous = level
         return "pwl(" + " ".join(points) + ")"
 
     return [
         ".param vcm_in={vcm}",
         ".param lsb=0.05",
         ".func lev(k) {k*lsb - 0.4}",
-        f"vinp vinps 0 {pwl('+')}",
-        f"vinn vinns 0 {pwl('-')}",
+        f"vinp vinps 0 {pwl(0)}",
+        f"vinn vinns 0 {pwl(1)}",
         "rinp vinps vinp 100",
         "rinn vinns vinn 100",
     ]
@@ -167,3 +186,32 @@ def conversion_sweep(folder, vdd, code, name):
     work = Path(folder) / name
     simulate(work, name, "\n".join(body), logic=True)
     return sweep.sweep_times(measure.read_wrdata(work / f"{name}.dat", ["outp", "outn"]))
+
+
+def conversion_sweeps(folder, vdd, codes, name):
+    """{code: (curve, over-range)} of the 17-level sweep at several codes in one run, one block per
+    code. Each code takes over 3 ns into the first of its block's settling cycles."""
+    codes = list(codes)
+    if not codes:
+        raise BenchError("no code to sweep")
+    firsts = [sweep.FIRST_LEVEL_CYCLE + index * BLOCK_CYCLES for index in range(len(codes))]
+    forced = []
+    for bit in range(5):
+        points = [f"0 {vdd * ((codes[0] >> bit) & 1):.4g}"]
+        for first, before, after in zip(firsts[1:], codes, codes[1:]):
+            change = (first - BLOCK_SETTLE) * PERIOD + 3e-9
+            points += [f"{change:.6g} {vdd * ((before >> bit) & 1):.4g}", f"{change + 50e-12:.6g} {vdd * ((after >> bit) & 1):.4g}"]
+        forced.append(f"vcf{bit} cf{bit} 0 pwl({' '.join(points)})")
+    sources = [line for line in top_sources(vdd, codes[0]) if not line.startswith("vcf")] + forced
+    stop = (firsts[-1] + 19) * PERIOD + PERIOD / 2 + 0.5e-9
+    body = sources + sweep_input(firsts) + TOP + [
+        ".control",
+        "save v(outp) v(outn)",
+        f"tran 5p {stop:.6g} uic",
+        f"wrdata {name}.dat v(outp) v(outn)",
+        ".endc",
+    ]
+    work = Path(folder) / name
+    simulate(work, name, "\n".join(body), logic=True)
+    columns = measure.read_wrdata(work / f"{name}.dat", ["outp", "outn"])
+    return {code: sweep.sweep_times(columns, first) for code, first in zip(codes, firsts)}
