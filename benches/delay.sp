@@ -6,14 +6,13 @@ xload loadout out out vdd 0 sg13g2_nand2_1
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
-ibn vdd vbn {iref}
-xmbn vbn vbn 0 0 sg13_lv_nmos w=1u l=0.5u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-ibp vbp 0 {iref}
-xmbp vbp vbp vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+iref vdd iref {iref}
+xbias vdd 0 iref vbn vbp vbni vbpi freta_bias
 
 * CODE STEPS
-* A code holds for 3 ns and the edge comes 2.4 ns into it, because the starving
-* bias needs about 1 ns to settle after a code change.
+* A code holds for 3 ns and the edge comes 1.5 ns into it. The input then stays
+* high for 1.2 ns, longer than the slowest T_off at ss_cold, and falls before the
+* next code change.
 vcode0 code0 0 pwl(0 0 3e-09 0 3.05e-09 {vdd} 6e-09 {vdd} 6.05e-09 0 9e-09 0 9.05e-09 {vdd} 1.2e-08 {vdd} 1.205e-08 0 1.5e-08 0 1.505e-08 {vdd} 1.8e-08 {vdd} 1.805e-08 0 2.1e-08 0 2.105e-08 {vdd} 2.4e-08 {vdd} 2.405e-08 0 2.7e-08 0 2.705e-08 {vdd} 3e-08 {vdd} 3.005e-08 0 3.3e-08 0 3.305e-08 {vdd} 3.6e-08 {vdd} 3.605e-08 0 3.9e-08 0 3.905e-08 {vdd} 4.2e-08 {vdd} 4.205e-08 0 4.5e-08 0 4.505e-08 {vdd} 4.8e-08 {vdd} 4.805e-08 0 5.1e-08 0 5.105e-08 {vdd} 5.4e-08 {vdd} 5.405e-08 0 5.7e-08 0 5.705e-08 {vdd} 6e-08 {vdd} 6.005e-08 0 6.3e-08 0 6.305e-08 {vdd} 6.6e-08 {vdd} 6.605e-08 0 6.9e-08 0 6.905e-08 {vdd} 7.2e-08 {vdd} 7.205e-08 0 7.5e-08 0 7.505e-08 {vdd} 7.8e-08 {vdd} 7.805e-08 0 8.1e-08 0 8.105e-08 {vdd} 8.4e-08 {vdd} 8.405e-08 0 8.7e-08 0 8.705e-08 {vdd} 9e-08 {vdd} 9.005e-08 0 9.3e-08 0 9.305e-08 {vdd})
 xcode0 c0 code0 vdd 0 sg13g2_buf_1
 vcode1 code1 0 pwl(0 0 6e-09 0 6.05e-09 {vdd} 1.2e-08 {vdd} 1.205e-08 0 1.8e-08 0 1.805e-08 {vdd} 2.4e-08 {vdd} 2.405e-08 0 3e-08 0 3.005e-08 {vdd} 3.6e-08 {vdd} 3.605e-08 0 4.2e-08 0 4.205e-08 {vdd} 4.8e-08 {vdd} 4.805e-08 0 5.4e-08 0 5.405e-08 {vdd} 6e-08 {vdd} 6.005e-08 0 6.6e-08 0 6.605e-08 {vdd} 7.2e-08 {vdd} 7.205e-08 0 7.8e-08 0 7.805e-08 {vdd} 8.4e-08 {vdd} 8.405e-08 0 9e-08 0 9.005e-08 {vdd})
@@ -26,7 +25,7 @@ vcode4 code4 0 pwl(0 0 4.8e-08 0 4.805e-08 {vdd})
 xcode4 c4 code4 vdd 0 sg13g2_buf_1
 
 * INPUT EDGE
-vin inraw 0 pulse(0 {vdd} 2.4n 50p 50p 0.3n 3n)
+vin inraw 0 pulse(0 {vdd} 1.5n 50p 50p 1.2n 3n)
 xin in inraw vdd 0 sg13g2_buf_1
 
 .control

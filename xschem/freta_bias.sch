@@ -11,73 +11,95 @@ C {opin.sym} -600 120 0 0 {name=p4 lab=VBN}
 C {opin.sym} -600 160 0 0 {name=p5 lab=VBP}
 C {opin.sym} -600 200 0 0 {name=p6 lab=VBNI}
 C {opin.sym} -600 240 0 0 {name=p7 lab=VBPI}
-C {nmos_lv.sym} 0 0 0 0 {name=MREF w=1u l=0.5u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=IREF}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IREF}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=VSS}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-T {IREF input, unit 1u/0.5u diode} -60 60 0 0 0.2 0.2 {}
-C {nmos_lv.sym} 320 0 0 0 {name=MBP w=1u l=0.5u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 -30 0 0 {name=l5 lab=VBP}
-C {lab_pin.sym} 300 0 0 0 {name=l6 lab=IREF}
-C {lab_pin.sym} 340 30 0 0 {name=l7 lab=VSS}
-C {lab_pin.sym} 340 0 0 0 {name=l8 lab=VSS}
-T {1:1, 10 uA into the VBP diode} 260 60 0 0 0.2 0.2 {}
-C {pmos_lv.sym} 640 0 0 0 {name=MVBP w=2u l=0.5u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 -30 0 0 {name=l9 lab=VDD}
-C {lab_pin.sym} 620 0 0 0 {name=l10 lab=VBP}
-C {lab_pin.sym} 660 30 0 0 {name=l11 lab=VBP}
-C {lab_pin.sym} 660 0 0 0 {name=l12 lab=VDD}
-T {unit 2u/0.5u diode} 580 60 0 0 0.2 0.2 {}
-C {pmos_lv.sym} 960 0 0 0 {name=MBN w=2u l=0.5u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 -30 0 0 {name=l13 lab=VDD}
-C {lab_pin.sym} 940 0 0 0 {name=l14 lab=VBP}
-C {lab_pin.sym} 980 30 0 0 {name=l15 lab=VBN}
-C {lab_pin.sym} 980 0 0 0 {name=l16 lab=VDD}
-T {1:1, 10 uA into the VBN diode} 900 60 0 0 0.2 0.2 {}
-C {nmos_lv.sym} 1280 0 0 0 {name=MVBN w=1u l=0.5u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 -30 0 0 {name=l17 lab=VBN}
-C {lab_pin.sym} 1260 0 0 0 {name=l18 lab=VBN}
-C {lab_pin.sym} 1300 30 0 0 {name=l19 lab=VSS}
-C {lab_pin.sym} 1300 0 0 0 {name=l20 lab=VSS}
-T {unit 1u/0.5u diode} 1220 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=CVBN model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 -30 0 0 {name=l21 lab=VBN}
-C {lab_pin.sym} 1600 30 0 0 {name=l22 lab=VSS}
-T {150f: absorbs the legs kickback} 1540 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 260 0 0 {name=CVBP model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 230 0 0 {name=l23 lab=VDD}
-C {lab_pin.sym} 0 290 0 0 {name=l24 lab=VBP}
-T {150f} -60 320 0 0 0.2 0.2 {}
-C {nmos_lv.sym} 320 260 0 0 {name=MBPI w=1u l=0.5u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 230 0 0 {name=l25 lab=VBPI}
-C {lab_pin.sym} 300 260 0 0 {name=l26 lab=IREF}
-C {lab_pin.sym} 340 290 0 0 {name=l27 lab=VSS}
-C {lab_pin.sym} 340 260 0 0 {name=l28 lab=VSS}
-T {1:1, own branch for the integrator} 260 320 0 0 0.2 0.2 {}
-C {pmos_lv.sym} 640 260 0 0 {name=MVBPI w=2u l=0.5u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 230 0 0 {name=l29 lab=VDD}
-C {lab_pin.sym} 620 260 0 0 {name=l30 lab=VBPI}
-C {lab_pin.sym} 660 290 0 0 {name=l31 lab=VBPI}
-C {lab_pin.sym} 660 260 0 0 {name=l32 lab=VDD}
-T {unit 2u/0.5u diode} 580 320 0 0 0.2 0.2 {}
-C {pmos_lv.sym} 960 260 0 0 {name=MBNI w=2u l=0.5u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 230 0 0 {name=l33 lab=VDD}
-C {lab_pin.sym} 940 260 0 0 {name=l34 lab=VBPI}
-C {lab_pin.sym} 980 290 0 0 {name=l35 lab=VBNI}
-C {lab_pin.sym} 980 260 0 0 {name=l36 lab=VDD}
-T {1:1, 10 uA into the VBNI diode} 900 320 0 0 0.2 0.2 {}
-C {nmos_lv.sym} 1280 260 0 0 {name=MVBNI w=1u l=0.5u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 230 0 0 {name=l37 lab=VBNI}
-C {lab_pin.sym} 1260 260 0 0 {name=l38 lab=VBNI}
-C {lab_pin.sym} 1300 290 0 0 {name=l39 lab=VSS}
-C {lab_pin.sym} 1300 260 0 0 {name=l40 lab=VSS}
-T {unit 1u/0.5u diode} 1220 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 260 0 0 {name=CVBNI model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 230 0 0 {name=l41 lab=VBNI}
-C {lab_pin.sym} 1600 290 0 0 {name=l42 lab=VSS}
-T {150f} 1540 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 520 0 0 {name=CVBPI model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 490 0 0 {name=l43 lab=VDD}
-C {lab_pin.sym} 0 550 0 0 {name=l44 lab=VBPI}
-T {150f} -60 580 0 0 0.2 0.2 {}
+C {nmos_lv.sym} 200 0 0 0 {name=MREF w=1u l=0.5u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -30 0 0 {name=l1 lab=IREF}
+C {lab_pin.sym} 180 0 0 0 {name=l2 lab=IREF}
+C {lab_pin.sym} 220 30 0 0 {name=l3 lab=VSS}
+C {lab_pin.sym} 220 0 0 0 {name=l4 lab=VSS}
+T {IREF input, unit 1u/0.5u diode} 240 40 0 0 0.2 0.2 {}
+C {nmos_lv.sym} 460 0 0 0 {name=MREP w=0.2u l=0.13u ng=1 m=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 -30 0 0 {name=l5 lab=VBP}
+C {lab_pin.sym} 440 0 0 0 {name=l6 lab=VDD}
+C {lab_pin.sym} 480 30 0 0 {name=l7 lab=VSS}
+C {lab_pin.sym} 480 0 0 0 {name=l8 lab=VSS}
+T {replica of the discharge NMOS, same length and gate drive, so the starving current follows the converter} 500 40 0 0 0.2 0.2 {}
+C {pmos_lv.sym} 720 0 0 0 {name=MPD0 w=4u l=0.5u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 -30 0 0 {name=l9 lab=VDD}
+C {lab_pin.sym} 700 0 0 0 {name=l10 lab=VBP}
+C {lab_pin.sym} 740 30 0 0 {name=l11 lab=VBP}
+C {lab_pin.sym} 740 0 0 0 {name=l12 lab=VDD}
+T {diode of five 4u units, holds the replica drain near 0.6 V} 760 40 0 0 0.2 0.2 {}
+C {pmos_lv.sym} 980 0 0 0 {name=MPD1 w=4u l=0.5u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1000 -30 0 0 {name=l13 lab=VDD}
+C {lab_pin.sym} 960 0 0 0 {name=l14 lab=VBP}
+C {lab_pin.sym} 1000 30 0 0 {name=l15 lab=VBP}
+C {lab_pin.sym} 1000 0 0 0 {name=l16 lab=VDD}
+C {pmos_lv.sym} 1240 0 0 0 {name=MPD2 w=4u l=0.5u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1260 -30 0 0 {name=l17 lab=VDD}
+C {lab_pin.sym} 1220 0 0 0 {name=l18 lab=VBP}
+C {lab_pin.sym} 1260 30 0 0 {name=l19 lab=VBP}
+C {lab_pin.sym} 1260 0 0 0 {name=l20 lab=VDD}
+C {pmos_lv.sym} 1500 0 0 0 {name=MPD3 w=4u l=0.5u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 -30 0 0 {name=l21 lab=VDD}
+C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=VBP}
+C {lab_pin.sym} 1520 30 0 0 {name=l23 lab=VBP}
+C {lab_pin.sym} 1520 0 0 0 {name=l24 lab=VDD}
+C {pmos_lv.sym} 200 220 0 0 {name=MPD4 w=4u l=0.5u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 190 0 0 {name=l25 lab=VDD}
+C {lab_pin.sym} 180 220 0 0 {name=l26 lab=VBP}
+C {lab_pin.sym} 220 250 0 0 {name=l27 lab=VBP}
+C {lab_pin.sym} 220 220 0 0 {name=l28 lab=VDD}
+C {pmos_lv.sym} 460 220 0 0 {name=MPC0 w=4u l=0.5u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 190 0 0 {name=l29 lab=VDD}
+C {lab_pin.sym} 440 220 0 0 {name=l30 lab=VBP}
+C {lab_pin.sym} 480 250 0 0 {name=l31 lab=VBN}
+C {lab_pin.sym} 480 220 0 0 {name=l32 lab=VDD}
+T {1:5 copy into the VBN diode} 500 260 0 0 0.2 0.2 {}
+C {nmos_lv.sym} 720 220 0 0 {name=MND0 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 190 0 0 {name=l33 lab=VBN}
+C {lab_pin.sym} 700 220 0 0 {name=l34 lab=VBN}
+C {lab_pin.sym} 740 250 0 0 {name=l35 lab=VSS}
+C {lab_pin.sym} 740 220 0 0 {name=l36 lab=VSS}
+T {VBN diode, three of the lines' tail units, about 5 uA each at tt} 760 260 0 0 0.2 0.2 {}
+C {nmos_lv.sym} 980 220 0 0 {name=MND1 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1000 190 0 0 {name=l37 lab=VBN}
+C {lab_pin.sym} 960 220 0 0 {name=l38 lab=VBN}
+C {lab_pin.sym} 1000 250 0 0 {name=l39 lab=VSS}
+C {lab_pin.sym} 1000 220 0 0 {name=l40 lab=VSS}
+C {nmos_lv.sym} 1240 220 0 0 {name=MND2 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 190 0 0 {name=l41 lab=VBN}
+C {lab_pin.sym} 1220 220 0 0 {name=l42 lab=VBN}
+C {lab_pin.sym} 1260 250 0 0 {name=l43 lab=VSS}
+C {lab_pin.sym} 1260 220 0 0 {name=l44 lab=VSS}
+C {nmos_lv.sym} 1500 220 0 0 {name=MBPI w=1u l=0.5u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 190 0 0 {name=l45 lab=VBPI}
+C {lab_pin.sym} 1480 220 0 0 {name=l46 lab=IREF}
+C {lab_pin.sym} 1520 250 0 0 {name=l47 lab=VSS}
+C {lab_pin.sym} 1520 220 0 0 {name=l48 lab=VSS}
+T {1:1, own branch for the integrator} 1540 260 0 0 0.2 0.2 {}
+C {pmos_lv.sym} 200 440 0 0 {name=MVBPI w=2u l=0.5u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 410 0 0 {name=l49 lab=VDD}
+C {lab_pin.sym} 180 440 0 0 {name=l50 lab=VBPI}
+C {lab_pin.sym} 220 470 0 0 {name=l51 lab=VBPI}
+C {lab_pin.sym} 220 440 0 0 {name=l52 lab=VDD}
+T {unit 2u/0.5u diode} 240 480 0 0 0.2 0.2 {}
+C {pmos_lv.sym} 460 440 0 0 {name=MBNI w=2u l=0.5u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 410 0 0 {name=l53 lab=VDD}
+C {lab_pin.sym} 440 440 0 0 {name=l54 lab=VBPI}
+C {lab_pin.sym} 480 470 0 0 {name=l55 lab=VBNI}
+C {lab_pin.sym} 480 440 0 0 {name=l56 lab=VDD}
+T {1:1, 10 uA into the VBNI diode} 500 480 0 0 0.2 0.2 {}
+C {nmos_lv.sym} 720 440 0 0 {name=MVBNI w=1u l=0.5u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 410 0 0 {name=l57 lab=VBNI}
+C {lab_pin.sym} 700 440 0 0 {name=l58 lab=VBNI}
+C {lab_pin.sym} 740 470 0 0 {name=l59 lab=VSS}
+C {lab_pin.sym} 740 440 0 0 {name=l60 lab=VSS}
+T {unit 1u/0.5u diode} 760 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 980 440 0 0 {name=CVBNI model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 980 410 0 0 {name=l61 lab=VBNI}
+C {lab_pin.sym} 980 470 0 0 {name=l62 lab=VSS}
+T {150f} 1000 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1240 440 0 0 {name=CVBPI model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1240 410 0 0 {name=l63 lab=VDD}
+C {lab_pin.sym} 1240 470 0 0 {name=l64 lab=VBPI}
+T {150f} 1260 480 0 0 0.2 0.2 {}

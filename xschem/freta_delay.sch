@@ -15,234 +15,387 @@ C {ipin.sym} -600 280 0 0 {name=p8 lab=C1}
 C {ipin.sym} -600 320 0 0 {name=p9 lab=C2}
 C {ipin.sym} -600 360 0 0 {name=p10 lab=C3}
 C {ipin.sym} -600 400 0 0 {name=p11 lab=C4}
-T {VBN is not used} -600 460 0 0 0.2 0.2 {}
-C {pmos_lv.sym} 200 0 0 0 {name=MR w=2u l=0.5u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_pmos spiceprefix=X}
+T {VBP is not used} -600 460 0 0 0.2 0.2 {}
+C {pmos_lv.sym} 200 0 0 0 {name=MP1 w=4u l=0.13u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l1 lab=VDD}
-C {lab_pin.sym} 180 0 0 0 {name=l2 lab=VBP}
-C {lab_pin.sym} 220 30 0 0 {name=l3 lab=BIAS}
+C {lab_pin.sym} 180 0 0 0 {name=l2 lab=IN}
+C {lab_pin.sym} 220 30 0 0 {name=l3 lab=RAMP}
 C {lab_pin.sym} 220 0 0 0 {name=l4 lab=VDD}
-T {copy of the VBP diode, 10 uA} 240 40 0 0 0.2 0.2 {}
-C {nmos_lv.sym} 460 0 0 0 {name=MD w=2.8u l=1u ng=1 m=1 ad=0.952p as=0.952p pd=6.28u ps=6.28u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 -30 0 0 {name=l5 lab=BIAS}
-C {lab_pin.sym} 440 0 0 0 {name=l6 lab=BIAS}
-C {lab_pin.sym} 480 30 0 0 {name=l7 lab=VSS}
+T {precharge, carries the whole tail between edges} 240 40 0 0 0.2 0.2 {}
+C {nmos_lv.sym} 460 0 0 0 {name=MN1 w=3u l=0.13u ng=1 m=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 -30 0 0 {name=l5 lab=RAMP}
+C {lab_pin.sym} 440 0 0 0 {name=l6 lab=OUTB}
+C {lab_pin.sym} 480 30 0 0 {name=l7 lab=TAIL}
 C {lab_pin.sym} 480 0 0 0 {name=l8 lab=VSS}
-T {local diode} 500 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 720 0 0 0 {name=CB model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 720 -30 0 0 {name=l9 lab=BIAS}
-C {lab_pin.sym} 720 30 0 0 {name=l10 lab=VSS}
-T {14 fF, softens the tail kick on BIAS} 740 40 0 0 0.2 0.2 {}
-C {nmos_lv.sym} 980 0 0 0 {name=MT w=17u l=1u ng=2 m=1 ad=3.23p as=5.78p pd=17.76u ps=35.36u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1000 -30 0 0 {name=l11 lab=TAIL}
-C {lab_pin.sym} 960 0 0 0 {name=l12 lab=BIAS}
-C {lab_pin.sym} 1000 30 0 0 {name=l13 lab=VSS}
-C {lab_pin.sym} 1000 0 0 0 {name=l14 lab=VSS}
-T {base tail, sets T_off at code 0. Two fingers, drain on the shared inner strip} 1020 40 0 0 0.2 0.2 {}
-C {nmos_lv.sym} 1240 0 0 0 {name=MS0 w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 -30 0 0 {name=l15 lab=TAIL}
-C {lab_pin.sym} 1220 0 0 0 {name=l16 lab=C0}
-C {lab_pin.sym} 1260 30 0 0 {name=l17 lab=LEG0}
-C {lab_pin.sym} 1260 0 0 0 {name=l18 lab=VSS}
-T {switch width follows the bit weight} 1280 40 0 0 0.2 0.2 {}
-C {nmos_lv.sym} 1500 0 0 0 {name=MU1 w=0.63u l=1u ng=1 m=1 ad=0.2142p as=0.2142p pd=1.94u ps=1.94u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 -30 0 0 {name=l19 lab=LEG0}
-C {lab_pin.sym} 1480 0 0 0 {name=l20 lab=BIAS}
-C {lab_pin.sym} 1520 30 0 0 {name=l21 lab=VSS}
-C {lab_pin.sym} 1520 0 0 0 {name=l22 lab=VSS}
-T {unit tail, one instance per unit for its own mismatch draw} 1540 40 0 0 0.2 0.2 {}
-C {nmos_lv.sym} 200 220 0 0 {name=MS1 w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 190 0 0 {name=l23 lab=TAIL}
-C {lab_pin.sym} 180 220 0 0 {name=l24 lab=C1}
-C {lab_pin.sym} 220 250 0 0 {name=l25 lab=LEG1}
-C {lab_pin.sym} 220 220 0 0 {name=l26 lab=VSS}
-C {nmos_lv.sym} 460 220 0 0 {name=MU2 w=0.63u l=1u ng=1 m=1 ad=0.2142p as=0.2142p pd=1.94u ps=1.94u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 190 0 0 {name=l27 lab=LEG1}
-C {lab_pin.sym} 440 220 0 0 {name=l28 lab=BIAS}
-C {lab_pin.sym} 480 250 0 0 {name=l29 lab=VSS}
-C {lab_pin.sym} 480 220 0 0 {name=l30 lab=VSS}
-C {nmos_lv.sym} 720 220 0 0 {name=MU3 w=0.63u l=1u ng=1 m=1 ad=0.2142p as=0.2142p pd=1.94u ps=1.94u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 190 0 0 {name=l31 lab=LEG1}
-C {lab_pin.sym} 700 220 0 0 {name=l32 lab=BIAS}
+T {ramp switch, opens once OUT has switched} 500 40 0 0 0.2 0.2 {}
+C {nmos_lv.sym} 720 0 0 0 {name=MN5 w=3u l=0.13u ng=1 m=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 -30 0 0 {name=l9 lab=VDD}
+C {lab_pin.sym} 700 0 0 0 {name=l10 lab=OUT}
+C {lab_pin.sym} 740 30 0 0 {name=l11 lab=TAIL}
+C {lab_pin.sym} 740 0 0 0 {name=l12 lab=VSS}
+T {takes the tail after the crossing, so that TAIL never collapses and VBN is not kicked} 760 40 0 0 0.2 0.2 {}
+C {nmos_lv.sym} 980 0 0 0 {name=MN6 w=3u l=0.13u ng=1 m=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1000 -30 0 0 {name=l13 lab=VDD}
+C {lab_pin.sym} 960 0 0 0 {name=l14 lab=VDD}
+C {lab_pin.sym} 1000 30 0 0 {name=l15 lab=DUMP}
+C {lab_pin.sym} 1000 0 0 0 {name=l16 lab=VSS}
+T {holds DUMP near the TAIL level for the unselected legs} 1020 40 0 0 0.2 0.2 {}
+C {pmos_lv.sym} 1240 0 0 0 {name=MP3 w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1260 -30 0 0 {name=l17 lab=VDD}
+C {lab_pin.sym} 1220 0 0 0 {name=l18 lab=OUT}
+C {lab_pin.sym} 1260 30 0 0 {name=l19 lab=OUTB}
+C {lab_pin.sym} 1260 0 0 0 {name=l20 lab=VDD}
+C {nmos_lv.sym} 1500 0 0 0 {name=MN3 w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -30 0 0 {name=l21 lab=OUTB}
+C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=OUT}
+C {lab_pin.sym} 1520 30 0 0 {name=l23 lab=VSS}
+C {lab_pin.sym} 1520 0 0 0 {name=l24 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 200 220 0 0 {name=CL model=cap_cmim w=3.2e-6 l=3.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 190 0 0 {name=l25 lab=RAMP}
+C {lab_pin.sym} 200 250 0 0 {name=l26 lab=VSS}
+T {about 15 fF, sets the charge per ramp with the stage parasitics} 220 260 0 0 0.2 0.2 {}
+C {pmos_lv.sym} 460 220 0 0 {name=MP2 w=1.5u l=0.13u ng=1 m=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 190 0 0 {name=l27 lab=VDD}
+C {lab_pin.sym} 440 220 0 0 {name=l28 lab=RAMP}
+C {lab_pin.sym} 480 250 0 0 {name=l29 lab=OUT}
+C {lab_pin.sym} 480 220 0 0 {name=l30 lab=VDD}
+T {output stage, copied in the TA reference} 500 260 0 0 0.2 0.2 {}
+C {nmos_lv.sym} 720 220 0 0 {name=MN2 w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 190 0 0 {name=l31 lab=OUT}
+C {lab_pin.sym} 700 220 0 0 {name=l32 lab=RAMP}
 C {lab_pin.sym} 740 250 0 0 {name=l33 lab=VSS}
 C {lab_pin.sym} 740 220 0 0 {name=l34 lab=VSS}
-C {nmos_lv.sym} 980 220 0 0 {name=MS2 w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {nmos_lv.sym} 980 220 0 0 {name=MB0 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1000 190 0 0 {name=l35 lab=TAIL}
-C {lab_pin.sym} 960 220 0 0 {name=l36 lab=C2}
-C {lab_pin.sym} 1000 250 0 0 {name=l37 lab=LEG2}
+C {lab_pin.sym} 960 220 0 0 {name=l36 lab=VBN}
+C {lab_pin.sym} 1000 250 0 0 {name=l37 lab=VSS}
 C {lab_pin.sym} 1000 220 0 0 {name=l38 lab=VSS}
-C {nmos_lv.sym} 1240 220 0 0 {name=MU4 w=0.63u l=1u ng=1 m=1 ad=0.2142p as=0.2142p pd=1.94u ps=1.94u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 190 0 0 {name=l39 lab=LEG2}
-C {lab_pin.sym} 1220 220 0 0 {name=l40 lab=BIAS}
+T {base tail, 15 units, sets T_off at code 0 and its area sets the line mismatch} 1020 260 0 0 0.2 0.2 {}
+C {nmos_lv.sym} 1240 220 0 0 {name=MB1 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 190 0 0 {name=l39 lab=TAIL}
+C {lab_pin.sym} 1220 220 0 0 {name=l40 lab=VBN}
 C {lab_pin.sym} 1260 250 0 0 {name=l41 lab=VSS}
 C {lab_pin.sym} 1260 220 0 0 {name=l42 lab=VSS}
-C {nmos_lv.sym} 1500 220 0 0 {name=MU5 w=0.63u l=1u ng=1 m=1 ad=0.2142p as=0.2142p pd=1.94u ps=1.94u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 190 0 0 {name=l43 lab=LEG2}
-C {lab_pin.sym} 1480 220 0 0 {name=l44 lab=BIAS}
+C {nmos_lv.sym} 1500 220 0 0 {name=MB2 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 190 0 0 {name=l43 lab=TAIL}
+C {lab_pin.sym} 1480 220 0 0 {name=l44 lab=VBN}
 C {lab_pin.sym} 1520 250 0 0 {name=l45 lab=VSS}
 C {lab_pin.sym} 1520 220 0 0 {name=l46 lab=VSS}
-C {nmos_lv.sym} 200 440 0 0 {name=MU6 w=0.63u l=1u ng=1 m=1 ad=0.2142p as=0.2142p pd=1.94u ps=1.94u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 410 0 0 {name=l47 lab=LEG2}
-C {lab_pin.sym} 180 440 0 0 {name=l48 lab=BIAS}
+C {nmos_lv.sym} 200 440 0 0 {name=MB3 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 410 0 0 {name=l47 lab=TAIL}
+C {lab_pin.sym} 180 440 0 0 {name=l48 lab=VBN}
 C {lab_pin.sym} 220 470 0 0 {name=l49 lab=VSS}
 C {lab_pin.sym} 220 440 0 0 {name=l50 lab=VSS}
-C {nmos_lv.sym} 460 440 0 0 {name=MU7 w=0.63u l=1u ng=1 m=1 ad=0.2142p as=0.2142p pd=1.94u ps=1.94u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 410 0 0 {name=l51 lab=LEG2}
-C {lab_pin.sym} 440 440 0 0 {name=l52 lab=BIAS}
+C {nmos_lv.sym} 460 440 0 0 {name=MB4 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 410 0 0 {name=l51 lab=TAIL}
+C {lab_pin.sym} 440 440 0 0 {name=l52 lab=VBN}
 C {lab_pin.sym} 480 470 0 0 {name=l53 lab=VSS}
 C {lab_pin.sym} 480 440 0 0 {name=l54 lab=VSS}
-C {nmos_lv.sym} 720 440 0 0 {name=MS3 w=4u l=0.13u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u model=sg13_lv_nmos spiceprefix=X}
+C {nmos_lv.sym} 720 440 0 0 {name=MB5 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 410 0 0 {name=l55 lab=TAIL}
-C {lab_pin.sym} 700 440 0 0 {name=l56 lab=C3}
-C {lab_pin.sym} 740 470 0 0 {name=l57 lab=LEG3}
+C {lab_pin.sym} 700 440 0 0 {name=l56 lab=VBN}
+C {lab_pin.sym} 740 470 0 0 {name=l57 lab=VSS}
 C {lab_pin.sym} 740 440 0 0 {name=l58 lab=VSS}
-C {nmos_lv.sym} 980 440 0 0 {name=MU8 w=0.63u l=1u ng=1 m=1 ad=0.2142p as=0.2142p pd=1.94u ps=1.94u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1000 410 0 0 {name=l59 lab=LEG3}
-C {lab_pin.sym} 960 440 0 0 {name=l60 lab=BIAS}
+C {nmos_lv.sym} 980 440 0 0 {name=MB6 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1000 410 0 0 {name=l59 lab=TAIL}
+C {lab_pin.sym} 960 440 0 0 {name=l60 lab=VBN}
 C {lab_pin.sym} 1000 470 0 0 {name=l61 lab=VSS}
 C {lab_pin.sym} 1000 440 0 0 {name=l62 lab=VSS}
-C {nmos_lv.sym} 1240 440 0 0 {name=MU9 w=0.63u l=1u ng=1 m=1 ad=0.2142p as=0.2142p pd=1.94u ps=1.94u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 410 0 0 {name=l63 lab=LEG3}
-C {lab_pin.sym} 1220 440 0 0 {name=l64 lab=BIAS}
+C {nmos_lv.sym} 1240 440 0 0 {name=MB7 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 410 0 0 {name=l63 lab=TAIL}
+C {lab_pin.sym} 1220 440 0 0 {name=l64 lab=VBN}
 C {lab_pin.sym} 1260 470 0 0 {name=l65 lab=VSS}
 C {lab_pin.sym} 1260 440 0 0 {name=l66 lab=VSS}
-C {nmos_lv.sym} 1500 440 0 0 {name=MU10 w=0.63u l=1u ng=1 m=1 ad=0.2142p as=0.2142p pd=1.94u ps=1.94u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 410 0 0 {name=l67 lab=LEG3}
-C {lab_pin.sym} 1480 440 0 0 {name=l68 lab=BIAS}
+C {nmos_lv.sym} 1500 440 0 0 {name=MB8 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 410 0 0 {name=l67 lab=TAIL}
+C {lab_pin.sym} 1480 440 0 0 {name=l68 lab=VBN}
 C {lab_pin.sym} 1520 470 0 0 {name=l69 lab=VSS}
 C {lab_pin.sym} 1520 440 0 0 {name=l70 lab=VSS}
-C {nmos_lv.sym} 200 660 0 0 {name=MU11 w=0.63u l=1u ng=1 m=1 ad=0.2142p as=0.2142p pd=1.94u ps=1.94u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 630 0 0 {name=l71 lab=LEG3}
-C {lab_pin.sym} 180 660 0 0 {name=l72 lab=BIAS}
+C {nmos_lv.sym} 200 660 0 0 {name=MB9 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 630 0 0 {name=l71 lab=TAIL}
+C {lab_pin.sym} 180 660 0 0 {name=l72 lab=VBN}
 C {lab_pin.sym} 220 690 0 0 {name=l73 lab=VSS}
 C {lab_pin.sym} 220 660 0 0 {name=l74 lab=VSS}
-C {nmos_lv.sym} 460 660 0 0 {name=MU12 w=0.63u l=1u ng=1 m=1 ad=0.2142p as=0.2142p pd=1.94u ps=1.94u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 630 0 0 {name=l75 lab=LEG3}
-C {lab_pin.sym} 440 660 0 0 {name=l76 lab=BIAS}
+C {nmos_lv.sym} 460 660 0 0 {name=MB10 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 630 0 0 {name=l75 lab=TAIL}
+C {lab_pin.sym} 440 660 0 0 {name=l76 lab=VBN}
 C {lab_pin.sym} 480 690 0 0 {name=l77 lab=VSS}
 C {lab_pin.sym} 480 660 0 0 {name=l78 lab=VSS}
-C {nmos_lv.sym} 720 660 0 0 {name=MU13 w=0.63u l=1u ng=1 m=1 ad=0.2142p as=0.2142p pd=1.94u ps=1.94u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 630 0 0 {name=l79 lab=LEG3}
-C {lab_pin.sym} 700 660 0 0 {name=l80 lab=BIAS}
+C {nmos_lv.sym} 720 660 0 0 {name=MB11 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 630 0 0 {name=l79 lab=TAIL}
+C {lab_pin.sym} 700 660 0 0 {name=l80 lab=VBN}
 C {lab_pin.sym} 740 690 0 0 {name=l81 lab=VSS}
 C {lab_pin.sym} 740 660 0 0 {name=l82 lab=VSS}
-C {nmos_lv.sym} 980 660 0 0 {name=MU14 w=0.63u l=1u ng=1 m=1 ad=0.2142p as=0.2142p pd=1.94u ps=1.94u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1000 630 0 0 {name=l83 lab=LEG3}
-C {lab_pin.sym} 960 660 0 0 {name=l84 lab=BIAS}
+C {nmos_lv.sym} 980 660 0 0 {name=MB12 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1000 630 0 0 {name=l83 lab=TAIL}
+C {lab_pin.sym} 960 660 0 0 {name=l84 lab=VBN}
 C {lab_pin.sym} 1000 690 0 0 {name=l85 lab=VSS}
 C {lab_pin.sym} 1000 660 0 0 {name=l86 lab=VSS}
-C {nmos_lv.sym} 1240 660 0 0 {name=MU15 w=0.63u l=1u ng=1 m=1 ad=0.2142p as=0.2142p pd=1.94u ps=1.94u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 630 0 0 {name=l87 lab=LEG3}
-C {lab_pin.sym} 1220 660 0 0 {name=l88 lab=BIAS}
+C {nmos_lv.sym} 1240 660 0 0 {name=MB13 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 630 0 0 {name=l87 lab=TAIL}
+C {lab_pin.sym} 1220 660 0 0 {name=l88 lab=VBN}
 C {lab_pin.sym} 1260 690 0 0 {name=l89 lab=VSS}
 C {lab_pin.sym} 1260 660 0 0 {name=l90 lab=VSS}
-C {nmos_lv.sym} 1500 660 0 0 {name=MS4 w=8u l=0.13u ng=1 m=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u model=sg13_lv_nmos spiceprefix=X}
+C {nmos_lv.sym} 1500 660 0 0 {name=MB14 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 630 0 0 {name=l91 lab=TAIL}
-C {lab_pin.sym} 1480 660 0 0 {name=l92 lab=C4}
-C {lab_pin.sym} 1520 690 0 0 {name=l93 lab=LEG4}
+C {lab_pin.sym} 1480 660 0 0 {name=l92 lab=VBN}
+C {lab_pin.sym} 1520 690 0 0 {name=l93 lab=VSS}
 C {lab_pin.sym} 1520 660 0 0 {name=l94 lab=VSS}
-C {nmos_lv.sym} 200 880 0 0 {name=MU16 w=0.63u l=1u ng=1 m=1 ad=0.2142p as=0.2142p pd=1.94u ps=1.94u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 850 0 0 {name=l95 lab=LEG4}
-C {lab_pin.sym} 180 880 0 0 {name=l96 lab=BIAS}
-C {lab_pin.sym} 220 910 0 0 {name=l97 lab=VSS}
+C {nmos_lv.sym} 200 880 0 0 {name=MS0 w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 850 0 0 {name=l95 lab=TAIL}
+C {lab_pin.sym} 180 880 0 0 {name=l96 lab=C0}
+C {lab_pin.sym} 220 910 0 0 {name=l97 lab=LEG0}
 C {lab_pin.sym} 220 880 0 0 {name=l98 lab=VSS}
-C {nmos_lv.sym} 460 880 0 0 {name=MU17 w=0.63u l=1u ng=1 m=1 ad=0.2142p as=0.2142p pd=1.94u ps=1.94u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 850 0 0 {name=l99 lab=LEG4}
-C {lab_pin.sym} 440 880 0 0 {name=l100 lab=BIAS}
-C {lab_pin.sym} 480 910 0 0 {name=l101 lab=VSS}
+T {bit switch, width follows the bit weight} 240 920 0 0 0.2 0.2 {}
+C {nmos_lv.sym} 460 880 0 0 {name=MD0 w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 850 0 0 {name=l99 lab=DUMP}
+C {lab_pin.sym} 440 880 0 0 {name=l100 lab=CB0}
+C {lab_pin.sym} 480 910 0 0 {name=l101 lab=LEG0}
 C {lab_pin.sym} 480 880 0 0 {name=l102 lab=VSS}
-C {nmos_lv.sym} 720 880 0 0 {name=MU18 w=0.63u l=1u ng=1 m=1 ad=0.2142p as=0.2142p pd=1.94u ps=1.94u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 850 0 0 {name=l103 lab=LEG4}
-C {lab_pin.sym} 700 880 0 0 {name=l104 lab=BIAS}
-C {lab_pin.sym} 740 910 0 0 {name=l105 lab=VSS}
-C {lab_pin.sym} 740 880 0 0 {name=l106 lab=VSS}
-C {nmos_lv.sym} 980 880 0 0 {name=MU19 w=0.63u l=1u ng=1 m=1 ad=0.2142p as=0.2142p pd=1.94u ps=1.94u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1000 850 0 0 {name=l107 lab=LEG4}
-C {lab_pin.sym} 960 880 0 0 {name=l108 lab=BIAS}
+T {steers an unselected leg to DUMP, so no unit leaves saturation on a code change} 500 920 0 0 0.2 0.2 {}
+C {pmos_lv.sym} 720 880 0 0 {name=MIP0 w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 850 0 0 {name=l103 lab=VDD}
+C {lab_pin.sym} 700 880 0 0 {name=l104 lab=C0}
+C {lab_pin.sym} 740 910 0 0 {name=l105 lab=CB0}
+C {lab_pin.sym} 740 880 0 0 {name=l106 lab=VDD}
+C {nmos_lv.sym} 980 880 0 0 {name=MIN0 w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1000 850 0 0 {name=l107 lab=CB0}
+C {lab_pin.sym} 960 880 0 0 {name=l108 lab=C0}
 C {lab_pin.sym} 1000 910 0 0 {name=l109 lab=VSS}
 C {lab_pin.sym} 1000 880 0 0 {name=l110 lab=VSS}
-C {nmos_lv.sym} 1240 880 0 0 {name=MU20 w=0.63u l=1u ng=1 m=1 ad=0.2142p as=0.2142p pd=1.94u ps=1.94u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 850 0 0 {name=l111 lab=LEG4}
-C {lab_pin.sym} 1220 880 0 0 {name=l112 lab=BIAS}
+C {nmos_lv.sym} 1240 880 0 0 {name=MU1 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 850 0 0 {name=l111 lab=LEG0}
+C {lab_pin.sym} 1220 880 0 0 {name=l112 lab=VBN}
 C {lab_pin.sym} 1260 910 0 0 {name=l113 lab=VSS}
 C {lab_pin.sym} 1260 880 0 0 {name=l114 lab=VSS}
-C {nmos_lv.sym} 1500 880 0 0 {name=MU21 w=0.63u l=1u ng=1 m=1 ad=0.2142p as=0.2142p pd=1.94u ps=1.94u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 850 0 0 {name=l115 lab=LEG4}
-C {lab_pin.sym} 1480 880 0 0 {name=l116 lab=BIAS}
-C {lab_pin.sym} 1520 910 0 0 {name=l117 lab=VSS}
+T {unit tail, one instance per unit for its own mismatch draw} 1280 920 0 0 0.2 0.2 {}
+C {nmos_lv.sym} 1500 880 0 0 {name=MS1 w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 850 0 0 {name=l115 lab=TAIL}
+C {lab_pin.sym} 1480 880 0 0 {name=l116 lab=C1}
+C {lab_pin.sym} 1520 910 0 0 {name=l117 lab=LEG1}
 C {lab_pin.sym} 1520 880 0 0 {name=l118 lab=VSS}
-C {nmos_lv.sym} 200 1100 0 0 {name=MU22 w=0.63u l=1u ng=1 m=1 ad=0.2142p as=0.2142p pd=1.94u ps=1.94u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 1070 0 0 {name=l119 lab=LEG4}
-C {lab_pin.sym} 180 1100 0 0 {name=l120 lab=BIAS}
-C {lab_pin.sym} 220 1130 0 0 {name=l121 lab=VSS}
+C {nmos_lv.sym} 200 1100 0 0 {name=MD1 w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1070 0 0 {name=l119 lab=DUMP}
+C {lab_pin.sym} 180 1100 0 0 {name=l120 lab=CB1}
+C {lab_pin.sym} 220 1130 0 0 {name=l121 lab=LEG1}
 C {lab_pin.sym} 220 1100 0 0 {name=l122 lab=VSS}
-C {nmos_lv.sym} 460 1100 0 0 {name=MU23 w=0.63u l=1u ng=1 m=1 ad=0.2142p as=0.2142p pd=1.94u ps=1.94u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 1070 0 0 {name=l123 lab=LEG4}
-C {lab_pin.sym} 440 1100 0 0 {name=l124 lab=BIAS}
-C {lab_pin.sym} 480 1130 0 0 {name=l125 lab=VSS}
-C {lab_pin.sym} 480 1100 0 0 {name=l126 lab=VSS}
-C {nmos_lv.sym} 720 1100 0 0 {name=MU24 w=0.63u l=1u ng=1 m=1 ad=0.2142p as=0.2142p pd=1.94u ps=1.94u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 1070 0 0 {name=l127 lab=LEG4}
-C {lab_pin.sym} 700 1100 0 0 {name=l128 lab=BIAS}
+C {pmos_lv.sym} 460 1100 0 0 {name=MIP1 w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 1070 0 0 {name=l123 lab=VDD}
+C {lab_pin.sym} 440 1100 0 0 {name=l124 lab=C1}
+C {lab_pin.sym} 480 1130 0 0 {name=l125 lab=CB1}
+C {lab_pin.sym} 480 1100 0 0 {name=l126 lab=VDD}
+C {nmos_lv.sym} 720 1100 0 0 {name=MIN1 w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 1070 0 0 {name=l127 lab=CB1}
+C {lab_pin.sym} 700 1100 0 0 {name=l128 lab=C1}
 C {lab_pin.sym} 740 1130 0 0 {name=l129 lab=VSS}
 C {lab_pin.sym} 740 1100 0 0 {name=l130 lab=VSS}
-C {nmos_lv.sym} 980 1100 0 0 {name=MU25 w=0.63u l=1u ng=1 m=1 ad=0.2142p as=0.2142p pd=1.94u ps=1.94u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1000 1070 0 0 {name=l131 lab=LEG4}
-C {lab_pin.sym} 960 1100 0 0 {name=l132 lab=BIAS}
+C {nmos_lv.sym} 980 1100 0 0 {name=MU2 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1000 1070 0 0 {name=l131 lab=LEG1}
+C {lab_pin.sym} 960 1100 0 0 {name=l132 lab=VBN}
 C {lab_pin.sym} 1000 1130 0 0 {name=l133 lab=VSS}
 C {lab_pin.sym} 1000 1100 0 0 {name=l134 lab=VSS}
-C {nmos_lv.sym} 1240 1100 0 0 {name=MU26 w=0.63u l=1u ng=1 m=1 ad=0.2142p as=0.2142p pd=1.94u ps=1.94u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 1070 0 0 {name=l135 lab=LEG4}
-C {lab_pin.sym} 1220 1100 0 0 {name=l136 lab=BIAS}
+C {nmos_lv.sym} 1240 1100 0 0 {name=MU3 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 1070 0 0 {name=l135 lab=LEG1}
+C {lab_pin.sym} 1220 1100 0 0 {name=l136 lab=VBN}
 C {lab_pin.sym} 1260 1130 0 0 {name=l137 lab=VSS}
 C {lab_pin.sym} 1260 1100 0 0 {name=l138 lab=VSS}
-C {nmos_lv.sym} 1500 1100 0 0 {name=MU27 w=0.63u l=1u ng=1 m=1 ad=0.2142p as=0.2142p pd=1.94u ps=1.94u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 1070 0 0 {name=l139 lab=LEG4}
-C {lab_pin.sym} 1480 1100 0 0 {name=l140 lab=BIAS}
-C {lab_pin.sym} 1520 1130 0 0 {name=l141 lab=VSS}
+C {nmos_lv.sym} 1500 1100 0 0 {name=MS2 w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 1070 0 0 {name=l139 lab=TAIL}
+C {lab_pin.sym} 1480 1100 0 0 {name=l140 lab=C2}
+C {lab_pin.sym} 1520 1130 0 0 {name=l141 lab=LEG2}
 C {lab_pin.sym} 1520 1100 0 0 {name=l142 lab=VSS}
-C {nmos_lv.sym} 200 1320 0 0 {name=MU28 w=0.63u l=1u ng=1 m=1 ad=0.2142p as=0.2142p pd=1.94u ps=1.94u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 1290 0 0 {name=l143 lab=LEG4}
-C {lab_pin.sym} 180 1320 0 0 {name=l144 lab=BIAS}
-C {lab_pin.sym} 220 1350 0 0 {name=l145 lab=VSS}
+C {nmos_lv.sym} 200 1320 0 0 {name=MD2 w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1290 0 0 {name=l143 lab=DUMP}
+C {lab_pin.sym} 180 1320 0 0 {name=l144 lab=CB2}
+C {lab_pin.sym} 220 1350 0 0 {name=l145 lab=LEG2}
 C {lab_pin.sym} 220 1320 0 0 {name=l146 lab=VSS}
-C {nmos_lv.sym} 460 1320 0 0 {name=MU29 w=0.63u l=1u ng=1 m=1 ad=0.2142p as=0.2142p pd=1.94u ps=1.94u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 1290 0 0 {name=l147 lab=LEG4}
-C {lab_pin.sym} 440 1320 0 0 {name=l148 lab=BIAS}
-C {lab_pin.sym} 480 1350 0 0 {name=l149 lab=VSS}
-C {lab_pin.sym} 480 1320 0 0 {name=l150 lab=VSS}
-C {nmos_lv.sym} 720 1320 0 0 {name=MU30 w=0.63u l=1u ng=1 m=1 ad=0.2142p as=0.2142p pd=1.94u ps=1.94u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 1290 0 0 {name=l151 lab=LEG4}
-C {lab_pin.sym} 700 1320 0 0 {name=l152 lab=BIAS}
+C {pmos_lv.sym} 460 1320 0 0 {name=MIP2 w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 1290 0 0 {name=l147 lab=VDD}
+C {lab_pin.sym} 440 1320 0 0 {name=l148 lab=C2}
+C {lab_pin.sym} 480 1350 0 0 {name=l149 lab=CB2}
+C {lab_pin.sym} 480 1320 0 0 {name=l150 lab=VDD}
+C {nmos_lv.sym} 720 1320 0 0 {name=MIN2 w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 1290 0 0 {name=l151 lab=CB2}
+C {lab_pin.sym} 700 1320 0 0 {name=l152 lab=C2}
 C {lab_pin.sym} 740 1350 0 0 {name=l153 lab=VSS}
 C {lab_pin.sym} 740 1320 0 0 {name=l154 lab=VSS}
-C {nmos_lv.sym} 980 1320 0 0 {name=MU31 w=0.63u l=1u ng=1 m=1 ad=0.2142p as=0.2142p pd=1.94u ps=1.94u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1000 1290 0 0 {name=l155 lab=LEG4}
-C {lab_pin.sym} 960 1320 0 0 {name=l156 lab=BIAS}
+C {nmos_lv.sym} 980 1320 0 0 {name=MU4 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1000 1290 0 0 {name=l155 lab=LEG2}
+C {lab_pin.sym} 960 1320 0 0 {name=l156 lab=VBN}
 C {lab_pin.sym} 1000 1350 0 0 {name=l157 lab=VSS}
 C {lab_pin.sym} 1000 1320 0 0 {name=l158 lab=VSS}
-C {pmos_lv.sym} 1240 1320 0 0 {name=MP1 w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1260 1290 0 0 {name=l159 lab=VDD}
-C {lab_pin.sym} 1220 1320 0 0 {name=l160 lab=IN}
-C {lab_pin.sym} 1260 1350 0 0 {name=l161 lab=RAMP}
-C {lab_pin.sym} 1260 1320 0 0 {name=l162 lab=VDD}
-T {starved stage} 1280 1360 0 0 0.2 0.2 {}
-C {nmos_lv.sym} 1500 1320 0 0 {name=MN1 w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 1290 0 0 {name=l163 lab=RAMP}
-C {lab_pin.sym} 1480 1320 0 0 {name=l164 lab=IN}
-C {lab_pin.sym} 1520 1350 0 0 {name=l165 lab=TAIL}
+C {nmos_lv.sym} 1240 1320 0 0 {name=MU5 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 1290 0 0 {name=l159 lab=LEG2}
+C {lab_pin.sym} 1220 1320 0 0 {name=l160 lab=VBN}
+C {lab_pin.sym} 1260 1350 0 0 {name=l161 lab=VSS}
+C {lab_pin.sym} 1260 1320 0 0 {name=l162 lab=VSS}
+C {nmos_lv.sym} 1500 1320 0 0 {name=MU6 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 1290 0 0 {name=l163 lab=LEG2}
+C {lab_pin.sym} 1480 1320 0 0 {name=l164 lab=VBN}
+C {lab_pin.sym} 1520 1350 0 0 {name=l165 lab=VSS}
 C {lab_pin.sym} 1520 1320 0 0 {name=l166 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 200 1540 0 0 {name=CL model=cap_cmim w=5.1e-6 l=5.1e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 200 1510 0 0 {name=l167 lab=RAMP}
-C {lab_pin.sym} 200 1570 0 0 {name=l168 lab=VSS}
-T {40 fF ramp, TAIL charge sharing stays small beside it} 220 1580 0 0 0.2 0.2 {}
-C {pmos_lv.sym} 460 1540 0 0 {name=MP2 w=1.5u l=0.13u ng=1 m=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 1510 0 0 {name=l169 lab=VDD}
-C {lab_pin.sym} 440 1540 0 0 {name=l170 lab=RAMP}
-C {lab_pin.sym} 480 1570 0 0 {name=l171 lab=OUT}
-C {lab_pin.sym} 480 1540 0 0 {name=l172 lab=VDD}
-T {output stage, copied in the TA reference} 500 1580 0 0 0.2 0.2 {}
-C {nmos_lv.sym} 720 1540 0 0 {name=MN2 w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 1510 0 0 {name=l173 lab=OUT}
-C {lab_pin.sym} 700 1540 0 0 {name=l174 lab=RAMP}
-C {lab_pin.sym} 740 1570 0 0 {name=l175 lab=VSS}
-C {lab_pin.sym} 740 1540 0 0 {name=l176 lab=VSS}
+C {nmos_lv.sym} 200 1540 0 0 {name=MU7 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1510 0 0 {name=l167 lab=LEG2}
+C {lab_pin.sym} 180 1540 0 0 {name=l168 lab=VBN}
+C {lab_pin.sym} 220 1570 0 0 {name=l169 lab=VSS}
+C {lab_pin.sym} 220 1540 0 0 {name=l170 lab=VSS}
+C {nmos_lv.sym} 460 1540 0 0 {name=MS3 w=4u l=0.13u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 1510 0 0 {name=l171 lab=TAIL}
+C {lab_pin.sym} 440 1540 0 0 {name=l172 lab=C3}
+C {lab_pin.sym} 480 1570 0 0 {name=l173 lab=LEG3}
+C {lab_pin.sym} 480 1540 0 0 {name=l174 lab=VSS}
+C {nmos_lv.sym} 720 1540 0 0 {name=MD3 w=4u l=0.13u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 1510 0 0 {name=l175 lab=DUMP}
+C {lab_pin.sym} 700 1540 0 0 {name=l176 lab=CB3}
+C {lab_pin.sym} 740 1570 0 0 {name=l177 lab=LEG3}
+C {lab_pin.sym} 740 1540 0 0 {name=l178 lab=VSS}
+C {pmos_lv.sym} 980 1540 0 0 {name=MIP3 w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1000 1510 0 0 {name=l179 lab=VDD}
+C {lab_pin.sym} 960 1540 0 0 {name=l180 lab=C3}
+C {lab_pin.sym} 1000 1570 0 0 {name=l181 lab=CB3}
+C {lab_pin.sym} 1000 1540 0 0 {name=l182 lab=VDD}
+C {nmos_lv.sym} 1240 1540 0 0 {name=MIN3 w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 1510 0 0 {name=l183 lab=CB3}
+C {lab_pin.sym} 1220 1540 0 0 {name=l184 lab=C3}
+C {lab_pin.sym} 1260 1570 0 0 {name=l185 lab=VSS}
+C {lab_pin.sym} 1260 1540 0 0 {name=l186 lab=VSS}
+C {nmos_lv.sym} 1500 1540 0 0 {name=MU8 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 1510 0 0 {name=l187 lab=LEG3}
+C {lab_pin.sym} 1480 1540 0 0 {name=l188 lab=VBN}
+C {lab_pin.sym} 1520 1570 0 0 {name=l189 lab=VSS}
+C {lab_pin.sym} 1520 1540 0 0 {name=l190 lab=VSS}
+C {nmos_lv.sym} 200 1760 0 0 {name=MU9 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1730 0 0 {name=l191 lab=LEG3}
+C {lab_pin.sym} 180 1760 0 0 {name=l192 lab=VBN}
+C {lab_pin.sym} 220 1790 0 0 {name=l193 lab=VSS}
+C {lab_pin.sym} 220 1760 0 0 {name=l194 lab=VSS}
+C {nmos_lv.sym} 460 1760 0 0 {name=MU10 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 1730 0 0 {name=l195 lab=LEG3}
+C {lab_pin.sym} 440 1760 0 0 {name=l196 lab=VBN}
+C {lab_pin.sym} 480 1790 0 0 {name=l197 lab=VSS}
+C {lab_pin.sym} 480 1760 0 0 {name=l198 lab=VSS}
+C {nmos_lv.sym} 720 1760 0 0 {name=MU11 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 1730 0 0 {name=l199 lab=LEG3}
+C {lab_pin.sym} 700 1760 0 0 {name=l200 lab=VBN}
+C {lab_pin.sym} 740 1790 0 0 {name=l201 lab=VSS}
+C {lab_pin.sym} 740 1760 0 0 {name=l202 lab=VSS}
+C {nmos_lv.sym} 980 1760 0 0 {name=MU12 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1000 1730 0 0 {name=l203 lab=LEG3}
+C {lab_pin.sym} 960 1760 0 0 {name=l204 lab=VBN}
+C {lab_pin.sym} 1000 1790 0 0 {name=l205 lab=VSS}
+C {lab_pin.sym} 1000 1760 0 0 {name=l206 lab=VSS}
+C {nmos_lv.sym} 1240 1760 0 0 {name=MU13 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 1730 0 0 {name=l207 lab=LEG3}
+C {lab_pin.sym} 1220 1760 0 0 {name=l208 lab=VBN}
+C {lab_pin.sym} 1260 1790 0 0 {name=l209 lab=VSS}
+C {lab_pin.sym} 1260 1760 0 0 {name=l210 lab=VSS}
+C {nmos_lv.sym} 1500 1760 0 0 {name=MU14 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 1730 0 0 {name=l211 lab=LEG3}
+C {lab_pin.sym} 1480 1760 0 0 {name=l212 lab=VBN}
+C {lab_pin.sym} 1520 1790 0 0 {name=l213 lab=VSS}
+C {lab_pin.sym} 1520 1760 0 0 {name=l214 lab=VSS}
+C {nmos_lv.sym} 200 1980 0 0 {name=MU15 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1950 0 0 {name=l215 lab=LEG3}
+C {lab_pin.sym} 180 1980 0 0 {name=l216 lab=VBN}
+C {lab_pin.sym} 220 2010 0 0 {name=l217 lab=VSS}
+C {lab_pin.sym} 220 1980 0 0 {name=l218 lab=VSS}
+C {nmos_lv.sym} 460 1980 0 0 {name=MS4 w=8u l=0.13u ng=1 m=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 1950 0 0 {name=l219 lab=TAIL}
+C {lab_pin.sym} 440 1980 0 0 {name=l220 lab=C4}
+C {lab_pin.sym} 480 2010 0 0 {name=l221 lab=LEG4}
+C {lab_pin.sym} 480 1980 0 0 {name=l222 lab=VSS}
+C {nmos_lv.sym} 720 1980 0 0 {name=MD4 w=8u l=0.13u ng=1 m=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 1950 0 0 {name=l223 lab=DUMP}
+C {lab_pin.sym} 700 1980 0 0 {name=l224 lab=CB4}
+C {lab_pin.sym} 740 2010 0 0 {name=l225 lab=LEG4}
+C {lab_pin.sym} 740 1980 0 0 {name=l226 lab=VSS}
+C {pmos_lv.sym} 980 1980 0 0 {name=MIP4 w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1000 1950 0 0 {name=l227 lab=VDD}
+C {lab_pin.sym} 960 1980 0 0 {name=l228 lab=C4}
+C {lab_pin.sym} 1000 2010 0 0 {name=l229 lab=CB4}
+C {lab_pin.sym} 1000 1980 0 0 {name=l230 lab=VDD}
+C {nmos_lv.sym} 1240 1980 0 0 {name=MIN4 w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 1950 0 0 {name=l231 lab=CB4}
+C {lab_pin.sym} 1220 1980 0 0 {name=l232 lab=C4}
+C {lab_pin.sym} 1260 2010 0 0 {name=l233 lab=VSS}
+C {lab_pin.sym} 1260 1980 0 0 {name=l234 lab=VSS}
+C {nmos_lv.sym} 1500 1980 0 0 {name=MU16 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 1950 0 0 {name=l235 lab=LEG4}
+C {lab_pin.sym} 1480 1980 0 0 {name=l236 lab=VBN}
+C {lab_pin.sym} 1520 2010 0 0 {name=l237 lab=VSS}
+C {lab_pin.sym} 1520 1980 0 0 {name=l238 lab=VSS}
+C {nmos_lv.sym} 200 2200 0 0 {name=MU17 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 2170 0 0 {name=l239 lab=LEG4}
+C {lab_pin.sym} 180 2200 0 0 {name=l240 lab=VBN}
+C {lab_pin.sym} 220 2230 0 0 {name=l241 lab=VSS}
+C {lab_pin.sym} 220 2200 0 0 {name=l242 lab=VSS}
+C {nmos_lv.sym} 460 2200 0 0 {name=MU18 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 2170 0 0 {name=l243 lab=LEG4}
+C {lab_pin.sym} 440 2200 0 0 {name=l244 lab=VBN}
+C {lab_pin.sym} 480 2230 0 0 {name=l245 lab=VSS}
+C {lab_pin.sym} 480 2200 0 0 {name=l246 lab=VSS}
+C {nmos_lv.sym} 720 2200 0 0 {name=MU19 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 2170 0 0 {name=l247 lab=LEG4}
+C {lab_pin.sym} 700 2200 0 0 {name=l248 lab=VBN}
+C {lab_pin.sym} 740 2230 0 0 {name=l249 lab=VSS}
+C {lab_pin.sym} 740 2200 0 0 {name=l250 lab=VSS}
+C {nmos_lv.sym} 980 2200 0 0 {name=MU20 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1000 2170 0 0 {name=l251 lab=LEG4}
+C {lab_pin.sym} 960 2200 0 0 {name=l252 lab=VBN}
+C {lab_pin.sym} 1000 2230 0 0 {name=l253 lab=VSS}
+C {lab_pin.sym} 1000 2200 0 0 {name=l254 lab=VSS}
+C {nmos_lv.sym} 1240 2200 0 0 {name=MU21 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 2170 0 0 {name=l255 lab=LEG4}
+C {lab_pin.sym} 1220 2200 0 0 {name=l256 lab=VBN}
+C {lab_pin.sym} 1260 2230 0 0 {name=l257 lab=VSS}
+C {lab_pin.sym} 1260 2200 0 0 {name=l258 lab=VSS}
+C {nmos_lv.sym} 1500 2200 0 0 {name=MU22 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 2170 0 0 {name=l259 lab=LEG4}
+C {lab_pin.sym} 1480 2200 0 0 {name=l260 lab=VBN}
+C {lab_pin.sym} 1520 2230 0 0 {name=l261 lab=VSS}
+C {lab_pin.sym} 1520 2200 0 0 {name=l262 lab=VSS}
+C {nmos_lv.sym} 200 2420 0 0 {name=MU23 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 2390 0 0 {name=l263 lab=LEG4}
+C {lab_pin.sym} 180 2420 0 0 {name=l264 lab=VBN}
+C {lab_pin.sym} 220 2450 0 0 {name=l265 lab=VSS}
+C {lab_pin.sym} 220 2420 0 0 {name=l266 lab=VSS}
+C {nmos_lv.sym} 460 2420 0 0 {name=MU24 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 2390 0 0 {name=l267 lab=LEG4}
+C {lab_pin.sym} 440 2420 0 0 {name=l268 lab=VBN}
+C {lab_pin.sym} 480 2450 0 0 {name=l269 lab=VSS}
+C {lab_pin.sym} 480 2420 0 0 {name=l270 lab=VSS}
+C {nmos_lv.sym} 720 2420 0 0 {name=MU25 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 2390 0 0 {name=l271 lab=LEG4}
+C {lab_pin.sym} 700 2420 0 0 {name=l272 lab=VBN}
+C {lab_pin.sym} 740 2450 0 0 {name=l273 lab=VSS}
+C {lab_pin.sym} 740 2420 0 0 {name=l274 lab=VSS}
+C {nmos_lv.sym} 980 2420 0 0 {name=MU26 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1000 2390 0 0 {name=l275 lab=LEG4}
+C {lab_pin.sym} 960 2420 0 0 {name=l276 lab=VBN}
+C {lab_pin.sym} 1000 2450 0 0 {name=l277 lab=VSS}
+C {lab_pin.sym} 1000 2420 0 0 {name=l278 lab=VSS}
+C {nmos_lv.sym} 1240 2420 0 0 {name=MU27 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 2390 0 0 {name=l279 lab=LEG4}
+C {lab_pin.sym} 1220 2420 0 0 {name=l280 lab=VBN}
+C {lab_pin.sym} 1260 2450 0 0 {name=l281 lab=VSS}
+C {lab_pin.sym} 1260 2420 0 0 {name=l282 lab=VSS}
+C {nmos_lv.sym} 1500 2420 0 0 {name=MU28 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 2390 0 0 {name=l283 lab=LEG4}
+C {lab_pin.sym} 1480 2420 0 0 {name=l284 lab=VBN}
+C {lab_pin.sym} 1520 2450 0 0 {name=l285 lab=VSS}
+C {lab_pin.sym} 1520 2420 0 0 {name=l286 lab=VSS}
+C {nmos_lv.sym} 200 2640 0 0 {name=MU29 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 2610 0 0 {name=l287 lab=LEG4}
+C {lab_pin.sym} 180 2640 0 0 {name=l288 lab=VBN}
+C {lab_pin.sym} 220 2670 0 0 {name=l289 lab=VSS}
+C {lab_pin.sym} 220 2640 0 0 {name=l290 lab=VSS}
+C {nmos_lv.sym} 460 2640 0 0 {name=MU30 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 2610 0 0 {name=l291 lab=LEG4}
+C {lab_pin.sym} 440 2640 0 0 {name=l292 lab=VBN}
+C {lab_pin.sym} 480 2670 0 0 {name=l293 lab=VSS}
+C {lab_pin.sym} 480 2640 0 0 {name=l294 lab=VSS}
+C {nmos_lv.sym} 720 2640 0 0 {name=MU31 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 2610 0 0 {name=l295 lab=LEG4}
+C {lab_pin.sym} 700 2640 0 0 {name=l296 lab=VBN}
+C {lab_pin.sym} 740 2670 0 0 {name=l297 lab=VSS}
+C {lab_pin.sym} 740 2640 0 0 {name=l298 lab=VSS}
