@@ -5,7 +5,7 @@ PYTHON ?= python3
 CORNER ?= tt
 
 LEAVES := freta_boot freta_discharge freta_delay freta_ta freta_clkgen freta_bias \
-          freta_ladder freta_tapswitch freta_integ freta_strongarm
+          freta_ladder freta_integ freta_strongarm
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 RTL := rtl/freta_search.sv rtl/freta_search_cosim.sv
 

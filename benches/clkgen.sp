@@ -1,6 +1,6 @@
 Freta clock generator: track width, non-overlap and REF timing
-* TRK carries both boots and both tap switches, DIS and DISB the two discharge
-* cells (30 fF each), REF a few gates.
+* TRK carries the core's path-select inverter, DIS and DISB the two discharge
+* cells (30 fF each), REF the integrator's inverter and both trip latches.
 vdd vdd 0 {vdd}
 
 * CLOCK
@@ -11,24 +11,19 @@ xclkgen vdd 0 clk trk dis disb ref freta_clkgen
 
 * The operating point failed at ss_cold without a hint for the TRK and DIS loop
 * and the floating sampling nodes.
-.nodeset v(trk)=0 v(dis)={vdd} v(disb)=0 v(ref)=0 v(csp)={vcm} v(csn)={vcm}
+.nodeset v(trk)=0 v(dis)={vdd} v(disb)=0 v(ref)=0
 
 * TRK LOAD
-vinp vinp 0 {vcm}
-vinn vinn 0 {vcm}
-xbootp vdd 0 trk vinp csp freta_boot
-xbootn vdd 0 trk vinn csn freta_boot
-xcsp csp 0 cap_cmim w=5.77e-6 l=5.77e-6 m=1
-xcsn csn 0 cap_cmim w=5.77e-6 l=5.77e-6 m=1
-xtapp vdd 0 trk 0 0 0 0 vinp vinp vinp vinp csp freta_tapswitch
-xtapn vdd 0 trk 0 0 0 0 vinn vinn vinn vinn csn freta_tapswitch
+xtrkb trkb trk vdd 0 sg13g2_inv_2
+ctrk trk 0 4f
 
 * DIS, DISB AND REF LOADS
 xcdis dis 0 cap_cmim w=6.3e-6 l=6.3e-6 m=1
 xcdisb disb 0 cap_cmim w=6.3e-6 l=6.3e-6 m=1
 xref1 ref1 ref vdd 0 sg13g2_inv_1
-xref2 ref2 ref vdd 0 sg13g2_inv_1
-xref3 ref3 ref vdd 0 sg13g2_inv_1
+xref2 ref2 ref 0 vdd 0 sg13g2_nor2_1
+xref3 ref3 ref 0 vdd 0 sg13g2_nor2_1
+cref ref 0 12f
 
 .save v(vdd) v(clk) v(trk) v(dis) v(disb) v(ref)
 

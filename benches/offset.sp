@@ -34,7 +34,9 @@ rinp vinps vinp 100
 rinn vinns vinn 100
 
 * CORE WITH ITS LOADS
-xcore vdd 0 trk dis disb ref vinp vinn vsp vsn vbn vbp c0 c1 c2 c3 c4 outp outn freta_core
+* Taps tied to the inputs, as the idle ladder paths sit on C_S
+xcore vdd 0 trk vdd 0 0 0 0 dis disb ref vinp vinn vinp vinp vinn vinn vsp vsn vbn vbp c0 c1 c2 c3 c4 outp outn
++ freta_core
 xloadp tdcp outp vdd 0 sg13g2_buf_1
 xloadn tdcn outn vdd 0 sg13g2_buf_1
 

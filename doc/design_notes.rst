@@ -98,45 +98,47 @@ Converter offset set by the comparator's slow trip, not fixed yet
      and an inv_8 gate driver delayed the gate edge against ARM and removed the
      compression (0.09 %).
 
-Starving current from a replica of the discharge device, not adopted yet
-   T_off comes from IREF alone, so it does not follow the converter's time scale, which changes 2.1
-   times over the corners. A cut of the delay line and bias takes the starving current from a
-   replica of the discharge NMOS (W 0.2 um, L 0.3 um, gate at VDD), whose drain a PMOS diode holds
-   near 0.62 V. Its delay bench prints T_off over a converter time proxy (a 60 fF cap_cmim falling
-   from 0.8 to 0.55 V through a 1.5 um by 0.3 um NMOS with its gate at VDD). That ratio changes by
-   at most 8.4 % at code 0, 5.1 % at code 16 and 8.8 % at code 31 between tt, ss_cold and ff_hot
-   (that cut's delay bench, schematic). The proxy's device is at L = 0.3 um, while the discharge
-   device is still at 0.13 um, so tracking against the converter itself is not shown yet. At tt
-   T_off runs from 401 ps at code 0 to 142 ps at code 31, so the tt optimum (215.7 ps of line
-   delay) lies at codes 14 to 16. Failures met on the way:
+Starving current from a replica of the discharge device, not adopted at first
+   T_off came from IREF alone, so it did not follow the converter's time scale, which changes 2.1
+   times over the corners. A first cut took the starving current from a replica of the discharge
+   NMOS in each line (W 0.2 um, L 0.3 um, gate at VDD) and tracked a converter time proxy within
+   8.8 % over the corners, at 258 uA per line (power 1.192 mW at tt). It was kept out of the design
+   while calibration still ended at code 0, where that cut gave 0.514 % from the best line at tt.
+   Its failures were a tail switched on by the edge (kicks of 67 to 80 mV into RAMP and VBN), a
+   steering pair whose mismatch moved T_off by 2.8 ps per line, RAMP and TAIL falling to ground
+   after the crossing, and a single-finger 29 um mirror device with a threshold 87 mV above its
+   diode. The design now has the line below.
 
-   - a tail switched on by the edge dumped the long-channel tails' channel charge into RAMP and the
-     shared VBN (kicks of 67 to 80 mV), and the tracking spread was 43 %; with a mirror per line it
-     was 58 %. The tail now never stops. MN1 is always on, and a precharge PMOS carries the tail
-     current between edges;
-   - a steering pair (MN1 on IN, a second device on the inverted input) moved T_off by 2.8 ps per
-     line at code 0 from the two devices' mismatch, so one always-on cascode replaced it;
-   - with IN still high, RAMP and TAIL fell to ground after the crossing and kicked VBN by 75 to
-     100 mV at code 31, so MN5, gated by OUT, takes the tail once the output has switched;
-   - a 29 um single-finger PMOS copy had a threshold 87 mV above its 20 um diode and carried 29
-     instead of 80 uA, so the mirror devices are 4 um instances;
-   - with a 0.3 um wide replica the ratio spread 11.8 % at code 0, because the ramp swing follows
-     VDD. The 0.2 um replica's narrow-width shift cancels most of it, which rests on the kit
-     model's narrow-width behaviour.
+Starving current from one replica of the discharge device
+   The starving current comes from one replica of the discharge NMOS in freta_bias (0.2 um by
+   0.13 um, gate at VDD). A PMOS diode of five 4 um units holds its drain at 0.60 V, and five
+   matching units copy the current 1:1 into a VBN diode of 15 tail units, which both lines share.
+   The replica and its mirrors therefore move both lines alike and never the offset. Each line has
+   15 base units and 31 binary leg units (2 um by 2 um, one instance each). The tail current never
+   stops: MP1 carries it between edges, MN1 opens once OUT has switched, and MN5 then takes it.
+   Unselected legs are steered to a dump node held near the tail voltage. On the delay bench
+   (``signoff sim signoff/freta.toml delay --corner C``, schematic) T_off runs from 378.7 ps at code
+   0 to 161.5 ps at code 31 at tt (218.2 ps at code 16), 599.3 to 255.3 ps at ss_cold and 284.1 to
+   117.8 ps at ff_hot, with every step positive (smallest 2.81, 4.35 and 2.11 ps). Over the
+   discharge bench's half span (38.10, 57.46 and 27.67 ps at tt, ss_cold and ff_hot) T_off gives
+   9.94, 10.43 and 10.27 at code 0 and 4.24, 4.44 and 4.26 at code 31, a spread under 5 % that uses
+   the converter itself and not a proxy. The power bench at tt gives 1.186 mW with it. Failures met
+   on the way:
 
-   The cost is current. The tail conducts all the time, so a line draws 258 uA at tt against 31.7 uA
-   now, and every attempt to switch it broke the tracking. The power bench at tt gives 1.192 mW with
-   it (``signoff sim signoff/freta.toml power --corner tt`` on that cut). VBN carries about 1.6 pF
-   of tail gate from 77 uA, so it settles with a time constant of about 5 ns. The delay lines' share
-   of the offset is 0.54 % sigma at code 0 and 0.57 % at code 31 with it (``make offset_breakdown
-   GROUPS=delay`` on that cut, 30 samples), against 1.80 and 1.57 % now.
+   - with legs switched off, an off leg sat in triode at zero drain voltage, and turning it on moved
+     VBN by up to 31 mV, which settled with a time constant of about 6 ns. The 15 to 16 and 30 to 31
+     steps reversed, so unselected legs now go to a dump node and no unit leaves saturation;
+   - with a weak MP1 and MN5, TAIL fell to 0.13 V after the crossing, and MN1 pulled RAMP back under
+     the trip point when the input fell, so the line rang;
+   - a replica at L = 0.3 um gave a ratio spread of 12.5 %, because it was about 10 % long at ff_hot.
+     The replica now has the discharge device's own length;
+   - a 1:5 copy into a 3-unit VBN diode charged about 3 pF of tail gate from 15 uA, about 84 ns
+     after power-up, so the diode now takes 75 uA and VBN settles in about 20 ns.
 
-   It is not in the design yet, because calibration still ends at code 0 (see One bridge pair in
-   the whole circuit), and with this cut code 0 lies far below the optimum. On the whole circuit
-   at tt it gives 0.514 % from the best line at code 0 (span 102.2 ps, compression +1.91 %, a
-   one-code run of the sweep) and 0.160 % at code 16 (compression -0.44 %, convert bench), so the
-   calibrated nonlinearity row would fail. It goes in once the checker's decisions in the whole
-   circuit follow the converter.
+   The delay bench's input pulse is 1.2 ns wide, since T_off reaches 600 ps at ss_cold. The TA's
+   reference chains still copy the earlier stage (MP1 1 um, MN1 2 um on IN), so the two paths'
+   intrinsic delays no longer cancel exactly, which only shifts T_off by a fixed amount. The 30-sample
+   delay run and the delay group's offset share have not been run on this line yet.
 
 TA latches from own devices, not adopted
    The TA's latches are kit NAND2 cells of minimum length, and they carry most of the offset. On a
@@ -566,6 +568,35 @@ Calibration above the best code
    turn-off path, or a sampling instant set for both paths by one bottom-plate switch), is not made
    yet; calibration stays above the best code at tt and the checker_accuracy item stays on the
    pending list.
+
+Checker bench resolution
+   The checker bench does not yet resolve half a code step. With the design unchanged, adding
+   ``.options trtol=1`` to its deck moved the tt residue from +0.52, +0.35, +0.26 and +0.19 steps to
+   +2.16, +1.85, +1.49 and +1.07 (M = 2 from the one-step decisions, M = 2 with no signal, M = 4,
+   M = 8), and turned the -1 step case wrong. ngspice lowers trtol to 1 by itself when XSPICE
+   devices are present, so every whole-circuit run already has it, while the checker bench, which
+   has none, ran at the default of 7. With the idle pairs removed, tt and ss_cold gave the same
+   residue in ps (0.65 ps per set at M = 2, 0.31 ps at M = 8), although their steps and commutator
+   resistances differ. The integ bench shows a deviation of about 0.2 ps from a straight line,
+   odd in the interval and the same in both orientations, at +-15 ps (tt) and +-45 ps (ss_cold).
+   Residues below about one step are therefore not yet circuit figures, and the bench's numerical
+   settings have to be converged before the bar can be judged.
+
+Separate commutators for sources and sinks
+   NU carries the P source and the N sink, so its IR drop (about 37 mV at ss_cold) depends on
+   whether one bridge runs or both. A cut gave the sources and the sinks their own four-switch
+   commutators, so that each node carries one device's current. With the idle pairs kept, the tt
+   residue moved from +0.52 to -0.51 steps and both one-step cases were decided right; with the idle
+   pairs also removed it was +1.45 at tt and +1.37 at ss_cold. It was not adopted, because the
+   bench's own error (above) is as large. Removing pairs 1 and 2 again made the residue worse, and
+   their switch capacitance on the commutator nodes, which slows the one-bridge IR drop, is the
+   likely reason, so the pairs stay.
+
+Source headroom at ss_cold
+   Over all six decisions at ss_cold the sources keep 105 mV and the sinks 131 mV (checker bench,
+   idle pairs removed), against 0.2 V. The plates reset at 503 mV and swing between 482 and 549 mV,
+   and the cascode has about 0.4 V across it, so a VCP about 0.12 V lower would give the sources
+   0.2 V. Not done yet.
 
 Cascode gates driven to the bias rails
    Switching the cascode gates between bias rails gave 500 ps edges from a weak pull-up, and each

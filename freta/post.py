@@ -2,6 +2,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from freta import measure, sweep
 
 
@@ -48,7 +50,51 @@ def ta(folder):
     return found
 
 
-BENCHES = {"convert": convert, "offset": offset, "power": power, "ta": ta}
+# Cycles of benches/sampling.sp: +FS, -FS, +HS and -HS through the taps, then through the input
+SAMPLING_CYCLES = {"tap": [3, 4, 5, 6], "input": [7, 8, 9, 10]}
+
+
+def level_crossing(time, value, start, rising):
+    """First crossing of a clock's half swing after start."""
+    level = (np.max(value) + np.min(value)) / 2
+    return measure.first_edge(measure.crossings(time, value, level, rising), start, time[-1], "clock")
+
+
+def hold_changes(columns, cycles, node):
+    """Change of a sampling node from TRK's fall to DIS's rise, in each cycle, in volts."""
+    time = columns["time"]
+    changes = []
+    for cycle in cycles:
+        track_end = level_crossing(time, columns["trk"], cycle * sweep.PERIOD, rising=False)
+        discharge = level_crossing(time, columns["dis"], track_end, rising=True)
+        changes.append(np.interp(discharge, time, columns[node]) - np.interp(track_end, time, columns[node]))
+    return np.array(changes)
+
+
+def sampling_figures(columns, code):
+    """Compression of tap and input conversions of the same levels, and C_S's change in hold."""
+    found = {}
+    changes = {}
+    for path, cycles in SAMPLING_CYCLES.items():
+        full_plus, full_minus, half_plus, half_minus = measure.output_intervals(
+            columns, sweep.conversion_windows(cycles), sweep.LEVEL_VOLTS)
+        found[f"compression_{path}_c{code}_pct"] = measure.compression_pct(full_plus - full_minus, half_plus - half_minus)
+        changes[path] = np.concatenate([hold_changes(columns, cycles, node) for node in ("vsp", "vsn")])
+        found[f"cs_change_{path}_c{code}_mv"] = measure.larger_magnitude(*changes[path]) * 1e3
+    found[f"compression_diff_c{code}_pct"] = found[f"compression_tap_c{code}_pct"] - found[f"compression_input_c{code}_pct"]
+    found[f"cs_change_diff_c{code}_mv"] = measure.larger_magnitude(*(changes["tap"] - changes["input"])) * 1e3
+    return found
+
+
+def sampling(folder):
+    found = {}
+    for code in (8, 16):
+        columns = measure.read_wrdata(folder / f"sampling_{code}.dat", ["outp", "outn", "vsp", "vsn", "trk", "dis"])
+        found.update(sampling_figures(columns, code))
+    return found
+
+
+BENCHES = {"convert": convert, "offset": offset, "power": power, "ta": ta, "sampling": sampling}
 
 
 def main(arguments):

@@ -1,13 +1,9 @@
-* Calibration checker: reference ladder, tap switches of both halves, integrator, comparator
-.subckt freta_checker VDD VSS VREF EN TRK SEL0 SEL1 SEL2 SEL3 VSP VSN VBNI VBPI OUTP OUTN REF
+* Calibration checker: reference ladder, integrator, comparator
+.subckt freta_checker VDD VSS VREF EN FSP HSP HSN FSN VBNI VBPI OUTP OUTN REF
 + IRST ORIENT CMS UN0 UN1 UN2 CMPCLK AZ DEC
 
 * REFERENCE LADDER
 xladder VDD VSS VREF EN FSP HSP CM HSN FSN freta_ladder
-
-* TAP SWITCHES, SEL0 +FS, SEL1 +HS, SEL2 -FS, SEL3 -HS
-xtapp VDD VSS TRK SEL0 SEL1 SEL2 SEL3 FSP HSP FSN HSN VSP freta_tapswitch
-xtapn VDD VSS TRK SEL0 SEL1 SEL2 SEL3 FSN HSN FSP HSP VSN freta_tapswitch
 
 * INTEGRATOR AND COMPARATOR
 * PB goes to INP, so DEC is 1 when PB ends above PA, which a compressive converter gives.
@@ -15,7 +11,7 @@ xinteg VDD VSS EN VBNI VBPI OUTP OUTN REF IRST ORIENT CMS UN0 UN1 UN2 PA PB fret
 xcomp VDD VSS EN PB PA CMPCLK AZ DEC freta_strongarm
 
 * WIRE ESTIMATES
-* Taps run from the ladder to both halves' switch blocks, about 150 um each.
+* Taps run from the ladder to both halves' switch blocks in the core, about 150 um each.
 cwire_fsp FSP VSS 15f
 cwire_hsp HSP VSS 15f
 cwire_hsn HSN VSS 15f

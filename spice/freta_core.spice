@@ -1,9 +1,34 @@
-* Freta converter core: samplers, discharge converters, delay lines and time amplifier
-.subckt freta_core VDD VSS TRK DIS DISB REF VINP VINN VSP VSN VBN VBP C0 C1 C2 C3 C4 OUTP OUTN
+* Freta converter core: switch paths, discharge converters, delay lines and time amplifier
+.subckt freta_core VDD VSS TRK SELIN SEL0 SEL1 SEL2 SEL3 DIS DISB REF VINP VINN FSP HSP HSN FSN VSP VSN
++ VBN VBP C0 C1 C2 C3 C4 OUTP OUTN
 
-* SAMPLERS
-xbootp VDD VSS TRK VINP VSP freta_boot
-xbootn VDD VSS TRK VINN VSN freta_boot
+* PATH SELECTS
+* Every path onto C_S is the same freta_boot, opened by the same gate from the same TRKB, so the
+* input and the ladder's taps leave C_S alike at the end of track. SEL0 is +FS, SEL1 +HS, SEL2 -FS
+* and SEL3 -HS; the N half takes the opposite taps.
+xtrkb TRKB TRK VDD VSS sg13g2_inv_2
+xselbin SELBIN SELIN VDD VSS sg13g2_inv_1
+xselb0 SELB0 SEL0 VDD VSS sg13g2_inv_1
+xselb1 SELB1 SEL1 VDD VSS sg13g2_inv_1
+xselb2 SELB2 SEL2 VDD VSS sg13g2_inv_1
+xselb3 SELB3 SEL3 VDD VSS sg13g2_inv_1
+xtrkin TRKIN TRKB SELBIN VDD VSS sg13g2_nor2_1
+xtrk0 TRK0 TRKB SELB0 VDD VSS sg13g2_nor2_1
+xtrk1 TRK1 TRKB SELB1 VDD VSS sg13g2_nor2_1
+xtrk2 TRK2 TRKB SELB2 VDD VSS sg13g2_nor2_1
+xtrk3 TRK3 TRKB SELB3 VDD VSS sg13g2_nor2_1
+
+* SWITCH PATHS
+xbootp VDD VSS TRKIN VINP VSP freta_boot
+xtapp0 VDD VSS TRK0 FSP VSP freta_boot
+xtapp1 VDD VSS TRK1 HSP VSP freta_boot
+xtapp2 VDD VSS TRK2 FSN VSP freta_boot
+xtapp3 VDD VSS TRK3 HSN VSP freta_boot
+xbootn VDD VSS TRKIN VINN VSN freta_boot
+xtapn0 VDD VSS TRK0 FSN VSN freta_boot
+xtapn1 VDD VSS TRK1 HSN VSN freta_boot
+xtapn2 VDD VSS TRK2 FSP VSN freta_boot
+xtapn3 VDD VSS TRK3 HSP VSN freta_boot
 
 * CONVERTERS
 * Each trip is held until REF, which follows the latest output edge, because at ss_cold the outputs
@@ -32,7 +57,12 @@ cwdeln DELN VSS 4f    $ wire estimate, 20 um
 cwdis DIS VSS 8f      $ wire estimate, 40 um to both converters
 cwdisb DISB VSS 8f    $ wire estimate, 40 um
 cwref REF VSS 8f      $ wire estimate, 40 um to both converters
-cwtrk TRK VSS 8f      $ wire estimate, 40 um to both samplers
+cwtrk TRK VSS 4f      $ wire estimate, 20 um to the path selects
+cwtrkin TRKIN VSS 8f  $ wire estimate, 40 um to both halves' paths
+cwtrk0 TRK0 VSS 8f    $ wire estimate
+cwtrk1 TRK1 VSS 8f    $ wire estimate
+cwtrk2 TRK2 VSS 8f    $ wire estimate
+cwtrk3 TRK3 VSS 8f    $ wire estimate
 cwvbn VBN VSS 6f      $ wire estimate, 30 um from the bias block
 cwvbp VBP VSS 6f      $ wire estimate, 30 um
 cwc0 C0 VSS 8f        $ wire estimate, 40 um to both lines

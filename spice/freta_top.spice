@@ -5,13 +5,13 @@
 xclk VDD VSS CLK TRK DIS DISB REF freta_clkgen
 xbias VDD VSS IREF VBN VBP VBNI VBPI freta_bias
 
-* INPUT SWITCHES OFF WHILE CALIBRATING
-xtrkb TRKB TRK VDD VSS sg13g2_inv_1
-xtrkin TRKIN TRKB CAL VDD VSS sg13g2_nor2_1
+* INPUT PATH SELECTED OUTSIDE CALIBRATION
+xselin SELIN CAL VDD VSS sg13g2_inv_1
 
 * CONVERTER AND CHECKER
-xcore VDD VSS TRKIN DIS DISB REF VINP VINN VSP VSN VBN VBP C0 C1 C2 C3 C4 OUTP OUTN freta_core
-xchk VDD VSS VREF CAL TRK T0 T1 T2 T3 VSP VSN VBNI VBPI OUTP OUTN REF IRST ORIENT CMS UN0 UN1 UN2 CMPCLK AZ DEC
+xcore VDD VSS TRK SELIN T0 T1 T2 T3 DIS DISB REF VINP VINN FSP HSP HSN FSN VSP VSN VBN VBP C0 C1 C2 C3 C4
++ OUTP OUTN freta_core
+xchk VDD VSS VREF CAL FSP HSP HSN FSN VBNI VBPI OUTP OUTN REF IRST ORIENT CMS UN0 UN1 UN2 CMPCLK AZ DEC
 + freta_checker
 
 * SEARCH LOGIC
