@@ -28,6 +28,28 @@ Clock generator operating point at ss_cold
    benches set nodes for the loop and start in the discharge phase, where every boot node has a DC
    path.
 
+One sampling path for the input and the taps
+   In calibration C_S lost 25 to 36 mV between 50 and 150 ps after TRK fell through the leaner tap
+   switches, and under 1.1 mV through the input switch, so calibration's own conversions came out
+   0.9 to 1.3 % less expansive than the signal's at the same code (see Calibration above the best
+   code). Every path onto C_S is now the same freta_boot cell: each half has five instances (the
+   input and the four taps) on its C_S, and each instance is opened by its own kit NOR of TRKB and
+   its select, so the input and the taps see the same switch device, gate select and turn-off from
+   the same TRK edge. The input's select is high outside calibration (SELIN, the inverse of CAL).
+   The five gated TRK signals each drive the matching path of both halves. This costs 10 boots of
+   13 MOS and 10 gates in place of 2 boots and 2 tap switch blocks of 40 MOS (170 MOS against 106).
+
+   A shared boost network for the five paths of a half was tried first and not adopted. An idle
+   path must keep its gate at 0 while BOOT sits near 2.1 V, and no single device can stand between
+   them, so every path needed its own latch between BOOT and BOT, which took 82 MOS per half. Its
+   bottom plate was driven from the selected source through a join device, because a plate referred
+   to the output drew BOOT's leakage through the switch (a settling floor of 1e-4 to 4e-4 at tt) and
+   lost 150 mV of C_S at the end of track. It met the compression bar at tt (tap against input
+   conversions within 0.083 % at code 8 and 0.065 % at code 16, ``sampling`` bench), but C_S lost 37
+   to 45 mV through the input and 20 to 25 mV through the taps in hold, the latch flipped about
+   500 ps into track at ss_cold, which left 3.6e-3 of settling error from a tap at 1.0 V, and its
+   pull-down saw 1.65 to 1.72 V drain-source at every corner (``sampler`` bench on that cut).
+
 Converter
 ---------
 
@@ -719,6 +741,35 @@ A hung ngspice run at ff_hot
    bench at tt gave the same 17 output times as with Icarus, to the printed digit. Every ngspice run
    of the calibrate and sweep benches is watched, and a run whose CPU time stops moving for 24 polls
    5 s apart is killed and fails its bench, long before the bench's time-out.
+
+Trips cleared before the latest output edge at ss_cold
+   The NOR is armed by DIS, so its output fell when DIS fell at the next CLK rise, while at ss_cold
+   the output edges come 4.1 to 4.3 ns into the cycle, after that rise. The ``timing`` bench
+   (``signoff sim signoff/freta.toml timing --corner ss_cold``, whole circuit with FORCE at codes 0
+   and 31 and inputs of -1.5 FS and +1.5 FS, schematic) put the trips' clear at 4.39 ns and REF at
+   4.83 ns, so REF came after the clear, and at code 31 the latest output edge (4.81 ns) came after
+   the clear too, within 24 ps of REF. Each discharge cell now holds its trip in a set-only latch of
+   two kit NOR gates, cleared by REF, so the clear can't come before REF at any corner, and it comes
+   no earlier than the end of the discharge either, because the comparator's own output holds the
+   set until DIS falls. With that and the replica-biased delay lines, the same bench gives at
+   ss_cold the latest edge at 4.21 ns (code 0) and 4.51 ns (code 31), REF at 4.87 ns, the trips'
+   clear at 5.19 ns and the outputs' clear at 6.21 ns, before REF falls at 6.4 ns. The outputs clear
+   about 1 ns after the trips, which leaves about 190 ps before REF falls at ss_cold, the smallest
+   margin of the sequence. At ff_hot (before the delay lines changed) the latest edge came at 3.40
+   ns, REF at 3.71 ns, the trips' clear at 4.33 ns and the outputs' clear at 4.79 ns.
+
+Simulator step and the sweep's figures
+   The convert bench at tt (code 16, the earlier delay lines) was run with the tran step, which is
+   also the largest internal step, at 2.5, 5 and 10 ps: compression -3.49, -3.76 and -3.53 %, 0.735,
+   0.772 and 0.740 % from the best line, 2000, 900 and 666 time points per cycle. The 5 ps run's
+   levels differ from the 2.5 ps run's by up to 0.19 ps in a bow across the middle levels, and the
+   10 ps run's by up to 0.52 ps in a near-linear gain error. Cubic interpolation of the edges changed
+   none of these by more than 0.02 %, so the error is in the integration, not in the edge reading.
+   So the simulator's own error is about 0.2 % of compression, close to one code step at tt, and a
+   comparison of codes is only as good as that. The calibration run and every sweep use the same
+   5 ps step, so that calibration's decisions and the sweeps that judge them share one numerical
+   setting, and the calibrate bench now continues into the sweep at the chosen code after DONE in
+   the same run instead of starting a second run from the supply ramp.
 
 Offset far above its row
    The 30-sample offset run gives a sigma of 25.6 % of span, against 8 % at 3 sigma. We broke it

@@ -65,82 +65,12 @@ C {lab_pin.sym} 740 190 0 0 {name=l31 lab=OUT}
 C {lab_pin.sym} 700 220 0 0 {name=l32 lab=RAMP}
 C {lab_pin.sym} 740 250 0 0 {name=l33 lab=VSS}
 C {lab_pin.sym} 740 220 0 0 {name=l34 lab=VSS}
-C {nmos_lv.sym} 980 220 0 0 {name=MB0 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {nmos_lv.sym} 980 220 0 0 {name=MB w=30u l=2u ng=15 m=1 ad=6p as=6p pd=38u ps=38u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1000 190 0 0 {name=l35 lab=TAIL}
 C {lab_pin.sym} 960 220 0 0 {name=l36 lab=VBN}
 C {lab_pin.sym} 1000 250 0 0 {name=l37 lab=VSS}
 C {lab_pin.sym} 1000 220 0 0 {name=l38 lab=VSS}
-T {base tail, 15 units, sets T_off at code 0 and its area sets the line mismatch} 1020 260 0 0 0.2 0.2 {}
-C {nmos_lv.sym} 1240 220 0 0 {name=MB1 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 190 0 0 {name=l39 lab=TAIL}
-C {lab_pin.sym} 1220 220 0 0 {name=l40 lab=VBN}
-C {lab_pin.sym} 1260 250 0 0 {name=l41 lab=VSS}
-C {lab_pin.sym} 1260 220 0 0 {name=l42 lab=VSS}
-C {nmos_lv.sym} 1500 220 0 0 {name=MB2 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 190 0 0 {name=l43 lab=TAIL}
-C {lab_pin.sym} 1480 220 0 0 {name=l44 lab=VBN}
-C {lab_pin.sym} 1520 250 0 0 {name=l45 lab=VSS}
-C {lab_pin.sym} 1520 220 0 0 {name=l46 lab=VSS}
-C {nmos_lv.sym} 200 440 0 0 {name=MB3 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 410 0 0 {name=l47 lab=TAIL}
-C {lab_pin.sym} 180 440 0 0 {name=l48 lab=VBN}
-C {lab_pin.sym} 220 470 0 0 {name=l49 lab=VSS}
-C {lab_pin.sym} 220 440 0 0 {name=l50 lab=VSS}
-C {nmos_lv.sym} 460 440 0 0 {name=MB4 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 410 0 0 {name=l51 lab=TAIL}
-C {lab_pin.sym} 440 440 0 0 {name=l52 lab=VBN}
-C {lab_pin.sym} 480 470 0 0 {name=l53 lab=VSS}
-C {lab_pin.sym} 480 440 0 0 {name=l54 lab=VSS}
-C {nmos_lv.sym} 720 440 0 0 {name=MB5 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 410 0 0 {name=l55 lab=TAIL}
-C {lab_pin.sym} 700 440 0 0 {name=l56 lab=VBN}
-C {lab_pin.sym} 740 470 0 0 {name=l57 lab=VSS}
-C {lab_pin.sym} 740 440 0 0 {name=l58 lab=VSS}
-C {nmos_lv.sym} 980 440 0 0 {name=MB6 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1000 410 0 0 {name=l59 lab=TAIL}
-C {lab_pin.sym} 960 440 0 0 {name=l60 lab=VBN}
-C {lab_pin.sym} 1000 470 0 0 {name=l61 lab=VSS}
-C {lab_pin.sym} 1000 440 0 0 {name=l62 lab=VSS}
-C {nmos_lv.sym} 1240 440 0 0 {name=MB7 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 410 0 0 {name=l63 lab=TAIL}
-C {lab_pin.sym} 1220 440 0 0 {name=l64 lab=VBN}
-C {lab_pin.sym} 1260 470 0 0 {name=l65 lab=VSS}
-C {lab_pin.sym} 1260 440 0 0 {name=l66 lab=VSS}
-C {nmos_lv.sym} 1500 440 0 0 {name=MB8 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 410 0 0 {name=l67 lab=TAIL}
-C {lab_pin.sym} 1480 440 0 0 {name=l68 lab=VBN}
-C {lab_pin.sym} 1520 470 0 0 {name=l69 lab=VSS}
-C {lab_pin.sym} 1520 440 0 0 {name=l70 lab=VSS}
-C {nmos_lv.sym} 200 660 0 0 {name=MB9 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 630 0 0 {name=l71 lab=TAIL}
-C {lab_pin.sym} 180 660 0 0 {name=l72 lab=VBN}
-C {lab_pin.sym} 220 690 0 0 {name=l73 lab=VSS}
-C {lab_pin.sym} 220 660 0 0 {name=l74 lab=VSS}
-C {nmos_lv.sym} 460 660 0 0 {name=MB10 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 630 0 0 {name=l75 lab=TAIL}
-C {lab_pin.sym} 440 660 0 0 {name=l76 lab=VBN}
-C {lab_pin.sym} 480 690 0 0 {name=l77 lab=VSS}
-C {lab_pin.sym} 480 660 0 0 {name=l78 lab=VSS}
-C {nmos_lv.sym} 720 660 0 0 {name=MB11 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 630 0 0 {name=l79 lab=TAIL}
-C {lab_pin.sym} 700 660 0 0 {name=l80 lab=VBN}
-C {lab_pin.sym} 740 690 0 0 {name=l81 lab=VSS}
-C {lab_pin.sym} 740 660 0 0 {name=l82 lab=VSS}
-C {nmos_lv.sym} 980 660 0 0 {name=MB12 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1000 630 0 0 {name=l83 lab=TAIL}
-C {lab_pin.sym} 960 660 0 0 {name=l84 lab=VBN}
-C {lab_pin.sym} 1000 690 0 0 {name=l85 lab=VSS}
-C {lab_pin.sym} 1000 660 0 0 {name=l86 lab=VSS}
-C {nmos_lv.sym} 1240 660 0 0 {name=MB13 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 630 0 0 {name=l87 lab=TAIL}
-C {lab_pin.sym} 1220 660 0 0 {name=l88 lab=VBN}
-C {lab_pin.sym} 1260 690 0 0 {name=l89 lab=VSS}
-C {lab_pin.sym} 1260 660 0 0 {name=l90 lab=VSS}
-C {nmos_lv.sym} 1500 660 0 0 {name=MB14 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 630 0 0 {name=l91 lab=TAIL}
-C {lab_pin.sym} 1480 660 0 0 {name=l92 lab=VBN}
-C {lab_pin.sym} 1520 690 0 0 {name=l93 lab=VSS}
-C {lab_pin.sym} 1520 660 0 0 {name=l94 lab=VSS}
+T {base tail, 15 unit fingers of 2u/2u. One instance, because the kit draws its mismatch from the whole area, as it would for 15 separate units, at a third of the simulation cost} 1020 260 0 0 0.2 0.2 {}
 C {nmos_lv.sym} 200 880 0 0 {name=MS0 w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 850 0 0 {name=l95 lab=TAIL}
 C {lab_pin.sym} 180 880 0 0 {name=l96 lab=C0}
@@ -163,12 +93,12 @@ C {lab_pin.sym} 1000 850 0 0 {name=l107 lab=CB0}
 C {lab_pin.sym} 960 880 0 0 {name=l108 lab=C0}
 C {lab_pin.sym} 1000 910 0 0 {name=l109 lab=VSS}
 C {lab_pin.sym} 1000 880 0 0 {name=l110 lab=VSS}
-C {nmos_lv.sym} 1240 880 0 0 {name=MU1 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {nmos_lv.sym} 1240 880 0 0 {name=MU0 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 850 0 0 {name=l111 lab=LEG0}
 C {lab_pin.sym} 1220 880 0 0 {name=l112 lab=VBN}
 C {lab_pin.sym} 1260 910 0 0 {name=l113 lab=VSS}
 C {lab_pin.sym} 1260 880 0 0 {name=l114 lab=VSS}
-T {unit tail, one instance per unit for its own mismatch draw} 1280 920 0 0 0.2 0.2 {}
+T {leg tail, 2^k unit fingers of 2u/2u in one instance, so its mismatch draw scales with its area} 1280 920 0 0 0.2 0.2 {}
 C {nmos_lv.sym} 1500 880 0 0 {name=MS1 w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 850 0 0 {name=l115 lab=TAIL}
 C {lab_pin.sym} 1480 880 0 0 {name=l116 lab=C1}
@@ -189,16 +119,11 @@ C {lab_pin.sym} 740 1070 0 0 {name=l127 lab=CB1}
 C {lab_pin.sym} 700 1100 0 0 {name=l128 lab=C1}
 C {lab_pin.sym} 740 1130 0 0 {name=l129 lab=VSS}
 C {lab_pin.sym} 740 1100 0 0 {name=l130 lab=VSS}
-C {nmos_lv.sym} 980 1100 0 0 {name=MU2 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {nmos_lv.sym} 980 1100 0 0 {name=MU1 w=4u l=2u ng=2 m=1 ad=1.06p as=1.06p pd=7.06u ps=7.06u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1000 1070 0 0 {name=l131 lab=LEG1}
 C {lab_pin.sym} 960 1100 0 0 {name=l132 lab=VBN}
 C {lab_pin.sym} 1000 1130 0 0 {name=l133 lab=VSS}
 C {lab_pin.sym} 1000 1100 0 0 {name=l134 lab=VSS}
-C {nmos_lv.sym} 1240 1100 0 0 {name=MU3 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 1070 0 0 {name=l135 lab=LEG1}
-C {lab_pin.sym} 1220 1100 0 0 {name=l136 lab=VBN}
-C {lab_pin.sym} 1260 1130 0 0 {name=l137 lab=VSS}
-C {lab_pin.sym} 1260 1100 0 0 {name=l138 lab=VSS}
 C {nmos_lv.sym} 1500 1100 0 0 {name=MS2 w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1070 0 0 {name=l139 lab=TAIL}
 C {lab_pin.sym} 1480 1100 0 0 {name=l140 lab=C2}
@@ -219,26 +144,11 @@ C {lab_pin.sym} 740 1290 0 0 {name=l151 lab=CB2}
 C {lab_pin.sym} 700 1320 0 0 {name=l152 lab=C2}
 C {lab_pin.sym} 740 1350 0 0 {name=l153 lab=VSS}
 C {lab_pin.sym} 740 1320 0 0 {name=l154 lab=VSS}
-C {nmos_lv.sym} 980 1320 0 0 {name=MU4 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {nmos_lv.sym} 980 1320 0 0 {name=MU2 w=8u l=2u ng=4 m=1 ad=1.82p as=1.82p pd=11.82u ps=11.82u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1000 1290 0 0 {name=l155 lab=LEG2}
 C {lab_pin.sym} 960 1320 0 0 {name=l156 lab=VBN}
 C {lab_pin.sym} 1000 1350 0 0 {name=l157 lab=VSS}
 C {lab_pin.sym} 1000 1320 0 0 {name=l158 lab=VSS}
-C {nmos_lv.sym} 1240 1320 0 0 {name=MU5 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 1290 0 0 {name=l159 lab=LEG2}
-C {lab_pin.sym} 1220 1320 0 0 {name=l160 lab=VBN}
-C {lab_pin.sym} 1260 1350 0 0 {name=l161 lab=VSS}
-C {lab_pin.sym} 1260 1320 0 0 {name=l162 lab=VSS}
-C {nmos_lv.sym} 1500 1320 0 0 {name=MU6 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 1290 0 0 {name=l163 lab=LEG2}
-C {lab_pin.sym} 1480 1320 0 0 {name=l164 lab=VBN}
-C {lab_pin.sym} 1520 1350 0 0 {name=l165 lab=VSS}
-C {lab_pin.sym} 1520 1320 0 0 {name=l166 lab=VSS}
-C {nmos_lv.sym} 200 1540 0 0 {name=MU7 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 1510 0 0 {name=l167 lab=LEG2}
-C {lab_pin.sym} 180 1540 0 0 {name=l168 lab=VBN}
-C {lab_pin.sym} 220 1570 0 0 {name=l169 lab=VSS}
-C {lab_pin.sym} 220 1540 0 0 {name=l170 lab=VSS}
 C {nmos_lv.sym} 460 1540 0 0 {name=MS3 w=4u l=0.13u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 1510 0 0 {name=l171 lab=TAIL}
 C {lab_pin.sym} 440 1540 0 0 {name=l172 lab=C3}
@@ -259,46 +169,11 @@ C {lab_pin.sym} 1260 1510 0 0 {name=l183 lab=CB3}
 C {lab_pin.sym} 1220 1540 0 0 {name=l184 lab=C3}
 C {lab_pin.sym} 1260 1570 0 0 {name=l185 lab=VSS}
 C {lab_pin.sym} 1260 1540 0 0 {name=l186 lab=VSS}
-C {nmos_lv.sym} 1500 1540 0 0 {name=MU8 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {nmos_lv.sym} 1500 1540 0 0 {name=MU3 w=16u l=2u ng=8 m=1 ad=3.34p as=3.34p pd=21.34u ps=21.34u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1510 0 0 {name=l187 lab=LEG3}
 C {lab_pin.sym} 1480 1540 0 0 {name=l188 lab=VBN}
 C {lab_pin.sym} 1520 1570 0 0 {name=l189 lab=VSS}
 C {lab_pin.sym} 1520 1540 0 0 {name=l190 lab=VSS}
-C {nmos_lv.sym} 200 1760 0 0 {name=MU9 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 1730 0 0 {name=l191 lab=LEG3}
-C {lab_pin.sym} 180 1760 0 0 {name=l192 lab=VBN}
-C {lab_pin.sym} 220 1790 0 0 {name=l193 lab=VSS}
-C {lab_pin.sym} 220 1760 0 0 {name=l194 lab=VSS}
-C {nmos_lv.sym} 460 1760 0 0 {name=MU10 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 1730 0 0 {name=l195 lab=LEG3}
-C {lab_pin.sym} 440 1760 0 0 {name=l196 lab=VBN}
-C {lab_pin.sym} 480 1790 0 0 {name=l197 lab=VSS}
-C {lab_pin.sym} 480 1760 0 0 {name=l198 lab=VSS}
-C {nmos_lv.sym} 720 1760 0 0 {name=MU11 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 1730 0 0 {name=l199 lab=LEG3}
-C {lab_pin.sym} 700 1760 0 0 {name=l200 lab=VBN}
-C {lab_pin.sym} 740 1790 0 0 {name=l201 lab=VSS}
-C {lab_pin.sym} 740 1760 0 0 {name=l202 lab=VSS}
-C {nmos_lv.sym} 980 1760 0 0 {name=MU12 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1000 1730 0 0 {name=l203 lab=LEG3}
-C {lab_pin.sym} 960 1760 0 0 {name=l204 lab=VBN}
-C {lab_pin.sym} 1000 1790 0 0 {name=l205 lab=VSS}
-C {lab_pin.sym} 1000 1760 0 0 {name=l206 lab=VSS}
-C {nmos_lv.sym} 1240 1760 0 0 {name=MU13 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 1730 0 0 {name=l207 lab=LEG3}
-C {lab_pin.sym} 1220 1760 0 0 {name=l208 lab=VBN}
-C {lab_pin.sym} 1260 1790 0 0 {name=l209 lab=VSS}
-C {lab_pin.sym} 1260 1760 0 0 {name=l210 lab=VSS}
-C {nmos_lv.sym} 1500 1760 0 0 {name=MU14 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 1730 0 0 {name=l211 lab=LEG3}
-C {lab_pin.sym} 1480 1760 0 0 {name=l212 lab=VBN}
-C {lab_pin.sym} 1520 1790 0 0 {name=l213 lab=VSS}
-C {lab_pin.sym} 1520 1760 0 0 {name=l214 lab=VSS}
-C {nmos_lv.sym} 200 1980 0 0 {name=MU15 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 1950 0 0 {name=l215 lab=LEG3}
-C {lab_pin.sym} 180 1980 0 0 {name=l216 lab=VBN}
-C {lab_pin.sym} 220 2010 0 0 {name=l217 lab=VSS}
-C {lab_pin.sym} 220 1980 0 0 {name=l218 lab=VSS}
 C {nmos_lv.sym} 460 1980 0 0 {name=MS4 w=8u l=0.13u ng=1 m=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 1950 0 0 {name=l219 lab=TAIL}
 C {lab_pin.sym} 440 1980 0 0 {name=l220 lab=C4}
@@ -319,83 +194,8 @@ C {lab_pin.sym} 1260 1950 0 0 {name=l231 lab=CB4}
 C {lab_pin.sym} 1220 1980 0 0 {name=l232 lab=C4}
 C {lab_pin.sym} 1260 2010 0 0 {name=l233 lab=VSS}
 C {lab_pin.sym} 1260 1980 0 0 {name=l234 lab=VSS}
-C {nmos_lv.sym} 1500 1980 0 0 {name=MU16 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {nmos_lv.sym} 1500 1980 0 0 {name=MU4 w=32u l=2u ng=16 m=1 ad=6.38p as=6.38p pd=40.38u ps=40.38u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1950 0 0 {name=l235 lab=LEG4}
 C {lab_pin.sym} 1480 1980 0 0 {name=l236 lab=VBN}
 C {lab_pin.sym} 1520 2010 0 0 {name=l237 lab=VSS}
 C {lab_pin.sym} 1520 1980 0 0 {name=l238 lab=VSS}
-C {nmos_lv.sym} 200 2200 0 0 {name=MU17 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 2170 0 0 {name=l239 lab=LEG4}
-C {lab_pin.sym} 180 2200 0 0 {name=l240 lab=VBN}
-C {lab_pin.sym} 220 2230 0 0 {name=l241 lab=VSS}
-C {lab_pin.sym} 220 2200 0 0 {name=l242 lab=VSS}
-C {nmos_lv.sym} 460 2200 0 0 {name=MU18 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 2170 0 0 {name=l243 lab=LEG4}
-C {lab_pin.sym} 440 2200 0 0 {name=l244 lab=VBN}
-C {lab_pin.sym} 480 2230 0 0 {name=l245 lab=VSS}
-C {lab_pin.sym} 480 2200 0 0 {name=l246 lab=VSS}
-C {nmos_lv.sym} 720 2200 0 0 {name=MU19 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 2170 0 0 {name=l247 lab=LEG4}
-C {lab_pin.sym} 700 2200 0 0 {name=l248 lab=VBN}
-C {lab_pin.sym} 740 2230 0 0 {name=l249 lab=VSS}
-C {lab_pin.sym} 740 2200 0 0 {name=l250 lab=VSS}
-C {nmos_lv.sym} 980 2200 0 0 {name=MU20 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1000 2170 0 0 {name=l251 lab=LEG4}
-C {lab_pin.sym} 960 2200 0 0 {name=l252 lab=VBN}
-C {lab_pin.sym} 1000 2230 0 0 {name=l253 lab=VSS}
-C {lab_pin.sym} 1000 2200 0 0 {name=l254 lab=VSS}
-C {nmos_lv.sym} 1240 2200 0 0 {name=MU21 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 2170 0 0 {name=l255 lab=LEG4}
-C {lab_pin.sym} 1220 2200 0 0 {name=l256 lab=VBN}
-C {lab_pin.sym} 1260 2230 0 0 {name=l257 lab=VSS}
-C {lab_pin.sym} 1260 2200 0 0 {name=l258 lab=VSS}
-C {nmos_lv.sym} 1500 2200 0 0 {name=MU22 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 2170 0 0 {name=l259 lab=LEG4}
-C {lab_pin.sym} 1480 2200 0 0 {name=l260 lab=VBN}
-C {lab_pin.sym} 1520 2230 0 0 {name=l261 lab=VSS}
-C {lab_pin.sym} 1520 2200 0 0 {name=l262 lab=VSS}
-C {nmos_lv.sym} 200 2420 0 0 {name=MU23 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 2390 0 0 {name=l263 lab=LEG4}
-C {lab_pin.sym} 180 2420 0 0 {name=l264 lab=VBN}
-C {lab_pin.sym} 220 2450 0 0 {name=l265 lab=VSS}
-C {lab_pin.sym} 220 2420 0 0 {name=l266 lab=VSS}
-C {nmos_lv.sym} 460 2420 0 0 {name=MU24 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 2390 0 0 {name=l267 lab=LEG4}
-C {lab_pin.sym} 440 2420 0 0 {name=l268 lab=VBN}
-C {lab_pin.sym} 480 2450 0 0 {name=l269 lab=VSS}
-C {lab_pin.sym} 480 2420 0 0 {name=l270 lab=VSS}
-C {nmos_lv.sym} 720 2420 0 0 {name=MU25 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 2390 0 0 {name=l271 lab=LEG4}
-C {lab_pin.sym} 700 2420 0 0 {name=l272 lab=VBN}
-C {lab_pin.sym} 740 2450 0 0 {name=l273 lab=VSS}
-C {lab_pin.sym} 740 2420 0 0 {name=l274 lab=VSS}
-C {nmos_lv.sym} 980 2420 0 0 {name=MU26 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1000 2390 0 0 {name=l275 lab=LEG4}
-C {lab_pin.sym} 960 2420 0 0 {name=l276 lab=VBN}
-C {lab_pin.sym} 1000 2450 0 0 {name=l277 lab=VSS}
-C {lab_pin.sym} 1000 2420 0 0 {name=l278 lab=VSS}
-C {nmos_lv.sym} 1240 2420 0 0 {name=MU27 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 2390 0 0 {name=l279 lab=LEG4}
-C {lab_pin.sym} 1220 2420 0 0 {name=l280 lab=VBN}
-C {lab_pin.sym} 1260 2450 0 0 {name=l281 lab=VSS}
-C {lab_pin.sym} 1260 2420 0 0 {name=l282 lab=VSS}
-C {nmos_lv.sym} 1500 2420 0 0 {name=MU28 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 2390 0 0 {name=l283 lab=LEG4}
-C {lab_pin.sym} 1480 2420 0 0 {name=l284 lab=VBN}
-C {lab_pin.sym} 1520 2450 0 0 {name=l285 lab=VSS}
-C {lab_pin.sym} 1520 2420 0 0 {name=l286 lab=VSS}
-C {nmos_lv.sym} 200 2640 0 0 {name=MU29 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 2610 0 0 {name=l287 lab=LEG4}
-C {lab_pin.sym} 180 2640 0 0 {name=l288 lab=VBN}
-C {lab_pin.sym} 220 2670 0 0 {name=l289 lab=VSS}
-C {lab_pin.sym} 220 2640 0 0 {name=l290 lab=VSS}
-C {nmos_lv.sym} 460 2640 0 0 {name=MU30 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 2610 0 0 {name=l291 lab=LEG4}
-C {lab_pin.sym} 440 2640 0 0 {name=l292 lab=VBN}
-C {lab_pin.sym} 480 2670 0 0 {name=l293 lab=VSS}
-C {lab_pin.sym} 480 2640 0 0 {name=l294 lab=VSS}
-C {nmos_lv.sym} 720 2640 0 0 {name=MU31 w=2u l=2u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 2610 0 0 {name=l295 lab=LEG4}
-C {lab_pin.sym} 700 2640 0 0 {name=l296 lab=VBN}
-C {lab_pin.sym} 740 2670 0 0 {name=l297 lab=VSS}
-C {lab_pin.sym} 740 2640 0 0 {name=l298 lab=VSS}
