@@ -9,7 +9,6 @@ ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 4e-9
 RAMP = 2e-9                # supply ramp, every whole-circuit run starts from it with uic
 RELEASE = 30.5e-9          # RST_N rises in cycle 7, once the checker bias has started (25 ns)
-SWEEP_STOP = 118e-9
 
 # The top level with the TDC's load on each output
 TOP = [
@@ -171,21 +170,6 @@ def sweep_input(first_cycles):
         "rinp vinps vinp 100",
         "rinn vinns vinn 100",
     ]
-
-
-def conversion_sweep(folder, vdd, code, name):
-    """Output times of the 17-level sweep and the two over-range levels, on the whole circuit with
-    FORCE holding the code and the checker attached and idle."""
-    body = top_sources(vdd, code) + sweep_lines() + TOP + [
-        ".control",
-        "save v(outp) v(outn)",
-        f"tran 5p {SWEEP_STOP:.4g} uic",
-        f"wrdata {name}.dat v(outp) v(outn)",
-        ".endc",
-    ]
-    work = Path(folder) / name
-    simulate(work, name, "\n".join(body), logic=True)
-    return sweep.sweep_times(measure.read_wrdata(work / f"{name}.dat", ["outp", "outn"]))
 
 
 def conversion_sweeps(folder, vdd, codes, name):

@@ -93,8 +93,10 @@ its verdict, and only SIGNOFF PASS is signed off. While rows of the specificatio
 run ends in SIGNOFF OPEN, and `signoff/pending` lists each open row with its reason.
 
 `make sweep32 CORNER=tt` runs the 17-level sweep at all 32 codes on the whole circuit, with FORCE
-holding each code and the checker attached and idle (about 7 CPU minutes a code at tt;
-`FRETA_WORKERS` sets the number of parallel ngspice runs, 4 by default). It writes `results/sweep32_tt.csv`. Other targets outside CI:
+holding each code and the checker attached and idle. Each worker (`FRETA_WORKERS`, 4 by default)
+runs one single-threaded ngspice over a block of neighbouring codes, with four settling cycles
+after each code change, and `FRETA_CODES` (for example `FRETA_CODES=10,12,14`) limits the sweep to
+the codes listed. It writes `results/sweep32_tt.csv`. Other targets outside CI:
 
 | Target | What it does |
 |---|---|
