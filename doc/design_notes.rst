@@ -829,10 +829,37 @@ Binary steps of the delay lines under mismatch
    run has not been made.
 
 Protection device above the kit's drain-source rating
-   The boot's protection device sees 1.59 V for tens of ps at the end of track at ss_cold (sampler
-   bench). The kit states a maximum drain-source voltage of 1.5 V for sg13_lv devices (header of
-   the corner library cornerMOSlv.lib). The transient exceeds it by about 90 mV, so it stays listed
-   as a circuit fault. No gate-oxide figure was found in the kit's text files.
+   The boot's protection device MPROT saw 1.59 V for tens of ps at the end of track at ss_cold
+   (sampler bench), against the kit's stated maximum drain-source voltage of 1.5 V for sg13_lv
+   devices (header of the corner library cornerMOSlv.lib). MDIS pulled DIS1 to ground faster than
+   MPROT could discharge GATE from VIN + VDD. Narrowing MDIS lets DIS1 fall with GATE. Each attempt
+   is the ``sampler`` bench (``signoff sim signoff/freta.toml sampler --corner C``, schematic),
+   every path of the cell:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - MDIS
+        - MPROT peak Vds, ss_cold
+        - Largest Vds of any device (tt, ss_cold, ff_hot)
+        - Pedestal at 1.0 V, ss_cold
+      * - 2 um
+        - 1.587 V
+        - 1.59 V at ss_cold
+        - 48.0 mV
+      * - 1 um
+        - 1.518 V
+        - not run
+        - 48.9 mV
+      * - 0.6 um (kept)
+        - 1.440 V
+        - 1.469, 1.459 and 1.473 V (MOFF of a tap path)
+        - 48.3 mV
+
+   Settling from the input and from every tap stays under 1e-5 at the three corners. MARM's gate to
+   source peaks at 1.50 V at tt and 1.53 V at ff_hot, because BOT dips below ground at the start of
+   track; that is a gate voltage, which the kit's text files give no rating for. No gate-oxide figure
+   was found in the kit's text files.
 
 Two fits of the TA law
    The TA bench now fits tau and T_off together at codes 0, 16 and 31. Two forms fit the swept

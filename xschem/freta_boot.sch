@@ -14,7 +14,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VIN}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=GATE}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=VOUT}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-T {2.5u like the tap switches, so pedestals nearly match} -60 60 0 0 0.2 0.2 {}
+T {2.5u, the same device on every path onto C_S} -60 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 320 0 0 0 {name=CB model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=BOOT}
 C {lab_pin.sym} 320 30 0 0 {name=l6 lab=BOT}
@@ -73,12 +73,12 @@ C {lab_pin.sym} 1260 260 0 0 {name=l40 lab=TRKB}
 C {lab_pin.sym} 1300 290 0 0 {name=l41 lab=DIS1}
 C {lab_pin.sym} 1300 260 0 0 {name=l42 lab=VDD}
 T {Parks DIS1 at VDD in track. A boosted protection gate left DIS1 charging through a subthreshold follower, and that current came from VIN and spoiled settling.} 1220 320 0 0 0.2 0.2 {}
-C {nmos_lv.sym} 1600 260 0 0 {name=MDIS w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
+C {nmos_lv.sym} 1600 260 0 0 {name=MDIS w=0.6u l=0.13u ng=1 m=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 230 0 0 {name=l43 lab=DIS1}
 C {lab_pin.sym} 1580 260 0 0 {name=l44 lab=TRKB}
 C {lab_pin.sym} 1620 290 0 0 {name=l45 lab=VSS}
 C {lab_pin.sym} 1620 260 0 0 {name=l46 lab=VSS}
-T {GATE discharge in hold} 1540 320 0 0 0.2 0.2 {}
+T {GATE discharge in hold. 0.6u lets DIS1 fall with GATE, so MPROT keeps under the kit's 1.5 V drain-source rating at the end of track (1.59 V with 2u at ss_cold)} 1540 320 0 0 0.2 0.2 {}
 C {nmos_lv.sym} 0 520 0 0 {name=MINVN w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 0 {name=l47 lab=TRKB}
 C {lab_pin.sym} -20 520 0 0 {name=l48 lab=TRK}
