@@ -171,14 +171,10 @@ Curves
    code (0, calibrate bench), both on the whole circuit, from the CI run of 6241f8c (before the search saw the checker), with each
    curve's distance from its best line. Made by ``scripts/plot_transfer.py``.
 
-.. figure:: plots/sweep32_tt.png
+.. figure:: plots/sweep32.png
 
-   Nonlinearity and compression 1 - T(FS)/2T(HS) against the starving code at tt, on the whole
-   circuit with FORCE holding each code and the checker attached and idle, schematic, from ``make
-   sweep32 CORNER=tt`` on the design of commit 20de599 (``results/sweep32_tt.csv``): best code 4,
-   0.033 %. Made by ``scripts/plot_sweep32.py``.
-
-.. figure:: plots/sweep32_ff_hot.png
-
-   The same at ff_hot, but on the converter path with its tap switches, from ``make sweep32``
-   before it ran the whole circuit (``results/sweep32_ff_hot.csv``).
+   Nonlinearity and compression 1 - T(FS)/2T(HS) against the starving code at tt, ss_cold and
+   ff_hot, on the whole circuit with FORCE holding each code and the checker attached and idle,
+   schematic, from ``FRETA_CODES=10,12,14,16,18,20,22,24 make sweep32 CORNER=C`` on commit 05c11ad
+   (``results/sweep32_*.csv``). Only the even codes 10 to 24 were run. Made by
+   ``scripts/plot_sweep32.py``.
