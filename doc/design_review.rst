@@ -165,11 +165,11 @@ measured facts. Its findings continue the table.
        time scale over the corners.
      - serious
      - Starving current from a scaled replica of the discharge device.
-     - Not fixed yet. ``make sweep32`` now runs the whole circuit with FORCE. A delay line fed from a
-       replica of the discharge device tracks a time proxy within 8.8 % over the corners, but is
-       not in the design yet (design notes, Starving current from a replica of the discharge
-       device, not adopted yet). The whole-circuit sweep at tt puts the best code at 4
-       (results/sweep32_tt.csv); the other corners are not swept yet.
+     - One replica of the discharge device in freta_bias starves both delay lines. ``delay`` bench:
+       T_off over the converter's half span within 5 % over the corners. ``make sweep32`` on the
+       whole circuit (even codes 10 to 24 only): best code 16 at tt (0.077 %), 18 at ss_cold
+       (0.060 %) and 16 at ff_hot (0.064 %), with compression crossing zero near codes 14, 17 and
+       14 (``results/sweep32_*.csv``). The odd codes and codes 0 to 9 and 25 to 31 are not run.
    * - 21
      - The whole circuit has no operating point at ss_cold, so calibration never ran there.
      - serious
@@ -213,9 +213,10 @@ measured facts. Its findings continue the table.
    * - 26
      - The boot's protection device sees 1.59 V for tens of ps at the end of track.
      - minor
-     - Compared with the kit's rating.
-     - ``sampler`` bench: 1.59 V at ss_cold, above the kit's stated 1.5 V drain-source maximum, so it
-       stays a circuit fault.
+     - Compared with the kit's rating. MDIS narrowed from 2 um to 0.6 um, so DIS1 falls with GATE.
+     - ``sampler`` bench: MPROT peaks at 1.44 V at ss_cold (1.59 V before), and the largest
+       drain-source voltage of any device is 1.47 V at the three corners (design notes, Protection
+       device above the kit's drain-source rating).
    * - 27
      - The checker limit was stated in tt steps, which are twice the ff_hot step in ps.
      - minor
