@@ -883,13 +883,13 @@ Trim found on the converter path only
 Trim range on the whole circuit
    With the replica-biased delay lines and one sampling path, the whole-circuit sweep of the even
    codes 10 to 24 (``FRETA_CODES=10,12,14,16,18,20,22,24 make sweep32 CORNER=C`` on commit 05c11ad,
-   schematic, ``results/sweep32_*.csv``) puts the compression's zero crossing near code 14 at tt,
-   17 at ss_cold and 14 at ff_hot, and the smallest nonlinearity at code 16 (0.077 %), 18 (0.060 %)
-   and 16 (0.064 %). Every code from 10 to 20 stays under 0.3 % at every corner, and one code step
-   moves the compression by about 0.18 % at tt and ss_cold and 0.16 % at ff_hot near the optimum. The span at
-   the best code is 192, 300 and 130 ps. Before, the optimum sat at code 4 at tt and at codes 0 to 3
-   at ff_hot. The sweep runs four codes in one ngspice run, each after four cycles at -FS, so it
-   costs about 25 CPU seconds a cycle and 102 cycles a run; the full 32 codes were not run.
+   schematic, ``results/sweep32_*.csv``) puts the compression's zero crossing near code 14 at tt, 17
+   at ss_cold and 14 at ff_hot, and the smallest nonlinearity at code 16 (0.077 %), 18 (0.060 %) and
+   16 (0.064 %). Every code from 10 to 20 stays under 0.3 % at every corner, and one code step moves
+   the compression by about 0.18 % at tt and ss_cold and 0.16 % at ff_hot near the optimum. The span
+   at the best code is 192, 300 and 130 ps. Before, the optimum sat at code 4 at tt and at codes 0
+   to 3 at ff_hot. The sweep runs four codes in one ngspice run, each after four cycles at -FS, so
+   it costs about 25 CPU seconds a cycle and 102 cycles a run; the full 32 codes were not run.
 
 Idle checker's load on the TA outputs
    With the second checker attached and idle, the convert bench at tt (CI run of ed6ade3) gives a
