@@ -6,7 +6,8 @@ at about 0.8 V common mode into an edge pair for a following TDC, and it trims i
 after reset.
 
 Each half samples its input onto a 50 fF MIM capacitor through a bootstrapped switch, then
-discharges it through a bare NMOS until a NOR gate trips. The converter is compressive by design:
+discharges it through a bare NMOS until a NOR gate trips. The ladder's taps reach C_S through four
+more copies of the same switch, so calibration samples exactly as the signal path does. The converter is compressive by design:
 the lower half of a full-scale input sits on the NOR's knee. An SR-latch time amplifier (TA) follows,
 whose expansion is set by the offset delay of a current-starved inverter chain, so the 5-bit
 starving code cancels the converter's cubic term. After reset a checker compares the full-scale
@@ -14,16 +15,16 @@ output with twice the half-scale output, and a successive-approximation search p
 
 ```
           +-----------+   +----------------+    +-------------+
- VINP --->| boot  P   |-->| discharge P    |-+->| delay line 1|--+
+ VINP --->| 5 boots P |-->| discharge P    |-+->| delay line 1|--+
           +-----------+   | C_S, NMOS, NOR | |  +-------------+  |   +--------+
                  ^   taps +----------------+ +-------------------|-->|        |---> OUTP
                  |                                               +-->|  SR-   |
           +-----------+   +----------------+                 +------>| latch  |
- VINN --->| boot  N   |-->| discharge N    |-+------------------|-->|  TA    |---> OUTN
+ VINN --->| 5 boots N |-->| discharge N    |-+------------------|-->|  TA    |---> OUTN
           +-----------+   +----------------+ |  +-------------+ |   +--------+
                  ^                           +->| delay line 2|--+        |
                  |                              +-------------+   CODE[4:0] ^
- VREF -> rppd ladder -> tap switches (FS, HS, CM)                          |
+ VREF -> rppd ladder -> taps FSP, HSP, HSN, FSN                            |
  OUTP, OUTN, REF -> packet integrator -> StrongARM -> DEC -> freta_search --+--> DONE
  CLK -> clock generator (TRK, DIS, DISB, REF)        IREF -> bias
 ```
