@@ -591,34 +591,61 @@ Calibration above the best code
    yet; calibration stays above the best code at tt and the checker_accuracy item stays on the
    pending list.
 
-Checker bench resolution
-   The checker bench does not yet resolve half a code step. With the design unchanged, adding
-   ``.options trtol=1`` to its deck moved the tt residue from +0.52, +0.35, +0.26 and +0.19 steps to
-   +2.16, +1.85, +1.49 and +1.07 (M = 2 from the one-step decisions, M = 2 with no signal, M = 4,
-   M = 8), and turned the -1 step case wrong. ngspice lowers trtol to 1 by itself when XSPICE
-   devices are present, so every whole-circuit run already has it, while the checker bench, which
-   has none, ran at the default of 7. With the idle pairs removed, tt and ss_cold gave the same
-   residue in ps (0.65 ps per set at M = 2, 0.31 ps at M = 8), although their steps and commutator
-   resistances differ. The integ bench shows a deviation of about 0.2 ps from a straight line,
-   odd in the interval and the same in both orientations, at +-15 ps (tt) and +-45 ps (ss_cold).
-   Residues below about one step are therefore not yet circuit figures, and the bench's numerical
-   settings have to be converged before the bar can be judged.
+Checker bench numerics
+   ngspice lowers trtol to 1 by itself in any deck with an XSPICE device, so every whole-circuit
+   run (calibrate, convert, the sweeps) uses it, while the checker bench, which has none, ran at
+   the default of 7. On the checker bench at tt, with the second checker unchanged and the residue
+   in code steps at M = 2 from the one-step decisions, M = 2 with no signal, M = 4 and M = 8:
 
-Separate commutators for sources and sinks
+   .. list-table::
+      :header-rows: 1
+
+      * - Settings
+        - Residue
+        - One-step cases
+      * - trtol 7, 5 ps step
+        - +0.52, +0.35, +0.26, +0.19
+        - both right
+      * - trtol 1, 5 ps step
+        - +2.16, +1.85, +1.49, +1.07
+        - -1 wrong
+      * - trtol 1, 2.5 ps step (30 CPU minutes)
+        - +1.38, +1.20, +0.97, +0.69
+        - -1 wrong
+      * - trtol 1, 5 ps step, reltol 1e-5
+        - did not finish in the bench's 30 minutes
+        -
+
+   Halving the step moved the residue by 0.78 step, so no setting run so far is converged, and the
+   whole circuit's own calibration (trtol 1, 5 ps) carries an error of the same size in its
+   checker. The integ bench shows the same kind of error: a deviation of about 0.2 ps from a
+   straight line, odd in the interval and the same in both orientations, at +-15 ps (tt) and +-45
+   ps (ss_cold). A converged figure needs a step of about 1.25 ps or less, over 60 CPU minutes per
+   run. With the idle pairs removed, tt and ss_cold gave the same residue in ps (0.65 ps per set at
+   M = 2), although their steps and commutator resistances differ, which also points to the
+   simulation.
+
+Separate commutators for sources and sinks, not adopted yet
    NU carries the P source and the N sink, so its IR drop (about 37 mV at ss_cold) depends on
-   whether one bridge runs or both. A cut gave the sources and the sinks their own four-switch
-   commutators, so that each node carries one device's current. With the idle pairs kept, the tt
-   residue moved from +0.52 to -0.51 steps and both one-step cases were decided right; with the idle
-   pairs also removed it was +1.45 at tt and +1.37 at ss_cold. It was not adopted, because the
-   bench's own error (above) is as large. Removing pairs 1 and 2 again made the residue worse, and
-   their switch capacitance on the commutator nodes, which slows the one-bridge IR drop, is the
-   likely reason, so the pairs stay.
+   whether one bridge runs or both. A cut gives the sources and the sinks their own four-switch
+   commutators (NUS, NDS, NUK, NDK), so that each node carries one device's current, and its
+   steering drivers are kit nor2_2 and inv_4 cells with 8 um cascodes. On the checker bench at
+   trtol 1 and a 5 ps step: at tt +1.13, +0.93, +0.65 and +0.46 steps with the idle pairs kept
+   (before the larger drivers and cascodes) and +2.06, +1.90, +1.51 and +0.95 with them removed,
+   against +2.16, +1.85, +1.49 and +1.07 before; at ss_cold -0.55, -0.51, -0.45 and -0.56 with both
+   one-step cases right; at ff_hot -4.25, -4.36, -3.03 and -1.69 with +1 wrong. The idle pairs
+   help at equal settings, so they stay. The cut is kept on its own branch and is not in the
+   design yet, because it was not run at tt in its final form nor in the whole circuit, and the
+   ff_hot residue is further from the bar.
 
 Source headroom at ss_cold
-   Over all six decisions at ss_cold the sources keep 105 mV and the sinks 131 mV (checker bench,
-   idle pairs removed), against 0.2 V. The plates reset at 503 mV and swing between 482 and 549 mV,
-   and the cascode has about 0.4 V across it, so a VCP about 0.12 V lower would give the sources
-   0.2 V. Not done yet.
+   With the bias alone at ss_cold the sources keep 249 mV and the sinks 232 mV, but over the six
+   decisions of the checker bench they keep 105 and 131 mV, and the cascode's Vds touches zero for
+   a moment, which fits a gap while the steering switches hand over (not shown by waveforms yet).
+   So the shortfall comes from switching dips and not from VCP or VCN: a longer VCP diode adds only
+   83 mV to the sources, and a longer VCN diode, which adds 66 mV to the sinks, would push the tt
+   sink cascode into triode. The larger drivers and cascodes of the cut above give 203 and 199 mV
+   at ss_cold (bar 200 mV); the two changes were not separated.
 
 Cascode gates driven to the bias rails
    Switching the cascode gates between bias rails gave 500 ps edges from a weak pull-up, and each
