@@ -12,14 +12,18 @@ Operation
 
 Each clock cycle has two halves. While CLK is high (TRK), both sampling capacitors track their
 inputs through bootstrapped switches. When CLK falls, DIS rises a non-overlap later, and each
-capacitor is discharged through a bare NMOS until its NOR gate trips. Edge P sets latch A
-directly and reaches latch B through delay line 1, and edge N does the same the other way. The
-difference of the two latches' resolution times is the output. It is ready 1.2 to 1.5 ns after DIS
-rises at tt and about 2.2 ns after at ss_cold, after the next CLK rise, and both latches return to
-idle about 1.4 ns into the next cycle.
+capacitor is discharged through a bare NMOS until its NOR gate trips. Each trip is held in a
+set-only latch until REF, which follows the later output edge. Edge P sets latch A directly and
+reaches latch B through delay line 1, and edge N does the same the other way. The difference of
+the two latches' resolution times is the output. It is ready about 1.2 to 1.5 ns after DIS rises at
+tt and about 2 ns after at ss_cold, after the next CLK rise. REF follows the later output edge by
+at least 360 ps at ±1.5 FS and codes 0 and 31 at every corner, the trips clear after REF, and the
+outputs return low before REF falls at the next CLK fall.
 
-After RST_N is released, the search runs six decisions with the input switches off and the
-reference ladder on. Each decision integrates 6M conversions of the ladder's full-scale and
+After RST_N is released, the search runs six decisions with the input paths deselected and the
+reference ladder on. Each half reaches its capacitor through five copies of one bootstrapped
+switch, for the input and for the ladder's four taps, so calibration samples through the same
+switch, select and turn-off as the signal path. Each decision integrates 6M conversions of the ladder's full-scale and
 half-scale taps on one bridge pair, twice as many at half scale (M = 2, 2, 2, 2, 4, 8), and the
 StrongARM comparator reads the sign two cycles after the decision's last conversion. The search
 logic runs on CLK's falling edge, so its controls change while the converter discharges. DONE is

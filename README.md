@@ -7,7 +7,8 @@ after reset.
 
 Each half samples its input onto a 50 fF MIM capacitor through a bootstrapped switch, then
 discharges it through a bare NMOS until a NOR gate trips. The ladder's taps reach C_S through four
-more copies of the same switch, so calibration samples exactly as the signal path does. The converter is compressive by design:
+more copies of the same switch, opened by the same kind of select gate, so calibration samples
+through the same switch and turn-off as the signal path. The converter is compressive by design:
 the lower half of a full-scale input sits on the NOR's knee. An SR-latch time amplifier (TA) follows,
 whose expansion is set by the offset delay of a current-starved inverter chain, so the 5-bit
 starving code cancels the converter's cubic term. After reset a checker compares the full-scale
