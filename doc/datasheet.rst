@@ -17,7 +17,7 @@ set-only latch until REF, which follows the later output edge. Edge P sets latch
 reaches latch B through delay line 1, and edge N does the same the other way. The difference of
 the two latches' resolution times is the output. It is ready about 1.2 to 1.5 ns after DIS rises at
 tt and about 2 ns after at ss_cold, after the next CLK rise. REF follows the later output edge by
-at least 360 ps at ±1.5 FS and codes 0 and 31 at every corner, the trips clear after REF, and the
+at least 320 ps at ±1.5 FS and codes 0 and 31 at every corner, the trips clear after REF, and the
 outputs return low before REF falls at the next CLK fall.
 
 After RST_N is released, the search runs six decisions with the input paths deselected and the

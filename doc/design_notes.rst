@@ -778,12 +778,37 @@ Trips cleared before the latest output edge at ss_cold
    the clear too, within 24 ps of REF. Each discharge cell now holds its trip in a set-only latch of
    two kit NOR gates, cleared by REF, so the clear can't come before REF at any corner, and it comes
    no earlier than the end of the discharge either, because the comparator's own output holds the
-   set until DIS falls. With that and the replica-biased delay lines, the same bench gives at
-   ss_cold the latest edge at 4.21 ns (code 0) and 4.51 ns (code 31), REF at 4.87 ns, the trips'
-   clear at 5.19 ns and the outputs' clear at 6.21 ns, before REF falls at 6.4 ns. The outputs clear
-   about 1 ns after the trips, which leaves about 190 ps before REF falls at ss_cold, the smallest
-   margin of the sequence. At ff_hot (before the delay lines changed) the latest edge came at 3.40
-   ns, REF at 3.71 ns, the trips' clear at 4.33 ns and the outputs' clear at 4.79 ns.
+   set until DIS falls. On the final design (commit 2b99b9c) the same bench gives:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Latest output edge, codes 0 / 31
+        - REF
+        - Trips clear
+        - Outputs clear
+      * - tt
+        - 3.52 / 3.75 ns
+        - 4.16 ns
+        - 4.43 ns
+        - 5.10 ns
+      * - ss_cold
+        - 4.21 / 4.55 ns
+        - 4.88 ns
+        - 5.19 ns
+        - 6.20 ns
+      * - ff_hot
+        - 3.14 / 3.27 ns
+        - 3.71 ns
+        - 4.33 ns
+        - 4.80 ns
+
+   Times are from the start of the conversion's cycle, at -1.5 FS and +1.5 FS. REF follows the
+   latest edge by at least 410, 329 and 438 ps (``ref_margin_ps``) and the first clear follows REF
+   by at least 270, 316 and 625 ps (``clear_margin_ps``). The outputs clear about 1 ns after the
+   trips at ss_cold, which leaves about 190 ps before REF falls at 6.4 ns, the smallest margin of
+   the sequence.
 
 Simulator step and the sweep's figures
    The convert bench at tt (code 16, the earlier delay lines) was run with the tran step, which is

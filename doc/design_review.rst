@@ -242,3 +242,92 @@ measured facts. Its findings continue the table.
      - serious
      - Tau and T_off fitted together at each code.
      - The ``ta`` bench prints both two-parameter fits at codes 0, 16 and 31.
+
+Third review
+------------
+
+The circuit as it stood after the calibration loop closed was read again (netlists, design notes
+and a CI rerun in a fresh clone), and the revised plan was reviewed once more against it. Findings
+31 to 33 come from the circuit's own measurements and 34 to 39 from the reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - The tap switches were a leaner bootstrap than the input switch, so in calibration C_S lost
+       25 to 36 mV after track where the input path lost under 1.1 mV, calibration's conversions
+       were 0.9 to 1.3 % less expansive than the sweep's, and calibration landed at code 9 where
+       the sweep's best was 4.
+     - serious
+     - Every path onto C_S is the same freta_boot, opened by the same kit NOR from the same TRKB
+       (five per half, each gated TRK shared by both halves).
+     - ``sampling`` bench at tt: tap against input conversions differ in compression by
+       -0.088 % at code 8 and -0.38 % at code 16 (bar 0.1 %), and C_S changes 9 mV more through
+       the taps in hold, so met at code 8 only (design notes, One sampling path for the input and
+       the taps). @CALIBRATE@
+   * - 32
+     - The StrongARM's residual offset is sigma = 1.11 mV over 30 samples against a plate step of
+       about 0.06 mV at M = 2, so a real die lands wherever its comparator sends it.
+     - serious
+     - Two preamplifier stages with output offset storage, gain at least twelve times the latch's
+       offset sigma over the ss_cold step, and a larger step at the plates.
+     - Not fixed yet. ``strongarm`` bench with 30 samples, and the 5-seed calibration run, which
+       is not built yet.
+   * - 33
+     - The TA's kit NAND latches give sigma = 20 % of span alone, and the converter 5.8 %, of which
+       its per-half driver and arming inverter give 1.8 %.
+     - serious
+     - Latches from own devices of about 2 um^2 or more at L of 0.3 um or more, sharp set and reset
+       edges, one gate driver and one arming inverter shared by both halves.
+     - Not fixed yet. Row ``offset`` (missed) and ``make offset_breakdown``.
+   * - 34
+     - The bridges' current noise over a packet, about 1 ps rms per device at 25 uA and 300 ps,
+       leaves an M = 2 decision several code steps off, and no transient run shows it.
+     - serious
+     - Checker noise in the budget and in the model's search, from .noise of one bridge cell.
+     - Not covered yet: no .noise bench of a bridge cell and no model.
+   * - 35
+     - At ss_cold the outputs come after DIS falls, so arming the NOR by DIS cleared the trips
+       before REF and, at code 31 and 1.5 FS, before the latest output edge.
+     - serious
+     - Each trip is held in a set-only latch cleared by REF, so no clear can come before REF.
+     - ``timing`` bench (whole circuit, codes 0 and 31, -1.5 FS and +1.5 FS): REF follows the latest
+       output edge by 410, 329 and 438 ps at tt, ss_cold and ff_hot (bar 150 ps), the first clear
+       comes 270, 316 and 625 ps after REF, and at ss_cold the outputs clear at 6.22 ns into the
+       cycle, before REF falls at 6.4 ns (design notes, Trips cleared before the latest output edge
+       at ss_cold).
+   * - 36
+     - Calibration took 60 to 70 CPU minutes per corner and CI 267 CPU minutes.
+     - serious
+     - Calibration and the sweep at its code in one run, tap switch blocks replaced by copies of
+       the input's boot, the delay lines' tails as multi-finger devices, a shorter offset deck.
+     - CI log prints the CPU and wall time of ``make test``: @CI@
+   * - 37
+     - A replica of the discharge device in each delay line has about 3.8 % current sigma, 3.3 ps
+       of offset at code 0.
+     - minor
+     - One replica in freta_bias feeds both lines through one VBN diode and copy.
+     - ``delay`` bench at three corners: T_off over the converter's half span within 5 % over the
+       corners. The delay group's offset share on this line is not run yet.
+   * - 38
+     - At ss_cold a plate can't rise above about 0.64 V, so a 0.7 V reset leaves no swing.
+     - minor
+     - Plates and dummies reset near 0.5 V.
+     - ``checker`` bench at ss_cold: reset at 503 mV, plates between 482 and 549 mV over the
+       decisions, but the sources keep only 105 mV against 0.2 V (design notes, Source headroom at
+       ss_cold).
+   * - 39
+     - At M = 2 the full-scale side holds 4 conversions and the half-scale side 8, where the
+       specification asks for equal numbers so that per-pulse edge errors cancel.
+     - minor
+     - Per-pulse edge errors cancel by sign balance within each side: each side holds equal
+       numbers of positive and negative conversions, so a fixed delay on one output edge adds the
+       same charge to both signs and drops out. The departure from equal counts stays.
+     - Not covered yet: the checker bench with a fixed extra delay on one output edge, applied as
+       a patch to a copy, is not built.
