@@ -778,7 +778,8 @@ Trips cleared before the latest output edge at ss_cold
    the clear too, within 24 ps of REF. Each discharge cell now holds its trip in a set-only latch of
    two kit NOR gates, cleared by REF, so the clear can't come before REF at any corner, and it comes
    no earlier than the end of the discharge either, because the comparator's own output holds the
-   set until DIS falls. On the final design (commit 2b99b9c) the same bench gives:
+   set until DIS falls. The same bench gives (tt on commit 05c11ad, ss_cold and ff_hot on 2b99b9c,
+   which differs only in the boot's MDIS):
 
    .. list-table::
       :header-rows: 1
