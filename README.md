@@ -34,50 +34,61 @@ output with twice the half-scale output, and a successive-approximation search p
 
 Every figure below comes from schematic simulations (junction areas and estimated wire loads, no
 layout). "CI run" is `.ci/run` (that is `make test`, with `signoff run signoff/freta.toml`) on commit
-20de599 in a fresh clone, which ended SIGNOFF OPEN.
-The block figures come from the benches named,
-run with `signoff sim` at the corner given. doc/datasheet.rst has the block figures.
+bac907c in a fresh clone, which ended SIGNOFF FAIL on one row, span at ff_hot. That row now stands in `signoff/pending`
+with its figure, and the commits after bac907c change only documents and `signoff/pending`; CI
+was not rerun on them. The block figures come from the benches named, run with
+`signoff sim` at the corner given, and doc/datasheet.rst has them all.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run | Status |
 |---|---|---|---|---|---|---|
-| convert: smallest step over mean step, code 16 | at least 0.5 | 0.958 | | | CI run | met |
+| convert: smallest step over mean step, code 16 | at least 0.5 | 0.984 | | | CI run | met |
 | calibration done | done | done | done | done | CI run | met |
 | cycles from release to done | at most 150 | 147 | 147 | 147 | CI run | met |
-| nonlinearity after calibration | at most 0.3 % | 0.315 % (code 9) | 0.663 % (code 13) | 0.083 % (code 0) | CI run | missed at tt and ss_cold |
-| span at the calibrated code | at least 80 ps | 226.2 ps | 432.9 ps | 108.7 ps | CI run | met |
-| offset, untrimmed, 3 sigma of span | within 8 % | -50.3 to +50.2 % (sigma 16.8 %, 30 samples) | | | CI run | missed |
-| power while converting | at most 2 mW | 0.508 mW | | | CI run | met |
+| nonlinearity after calibration | at most 0.3 % | 0.065 % (code 15) | 0.193 % (code 20) | 0.181 % (code 0) | CI run | met |
+| span at the calibrated code | at least 80 ps | 182.2 ps | 325.3 ps | 77.3 ps | CI run | missed at ff_hot |
+| offset, untrimmed, 3 sigma of span | within 8 % | mean +5.2 %, sigma 17.8 % (30 samples) | | | CI run | missed |
+| power while converting | at most 2 mW | 1.209 mW | | | CI run | met |
 | startup: cycles to boosted gate drive | at most 5 | 1 | 1 | 1 | CI run | met |
-| nonlinearity after calibration, stretch | at most 0.15 % | 0.315 % | 0.663 % | 0.083 % | CI run | printed |
+| nonlinearity after calibration, stretch | at most 0.15 % | 0.065 % | 0.193 % | 0.181 % | CI run | printed |
 | model span, SNDR | 5 %, 40 dB | | | | model not built | open |
 | logic bench, reset test, flow | 0, 0, 0, 0 ns | | | | not built | open |
 
-The search now sees the checker's decision, and calibration lands above the best code. Earlier
-runs ended at code 0 at every corner because the search read DEC before the strobe had resolved:
-XSPICE's bridges and d_cosim each added 1 ns by default, which put every output of the logic half
-a cycle late. The bridges now add no delay of their own, d_cosim's delay is a kit flip-flop's
-clock-to-output, and the search is clocked on CLK's falling edge; the comparator is also strobed a
-cycle later, after its preamplifier has recovered from the last packet, and its outputs are
-buffered on both sides. At tt the search goes 16, 8, 12, 10, 8, 9 and keeps 9, where the
-whole-circuit sweep's best code is 4 (0.033 %, `results/sweep32_tt.csv`, made by `make sweep32
-CORNER=tt`, schematic). Most of that distance lies in the calibration's own conversions: with the
-ladder's taps sampled through the tap switches they are four to five code steps less expansive than
-the sweep's at the same code, and C_S loses a signal-dependent 25 to 36 mV at the tap switches'
-turn-off that the input switches do not take. At ss_cold calibration ends at code 13, far on the
-expansive side; at ff_hot it ends at code 0 and the row is met. The checker's own residue on its
-bench, now written from the search logic's sequence, is +0.52, +1.40 and -3.12 code steps at M = 2
-(tt, ss_cold, ff_hot) against 0.5. Each of these stands in `signoff/pending`, and
-doc/design_notes.rst has every attempt with its run.
+Calibration against the whole-circuit sweep (`make sweep32` with `FRETA_CODES`: the even codes 10
+to 24 on the design of commit 05c11ad in `results/sweep32_*.csv`, and four codes near the best on
+that of 2b99b9c, the design of the CI run, in `results/sweep32_best_*.csv`; the two differ only in
+one boot device):
+
+| Corner | Calibrated code (CI run) | Sweep's best code | Nonlinearity there |
+|---|---|---|---|
+| tt | 15 (search 16, 8, 12, 14, 16, 15) | 15 (0.060 %), codes 14 to 17 run | 0.065 % |
+| ss_cold | 20 (search 16, 24, 20, 22, 20, 21, 20) | 16 (0.045 %), codes 16 to 19 run, and 18 (0.060 %) among the even codes | 0.193 % |
+| ff_hot | 0 (search 16, 8, 4, 2, 0) | 15 (0.072 %), codes 14 to 17 run, and 16 (0.064 %) among the even codes | 0.181 % |
+
+So calibration lands on the sweep's best code at tt, four codes above it at ss_cold and at the
+bottom of the range at ff_hot, where the checker decides expansive at every step although the
+converter is compressive up to about code 13. The fine sweeps near the best code do not reach
+below code 16 at ss_cold or below 14 at ff_hot, so the best code there may lie one code lower.
+
+The delay lines now take their starving current from one replica of the discharge device, so the
+trim range follows the converter over the corners: on the final design the compression crosses
+zero near code 14 at tt and ff_hot and near 16 at ss_cold (`results/sweep32_best_*.csv`), where the
+optimum sat at code 4 at tt before. Every path onto C_S is now
+the same bootstrapped switch (the input and four taps per half), which brought calibration's own
+conversions to within 0.088 % of the input's in compression at code 8 but left 0.38 % at code 16
+(`sampling` bench at tt, against 0.1 %). The trips are held until REF, so nothing clears the
+time amplifier before REF at ss_cold, and the boot's protection device stays under the kit's 1.5 V
+rating. The checker's own residue is about one code step of simulation error at the whole
+circuit's numerical settings, so its bar can't be judged yet. Each of these stands in
+`signoff/pending` where it is missed, and doc/design_notes.rst has every attempt with its run.
 
 The offset row is missed. A breakdown by block group (`make offset_breakdown`) puts most of it in
-the TA's latches, then the converter, then the delay lines. Cuts of each block were measured and
-kept out of the design, because each broke a law or a row elsewhere (doc/design_notes.rst).
+the TA's kit latches, then the converter, then the delay lines (doc/design_notes.rst).
 
-The CI run of 20de599 took 4528 s of wall time and 267 CPU minutes (15971 s user, 57 s system) on
-8 cores, over the 200 CPU-minute budget; for its first 32 minutes the 32-code sweep (four ngspice
-runs) shared the machine, which slows every run, and the last runs without other load took 166 to
-172 CPU minutes. Each single-threaded calibrate run took 60 to 70 minutes of wall time per corner in
-it, against budgets of 30 minutes on 8 cores and 25 CPU minutes per corner.
+The CI run of bac907c took 4446 s of wall time and 275 CPU minutes (16443 s user, 53 s system) on
+8 cores, over the 200 CPU-minute budget. Each calibrate corner simulates about 180 cycles of the
+whole circuit in one ngspice run, about 70 CPU minutes, against a budget of 35; the 30 offset
+samples took about 30 CPU minutes and convert and power about 12 each. For the first half hour
+three partial sweeps and a calibrate run shared the machine with it.
 
 ## Using it
 
@@ -86,7 +97,7 @@ Two commands do all the set-up on a fresh machine with the PDK and the tools bel
 | Command | What it does |
 |---|---|
 | `make convert` | Builds the netlists and the search logic, then runs the conversion bench at typical and prints the 17-level curve (t_00_ps to t_16_ps), its span, nonlinearity and smallest step. |
-| `make test` | Builds everything, runs the unit tests of the measurement code, then `signoff run signoff/freta.toml` with every bench at every corner (about 45 to 75 minutes on 8 cores). CI runs it through `.ci/run`, which also checks the tools, prints `signoff/pending` and prints the wall and CPU time of `make test`. |
+| `make test` | Builds everything, runs the unit tests of the measurement code, then `signoff run signoff/freta.toml` with every bench at every corner (about 75 minutes on 8 cores). CI runs it through `.ci/run`, which also checks the tools, prints `signoff/pending` and prints the wall and CPU time of `make test`. |
 
 The project needs `signoff`, the sign-off command installed on the machine, together with ngspice
 (with its vlnggen script), xschem, Verilator and a C++ compiler (the search runs inside ngspice
