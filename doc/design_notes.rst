@@ -647,6 +647,45 @@ Source headroom at ss_cold
    sink cascode into triode. The larger drivers and cascodes of the cut above give 203 and 199 mV
    at ss_cold (bar 200 mV); the two changes were not separated.
 
+Calibration landing with one sampling path and the replica-biased lines
+   With every path onto C_S the same freta_boot, the replica-biased delay lines and the trips held
+   until REF, calibration in the CI run of bac907c (``calibrate`` at each corner, schematic) gives:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Search
+        - Code
+        - Sweep's best
+        - From the best line
+      * - tt
+        - 16, 8, 12, 14, 16, 15
+        - 15
+        - 15 (0.060 %)
+        - 0.065 %
+      * - ss_cold
+        - 16, 24, 20, 22, 20, 21, 20
+        - 20
+        - 16 (0.045 %)
+        - 0.193 %
+      * - ff_hot
+        - 16, 8, 4, 2, 0
+        - 0
+        - 14 or 15 (0.072 % at 15)
+        - 0.181 %
+
+   The sweep's best comes from ``results/sweep32_best_*.csv`` (four codes near the best, on the
+   design of the CI run). At tt calibration lands on the best code. At ss_cold the checker decided
+   compressive at code 20, where the converter is 0.83 % expansive (about four steps), and at
+   ff_hot it decided expansive at code 2, where the converter is about 0.5 % compressive. Those
+   errors are larger than the sampling path's 0.38 % at code 16 (``sampling`` bench at tt), so the
+   checker's own error at ss_cold and ff_hot, which its bench puts at +1.40 and -3.12 steps at trtol
+   7 and which is not converged in the simulation, is the likely cause; it was not separated from
+   the sampling path's in the whole circuit. At ff_hot code 0 gives a span of 77.3 ps, under the
+   80 ps row. With the earlier delay lines code 0 gave 108.7 ps there, so the span row, met before,
+   is missed now; it stands in ``signoff/pending``.
+
 Cascode gates driven to the bias rails
    Switching the cascode gates between bias rails gave 500 ps edges from a weak pull-up, and each
    packet kicked the rails. Steering switches under fixed cascodes replaced them.
@@ -701,6 +740,20 @@ Simulation cost of the whole circuit
    signoff/freta.toml calibrate --corner ss_cold``), about 40 of them for the 148 cycles of
    calibration. The time points follow the edges of the core and checker, about 900 per cycle, so
    the remaining lever is the number of devices that switch every cycle.
+
+Simulation cost after the sampling path and the replica lines
+   The whole circuit now has about 600 MOS (531 before): ten copies of the boot (130 MOS) and their
+   select gates replace two boots and two tap switch blocks (106 MOS), and the trip latches add 16.
+   The delay lines' and bias' unit tails were first drawn as separate instances (74 MOS per line)
+   and are now multi-finger devices of unit fingers (34 MOS per line), because the kit scales each
+   device's mismatch draw with its whole area, as it would for the separate units. The calibrate
+   bench now runs calibration and the sweep at the chosen code in one run of about 180 cycles at a
+   5 ps step, where it ran calibration at 10 ps and then a second run of 29.5 cycles from the supply
+   ramp. Each whole-circuit cycle costs about 25 CPU seconds, so a calibrate corner took about 70
+   CPU minutes and the CI run of bac907c 275 CPU minutes and 74 minutes of wall time on 8 cores,
+   against 35 and 200. The offset deck now converts -FS, zero and +FS in cycles 1 to 3 at a 10 ps
+   step (24 ns at 5 ps before), within 0.3 % of span of the old deck's figures on three samples,
+   about 1 CPU minute a sample. The budget is missed and stands in ``signoff/pending``.
 
 Search logic clocked twice per cycle in ngspice
    The first adc_bridge had a band between its low and high thresholds, so every clock edge went

@@ -270,7 +270,9 @@ and a CI rerun in a fresh clone), and the revised plan was reviewed once more ag
      - ``sampling`` bench at tt: tap against input conversions differ in compression by
        -0.088 % at code 8 and -0.38 % at code 16 (bar 0.1 %), and C_S changes 9 mV more through
        the taps in hold, so met at code 8 only (design notes, One sampling path for the input and
-       the taps). @CALIBRATE@
+       the taps). In the CI run of bac907c calibration
+       lands at code 15 at tt, where the sweep's best is 15, at 20 at ss_cold (best 16) and at 0
+       at ff_hot (best 14 to 15), so within one step at tt only (``results/sweep32_best_*.csv``).
    * - 32
      - The StrongARM's residual offset is sigma = 1.11 mV over 30 samples against a plate step of
        about 0.06 mV at M = 2, so a real die lands wherever its comparator sends it.
@@ -307,7 +309,9 @@ and a CI rerun in a fresh clone), and the revised plan was reviewed once more ag
      - serious
      - Calibration and the sweep at its code in one run, tap switch blocks replaced by copies of
        the input's boot, the delay lines' tails as multi-finger devices, a shorter offset deck.
-     - CI log prints the CPU and wall time of ``make test``: @CI@
+     - CI log prints the CPU and wall time of ``make test``: 275 CPU minutes and
+       74 minutes of wall time on 8 cores in the CI run of bac907c, about 70 CPU minutes per
+       calibrate corner. Not met (``signoff/pending``, ci_budget).
    * - 37
      - A replica of the discharge device in each delay line has about 3.8 % current sigma, 3.3 ps
        of offset at code 0.
@@ -320,7 +324,8 @@ and a CI rerun in a fresh clone), and the revised plan was reviewed once more ag
      - minor
      - Plates and dummies reset near 0.5 V.
      - ``checker`` bench at ss_cold: reset at 503 mV, plates between 482 and 549 mV over the
-       decisions, but the sources keep only 105 mV against 0.2 V (design notes, Source headroom at
+       decisions, but the sources keep only 105 mV against 0.2 V; a cut with larger steering drivers
+       and cascodes gives 203 mV and is not in the design yet (design notes, Source headroom at
        ss_cold).
    * - 39
      - At M = 2 the full-scale side holds 4 conversions and the half-scale side 8, where the
