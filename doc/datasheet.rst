@@ -70,7 +70,7 @@ Ports
 Performance
 -----------
 
-All figures are from schematic simulations. "CI run" is the sign-off run of commit 20de599 in a
+All figures are from schematic simulations. "CI run" is the sign-off run of commit bac907c in a
 fresh clone. Block figures come from each block's bench, run with ``signoff sim`` at the corner
 given, and are the project's own checks of the design review's findings.
 
@@ -83,33 +83,32 @@ given, and are the project's own checks of the design review's findings.
      - ff_hot
      - Run
    * - Calibrated code, cycles from release to DONE
-     - 9, 147
-     - 13, 147
+     - 15, 147
+     - 20, 147
      - 0, 147
      - CI run, calibrate
    * - Nonlinearity at the calibrated code (limit 0.3 %)
-     - 0.315 %
-     - 0.663 %
-     - 0.083 %
+     - 0.065 %
+     - 0.193 %
+     - 0.181 %
      - CI run, calibrate
    * - Output span at the calibrated code (limit 80 ps)
-     - 226.2 ps
-     - 432.9 ps
-     - 108.7 ps
+     - 182.2 ps
+     - 325.3 ps
+     - 77.3 ps (missed)
      - CI run, calibrate
-   * - Output span, nonlinearity and smallest step at code 16 (whole circuit)
-     - 292.0 ps, 0.77 %, 0.958
-     - 482.3 ps, 0.64 %, 0.963
+   * - Best code of the whole-circuit sweep and its nonlinearity
+     - 15, 0.060 %
+     - 16, 0.045 %
+     - 15, 0.072 %
+     - ``make sweep32`` with ``FRETA_CODES`` near the best, ``results/sweep32_best_*.csv``
+   * - Output span, nonlinearity, compression and smallest step at code 16 (whole circuit)
+     - 190.6 ps, 0.074 %, -0.34 %, 0.984
      - not run
-     - CI run, convert (tt); convert bench at ss_cold with the first checker
-   * - Best code of the 32-code sweep and its nonlinearity
-     - code 4, 0.033 %
      - not run
-     - codes 0 to 3, 0.029 to 0.039 %
-     - ``make sweep32``: whole circuit at tt (design of 20de599), converter with its tap switches
-       at ff_hot (earlier design)
+     - CI run, convert
    * - Power while converting (checker off, limit 2 mW)
-     - 0.507 mW
+     - 1.209 mW
      - not run
      - not run
      - CI run, power
@@ -119,52 +118,55 @@ given, and are the project's own checks of the design review's findings.
      - 1 cycle
      - CI run, startup
    * - Zero-input offset, 30 samples (limit 8 % at 3 sigma)
-     - mean -0.05 %, sigma 16.8 % of span
+     - mean +5.2 %, sigma 17.8 % of span
      - not run
      - not run
      - CI run, offset
-   * - Converter half span / compression / cubic residual
-     - 38.1 ps / 2.90 % / 0.008 %
-     - 57.5 ps / 3.54 % / 0.046 %
-     - 27.7 ps / 2.02 % / 0.002 %
-     - discharge bench (first cut, not rerun)
-   * - TA fit at codes 0 / 16 / 31, bare law: tau, T_off
-     - 109, 124 / 143, 77 / 175, 61 ps
-     - 131, 129 / 201, 94 / 270, 79 ps
-     - 94, 114 / 101, 57 / 117, 44 ps
-     - ta bench
-   * - Smallest T_off step over 32 codes
-     - 0.70 ps (30 samples), none reversed
-     - 1.75 ps
-     - 0.30 ps
+   * - T_off at codes 0 / 16 / 31 (delay bench, separate unit instances)
+     - 378.7 / 218.2 / 161.5 ps
+     - 599.3 / 343.4 / 255.3 ps
+     - 284.1 / 160.8 / 117.8 ps
      - delay bench
-   * - Sampler settling error after 1.6 ns, input / taps (0.6 and 1.0 V)
-     - 8.0e-8, 5.1e-6 / 8.6e-8, 8.2e-6
-     - 8.7e-8, 3.3e-7 / 1.4e-6, 5.1e-6
-     - 2.2e-6, 2.3e-6 / 5.2e-7, 2.0e-6
+   * - T_off over the converter's half span, codes 0 / 31
+     - 9.94 / 4.24
+     - 10.43 / 4.44
+     - 10.27 / 4.26
+     - delay and discharge benches
+   * - Sampler settling error after 1.6 ns, input / tap (0.6 and 1.0 V)
+     - 2.2e-8, 5.0e-6 / 7.2e-8, 7.6e-6
+     - 2.6e-9, 1.3e-7 / 7.8e-8, 2.3e-7
+     - 2.1e-6, 2.2e-6 / 5.3e-6, 5.6e-6
      - sampler bench
-   * - Largest transient across a sampler device (kit maximum 1.5 V drain-source)
-     - 1.55 V
-     - 1.59 V
-     - 1.55 V
+   * - Largest transient drain-source voltage of a sampler device (kit maximum 1.5 V)
+     - 1.47 V
+     - 1.46 V
+     - 1.47 V
      - sampler bench
+   * - Tap against input conversions, compression difference at codes 8 / 16 (limit 0.1 %)
+     - -0.088 / -0.38 %
+     - not run
+     - not run
+     - sampling bench (before the MDIS change)
+   * - REF after the latest output edge, first clear after REF, codes 0 and 31, ±1.5 FS (limit 150 ps, positive)
+     - 410 ps, 270 ps
+     - 329 ps, 316 ps
+     - 438 ps, 625 ps
+     - timing bench
    * - Checker residue of a zero-signal decision, M = 2 / M = 8 (limit 0.5 step)
-     - +0.52 / +0.19 steps
-     - +1.40 / +0.37 steps
-     - -3.12 / -1.63 steps
-     - checker bench, written from the search logic's sequence
+     - +2.16 / +1.07 steps (trtol 1), +0.52 / +0.19 (trtol 7)
+     - +1.40 / +0.37 steps (trtol 7)
+     - -3.12 / -1.63 steps (trtol 7)
+     - checker bench, not converged
    * - StrongARM residual offset, no mismatch / 30 samples
-     - 0.0006 mV (the bisection's resolution) / sigma 1.11 mV before the outputs were buffered
+     - 0.0006 mV / sigma 1.11 mV before the outputs were buffered
      - not run
      - not run
      - strongarm bench
 
-The nonlinearity row is missed at tt and ss_cold because calibration lands above the best code:
-at tt it keeps code 9 where the whole-circuit sweep's best is code 4, since the calibration's own
-conversions, sampled from the ladder through the tap switches, are four to five code steps less
-expansive than the input path's (see the README and ``signoff/pending``). The
-boot's protection device exceeds the kit's 1.5 V drain-source maximum by about 90 mV at ss_cold
-for tens of ps at the end of track.
+Calibration lands on the sweep's best code at tt, four codes above it at ss_cold and at code 0 at
+ff_hot, where the checker decides expansive at every step. The span row is missed at ff_hot for
+that reason, and the offset row is missed at tt. Both stand in ``signoff/pending`` with the
+checker's accuracy, the sampling path's difference at code 16 and the CI budget.
 
 Curves
 ------
