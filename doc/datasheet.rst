@@ -174,8 +174,8 @@ Curves
 .. figure:: plots/transfer_tt.png
 
    The 17-level curve at tt before trim (FORCE at code 16, convert bench) and at the calibrated
-   code (0, calibrate bench), both on the whole circuit, from the CI run of 6241f8c (before the search saw the checker), with each
-   curve's distance from its best line. Made by ``scripts/plot_transfer.py``.
+   code (15, calibrate bench), both on the whole circuit, schematic, from the CI run of bac907c,
+   with each curve's distance from its best line. Made by ``scripts/plot_transfer.py``.
 
 .. figure:: plots/sweep32.png
 

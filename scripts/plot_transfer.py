@@ -13,11 +13,18 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from freta import measure, sweep  # noqa: E402
 
 USAGE = ("usage: plot_transfer.py OUTPUT.png TITLE LABEL=SWEEP.dat [LABEL=SWEEP.dat ...]\n"
-         "Each SWEEP.dat is the wrdata output of a 17-level sweep deck (convert, or a calibrate sweep).")
+         "Each SWEEP.dat is the wrdata output of the convert deck (convert.dat) or of the calibrate bench\n"
+         "(calibrate.dat), whose sweep at the chosen code follows calibration.")
+CALIBRATE_COLUMNS = ["done", "c0", "c1", "c2", "c3", "c4", "outp", "outn"]
 
 
 def curve(path):
-    times, _ = sweep.sweep_times(measure.read_wrdata(path, ["outp", "outn"]))
+    if Path(path).name == "calibrate.dat":
+        sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+        import calibrate
+        times, _ = sweep.sweep_times(measure.read_wrdata(path, CALIBRATE_COLUMNS), calibrate.FIRST_LEVEL_CYCLE)
+    else:
+        times, _ = sweep.sweep_times(measure.read_wrdata(path, ["outp", "outn"]))
     return times * 1e12
 
 
