@@ -39,6 +39,19 @@ One sampling path for the input and the taps
    The five gated TRK signals each drive the matching path of both halves. This costs 10 boots of
    13 MOS and 10 gates in place of 2 boots and 2 tap switch blocks of 40 MOS (170 MOS against 106).
 
+   On the ``sampling`` bench at tt (``signoff sim signoff/freta.toml sampling --corner tt``,
+   schematic, before the MDIS change below), which converts +FS, -FS, +HS and -HS once through the
+   ladder's taps and once through the 100 ohm input fed with the same voltages, the compressions
+   differ by -0.137 % at code 8 and -0.498 % at code 16, and C_S falls 22.6 mV through the taps and
+   14.8 mV through the input between TRK's fall and DIS's rise. A 37 fF decoupling capacitor and 15
+   fF of wire on each input pin, like a tap's, gave -0.088 % and -0.384 % but a C_S difference of
+   9.2 mV instead of 7.8 mV, so it did not make the charge split alike and was taken out again. The
+   ``sampler`` bench shows the same dependence on the source: at 1.0 V and tt the pedestal is 58 mV
+   from the 100 ohm input and 84 mV from its rppd stand-in for a tap. So the switch's channel charge
+   at turn-off divides with the source impedance, and copies of one cell are not enough to make the
+   paths alike; the bar (0.1 % at codes 8 and 16) is met at code 8 only. A faster or slower turn-off,
+   or a dummy switch, has not been tried.
+
    A shared boost network for the five paths of a half was tried first and not adopted. An idle
    path must keep its gate at 0 while BOOT sits near 2.1 V, and no single device can stand between
    them, so every path needed its own latch between BOOT and BOT, which took 82 MOS per half. Its
