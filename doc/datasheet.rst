@@ -143,7 +143,7 @@ given, and are the project's own checks of the design review's findings.
      - 1.47 V
      - sampler bench
    * - Tap against input conversions, compression difference at codes 8 / 16 (limit 0.1 %)
-     - -0.088 / -0.38 %
+     - -0.137 / -0.498 %
      - not run
      - not run
      - sampling bench (before the MDIS change)

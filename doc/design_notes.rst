@@ -49,7 +49,7 @@ One sampling path for the input and the taps
    ``sampler`` bench shows the same dependence on the source: at 1.0 V and tt the pedestal is 58 mV
    from the 100 ohm input and 84 mV from its rppd stand-in for a tap. So the switch's channel charge
    at turn-off divides with the source impedance, and copies of one cell are not enough to make the
-   paths alike; the bar (0.1 % at codes 8 and 16) is met at code 8 only. A faster or slower turn-off,
+   paths alike; the bar (0.1 % at codes 8 and 16) is not met. A faster or slower turn-off,
    or a dummy switch, has not been tried.
 
    A shared boost network for the five paths of a half was tried first and not adopted. An idle
@@ -692,7 +692,7 @@ Calibration landing with one sampling path and the replica-biased lines
    design of the CI run). At tt calibration lands on the best code. At ss_cold the checker decided
    compressive at code 20, where the converter is 0.83 % expansive (about four steps), and at
    ff_hot it decided expansive at code 2, where the converter is about 0.5 % compressive. Those
-   errors are larger than the sampling path's 0.38 % at code 16 (``sampling`` bench at tt), so the
+   errors are larger than the sampling path's 0.50 % at code 16 (``sampling`` bench at tt), so the
    checker's own error at ss_cold and ff_hot, which its bench puts at +1.40 and -3.12 steps at trtol
    7 and which is not converged in the simulation, is the likely cause; it was not separated from
    the sampling path's in the whole circuit. At ff_hot code 0 gives a span of 77.3 ps, under the

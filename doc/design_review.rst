@@ -268,8 +268,8 @@ and a CI rerun in a fresh clone), and the revised plan was reviewed once more ag
      - Every path onto C_S is the same freta_boot, opened by the same kit NOR from the same TRKB
        (five per half, each gated TRK shared by both halves).
      - ``sampling`` bench at tt: tap against input conversions differ in compression by
-       -0.088 % at code 8 and -0.38 % at code 16 (bar 0.1 %), and C_S changes 9 mV more through
-       the taps in hold, so met at code 8 only (design notes, One sampling path for the input and
+       -0.137 % at code 8 and -0.498 % at code 16 (bar 0.1 %), and C_S changes 7.8 mV more through
+       the taps in hold, so not met (design notes, One sampling path for the input and
        the taps). In the CI run of bac907c calibration
        lands at code 15 at tt, where the sweep's best is 15, at 20 at ss_cold (best 16) and at 0
        at ff_hot (best 14 to 15), so within one step at tt only (``results/sweep32_best_*.csv``).

@@ -75,7 +75,7 @@ trim range follows the converter over the corners: on the final design the compr
 zero near code 14 at tt and ff_hot and near 16 at ss_cold (`results/sweep32_best_*.csv`), where the
 optimum sat at code 4 at tt before. Every path onto C_S is now
 the same bootstrapped switch (the input and four taps per half), which brought calibration's own
-conversions to within 0.088 % of the input's in compression at code 8 but left 0.38 % at code 16
+conversions to within 0.14 % of the input's in compression at code 8 but left 0.50 % at code 16
 (`sampling` bench at tt, against 0.1 %). The trips are held until REF, so nothing clears the
 time amplifier before REF at ss_cold, and the boot's protection device stays under the kit's 1.5 V
 rating. The checker's own residue is about one code step of simulation error at the whole
