@@ -647,7 +647,7 @@ Separate commutators for sources and sinks, not adopted yet
    (before the larger drivers and cascodes) and +2.06, +1.90, +1.51 and +0.95 with them removed,
    against +2.16, +1.85, +1.49 and +1.07 before; at ss_cold -0.55, -0.51, -0.45 and -0.56 with both
    one-step cases right; at ff_hot -4.25, -4.36, -3.03 and -1.69 with +1 wrong. The idle pairs
-   help at equal settings, so they stay. The cut is kept on its own branch and is not in the
+   help at equal settings, so they stay. The cut is described here and is not in the
    design yet, because it was not run at tt in its final form nor in the whole circuit, and the
    ff_hot residue is further from the bar.
 
