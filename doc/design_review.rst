@@ -199,9 +199,9 @@ measured facts. Its findings continue the table.
        clocks and bias.
      - The CI log prints the wall and CPU time of ``make test``: 41 minutes and 166.6 CPU minutes
        on 8 cores in the CI run of 6241f8c, and 75 minutes and 267 CPU minutes in that of 20de599,
-       which shared the machine with a 32-code sweep for its first 32 minutes. Calibrate takes 37
-       to 40 minutes per corner without other load (design notes, Simulation cost), so the plan's
-       35 is not met.
+       which shared the machine with a 32-code sweep for its first 32 minutes, and 74 minutes and
+       275 CPU minutes in that of bac907c, about 70 CPU minutes per calibrate corner (see finding
+       36), so the plan's 35 is not met.
    * - 25
      - An ngspice run under d_cosim at ff_hot stopped making progress after its operating point.
      - serious
