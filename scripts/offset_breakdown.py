@@ -29,7 +29,7 @@ GROUPS = {
     "boot": {"freta_boot": None},
     "discharge": {"freta_discharge": None},
     "bias": {"freta_bias": None},
-    "delay_tails": {"freta_delay": r"XM[BU]\d+"},
+    "delay_tails": {"freta_delay": r"XM[BU]\d*"},
     "delay_switches": {"freta_delay": r"XM[SD]\d|XMI[PN]\d"},
     "delay_ramp": {"freta_delay": r"XM[PN][1-6]|XCL"},
     "ta_reference": {"freta_ta": r"XMR[PN]\d|XCR[PN]"},
