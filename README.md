@@ -35,9 +35,9 @@ output with twice the half-scale output, and a successive-approximation search p
 Every figure below comes from schematic simulations (junction areas and estimated wire loads, no
 layout). "CI run" is `.ci/run` (that is `make test`, with `signoff run signoff/freta.toml`) on commit
 bac907c in a fresh clone, which ended SIGNOFF FAIL on one row, span at ff_hot. That row now stands in `signoff/pending`
-with its figure, and the commits after bac907c change only documents, plots and their script,
-`results/` and `signoff/pending`, none of which CI reads but the last; CI
-was not rerun on them. The block figures come from the benches named, run with
+with its figure. The commits after bac907c change only documents, plots, two scripts that CI
+does not run (the transfer plot and the offset breakdown), `results/` and `signoff/pending`, and
+CI was not rerun on them. The block figures come from the benches named, run with
 `signoff sim` at the corner given, and doc/datasheet.rst has them all.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run | Status |
