@@ -689,7 +689,13 @@ Calibration landing with one sampling path and the replica-biased lines
         - 0.181 %
 
    The sweep's best comes from ``results/sweep32_best_*.csv`` (four codes near the best, on the
-   design of the CI run). At tt calibration lands on the best code. At ss_cold the checker decided
+   design of the CI run) and from two more codes below it per corner, run afterwards on the same
+   design (``FRETA_CODES=12,13``, ``14,15`` at ss_cold): from the best line 0.090 and 0.077 % at
+   codes 12 and 13 at tt, 0.093 and 0.075 % at codes 14 and 15 at ss_cold, 0.089 and 0.104 % at
+   codes 12 and 13 at ff_hot. At ff_hot the compression is not monotonic in the code across runs
+   (+0.11, -0.39, -0.12 and -0.37 % at codes 12 to 15), a scatter of about 0.3 % that fits the
+   simulator's own error (see Simulator step and the sweep's figures), so the best code there is
+   known to about two codes. At tt calibration lands on the best code. At ss_cold the checker decided
    compressive at code 20, where the converter is 0.83 % expansive (about four steps), and at
    ff_hot it decided expansive at code 2, where the converter is about 0.5 % compressive. Those
    errors are larger than the sampling path's 0.50 % at code 16 (``sampling`` bench at tt), so the

@@ -61,14 +61,16 @@ one boot device):
 
 | Corner | Calibrated code (CI run) | Sweep's best code | Nonlinearity there |
 |---|---|---|---|
-| tt | 15 (search 16, 8, 12, 14, 16, 15) | 15 (0.060 %), codes 14 to 17 run | 0.065 % |
-| ss_cold | 20 (search 16, 24, 20, 22, 20, 21, 20) | 16 (0.045 %), codes 16 to 19 run, and 18 (0.060 %) among the even codes | 0.193 % |
-| ff_hot | 0 (search 16, 8, 4, 2, 0) | 15 (0.072 %), codes 14 to 17 run, and 16 (0.064 %) among the even codes | 0.181 % |
+| tt | 15 (search 16, 8, 12, 14, 16, 15) | 15 (0.060 %), codes 12 to 17 run | 0.065 % |
+| ss_cold | 20 (search 16, 24, 20, 22, 20, 21, 20) | 16 (0.045 %), codes 14 to 19 run | 0.193 % |
+| ff_hot | 0 (search 16, 8, 4, 2, 0) | 15 (0.072 %), codes 12 to 17 run | 0.181 % |
 
 So calibration lands on the sweep's best code at tt, four codes above it at ss_cold and at the
 bottom of the range at ff_hot, where the checker decides expansive at every step although the
-converter is compressive up to about code 13. The fine sweeps near the best code do not reach
-below code 16 at ss_cold or below 14 at ff_hot, so the best code there may lie one code lower.
+converter is compressive up to about code 12. Codes 12 and 13 (14 and 15 at ss_cold) were run
+separately after the CI run, on the same design, and are given in doc/design_notes.rst. At ff_hot
+the compression of neighbouring codes scatters by about 0.3 % between runs, so the best code there
+is known to about two codes.
 
 The delay lines now take their starving current from one replica of the discharge device, so the
 trim range follows the converter over the corners: on the final design the compression crosses
