@@ -772,7 +772,10 @@ Simulation cost after the sampling path and the replica lines
    CPU minutes and the CI run of bac907c 275 CPU minutes and 74 minutes of wall time on 8 cores,
    against 35 and 200. The offset deck now converts -FS, zero and +FS in cycles 1 to 3 at a 10 ps
    step (24 ns at 5 ps before), within 0.3 % of span of the old deck's figures on three samples,
-   about 1 CPU minute a sample. The budget is missed and stands in ``signoff/pending``.
+   about 1 CPU minute a sample. The budget is missed and stands in ``signoff/pending``. A calibrate
+   run at tt beside three partial sweeps and the CI run (10 ngspice runs on 8 cores) stopped at the
+   bench's former 75-minute limit with 64 CPU minutes used and gave no figure, so the limit is now
+   110 minutes, under CI's 120.
 
 Search logic clocked twice per cycle in ngspice
    The first adc_bridge had a band between its low and high thresholds, so every clock edge went

@@ -4,8 +4,8 @@
 
 * PATH SELECTS
 * Every path onto C_S is the same freta_boot, opened by the same gate from the same TRKB, so the
-* input and the ladder's taps leave C_S alike at the end of track. SEL0 is +FS, SEL1 +HS, SEL2 -FS
-* and SEL3 -HS; the N half takes the opposite taps.
+* input and the ladder's taps share one switch device, select and turn-off. SEL0 is +FS, SEL1 +HS,
+* SEL2 -FS and SEL3 -HS; the N half takes the opposite taps.
 xtrkb TRKB TRK VDD VSS sg13g2_inv_2
 xselbin SELBIN SELIN VDD VSS sg13g2_inv_1
 xselb0 SELB0 SEL0 VDD VSS sg13g2_inv_1
