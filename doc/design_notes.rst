@@ -899,6 +899,73 @@ Simulator step and the sweep's figures
    setting, and the calibrate bench now continues into the sweep at the chosen code after DONE in
    the same run instead of starting a second run from the supply ramp.
 
+Numerical settings of the whole-circuit runs
+   ngspice lowers trtol from 7 to 1 in any deck with an XSPICE device, so every whole-circuit run
+   (the search logic's d_cosim) used trtol 1 while the block benches used 7. We ran the convert bench
+   at tt (code 16, 118 ns, schematic, ``signoff sim signoff/freta.toml convert --corner tt`` and
+   copies of its deck with the settings changed) to find a setting that is both close to converged
+   and cheaper:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - trtol, step
+        - Compression
+        - From the best line
+        - Time points
+        - CPU
+      * - 1, 1.25 ps
+        - -0.421 %
+        - 0.083 %
+        - 95 000
+        - 1436 s
+      * - 1, 2.5 ps
+        - -0.417 %
+        - 0.082 %
+        - 47 900
+        - 791 s
+      * - 7, 2.5 ps
+        - -0.411 %
+        - 0.079 %
+        - 47 700
+        - 785 s
+      * - 1, 5 ps
+        - -0.336 %
+        - 0.075 %
+        - about 28 000
+        - not timed
+      * - 7, 5 ps
+        - -0.291 %
+        - 0.062 %
+        - 24 100
+        - 414 s
+      * - 7, 5 ps, reltol 1e-3
+        - -0.286 %
+        - 0.059 %
+        - 24 100
+        - 403 s
+      * - 1, 10 ps
+        - -0.644 %
+        - 0.122 %
+        - 25 900
+        - 474 s
+      * - 7, 10 ps
+        - -0.720 %
+        - 0.196 %
+        - 15 000
+        - 292 s
+
+   At 2.5 ps the figures have converged (within 0.01 % of the 1.25 ps run), and trtol no longer
+   matters there. At 5 ps the compression reads 0.13 % (trtol 7) or 0.085 % (trtol 1) less
+   compressive than converged, about half a code step at tt, and at 10 ps the error grows to 0.2 to
+   0.3 % in the other direction, so the step sets the error and a 10 ps step is too coarse. KLU
+   gave the same output to 1e-10 V at 4 to 16 % less CPU. On the first 30 cycles of a calibration at
+   tt (all runs sharing 8 cores) trtol 1 at 5 ps took 596 s, trtol 7 527 s and trtol 7 with KLU 444
+   s. Every run now keeps trtol 7 (``set xtrtol=7`` in the configuration's ngspice start-up lines)
+   and uses KLU, at the same 5 ps step, so the whole circuit and the checker bench share one
+   setting. A converged run needs 2.5 ps at twice the CPU, which CI can't afford, so figures from
+   whole-circuit runs carry about 0.1 % of compression error at tt.
+
 Offset far above its row
    The 30-sample offset run gives a sigma of 25.6 % of span, against 8 % at 3 sigma. We broke it
    down with ``make offset_breakdown`` (``scripts/offset_breakdown.py``), which runs the same 30
