@@ -63,6 +63,27 @@ One sampling path for the input and the taps
    500 ps into track at ss_cold, which left 3.6e-3 of settling error from a tap at 1.0 V, and its
    pull-down saw 1.65 to 1.72 V drain-source at every corner (``sampler`` bench on that cut).
 
+   Bottom-plate sampling was tried next and not adopted. C_S's lower plate went to a node BOT with
+   its own 2 um NMOS to VSS, opened by a new phase SMP from a NAND3 of TRK0B, CLKB and a copy of DIS0
+   in freta_clkgen, and the discharge device discharged into BOT. DIS was held back by six more
+   inverters on TRKC so that SMP falls, every top switch turns off, SMP rises and only then the
+   discharge gate rises (margins 159, 119 and 76 ps at tt, 115, 68 and 55 ps at ff_hot, ``clkgen``
+   bench loaded by the core). Each attempt is the ``sampling`` bench at tt, schematic:
+
+   - SMP ended by DIS0B: tap against input +0.046 % at code 8 and -0.329 % at code 16, but BOT was
+     still returning to ground while the discharge started.
+   - Order fixed as above: -0.158 % and -0.457 %, the C_S difference in hold down from 7.8 mV to
+     2.8 mV.
+
+   The NOR reads the upper plate against ground, and that plate keeps about 13 fF of its own (five
+   switch junctions, the NOR, the discharge drain and wire) against about 3 fF on BOT. So once BOT
+   floats the top switch's charge still pushes the light pair 160 to 230 mV down, and about a quarter
+   of it stays in the held value. The bottom switch's own charge also raised the held common mode by
+   20 to 30 mV and the discharge current lifted BOT by about 50 mV, which moved the low side off the
+   NOR's knee: compression fell to 1.20, 1.93 and 0.67 % at tt, ss_cold and ff_hot (``discharge``
+   bench), under the 2 % floor. The cut stays on its own branch and the design keeps top-plate
+   sampling.
+
 Converter
 ---------
 
@@ -898,6 +919,13 @@ Simulator step and the sweep's figures
    5 ps step, so that calibration's decisions and the sweeps that judge them share one numerical
    setting, and the calibrate bench now continues into the sweep at the chosen code after DONE in
    the same run instead of starting a second run from the supply ramp.
+
+Selects against the end of track
+   The search logic changes the path selects about 250 ps after CLK falls at tt, near TRK's fall, so
+   a select that rose before TRKB would open the next path for a moment at the end of track. A
+   whole-circuit calibration deck cut to 90 ns, with the selects, TRKB and the gated TRK lines saved,
+   shows every select edge 124 ps after TRKB's rise at tt and 77 ps after it at ff_hot, so each
+   gated TRK line is already held low by TRKB and no path opens out of turn.
 
 Numerical settings of the whole-circuit runs
    ngspice lowers trtol from 7 to 1 in any deck with an XSPICE device, so every whole-circuit run
