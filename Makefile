@@ -10,7 +10,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 RTL := rtl/freta_search.sv rtl/freta_search_cosim.sv
 
 .DELETE_ON_ERROR:
-.PHONY: all netlists rtl convert pytest signoff test sweep32 checker_mismatch offset_breakdown sampler_bench checker_bench clean
+.PHONY: all netlists rtl convert pytest signoff test sweep32 checker_mismatch offset_breakdown sampler_bench checker_bench packets_bench clean
 
 all: build/python.stamp netlists rtl
 
@@ -82,6 +82,10 @@ sampler_bench:
 # CHECKER BENCH, generated from the search logic's own sequence under Icarus
 checker_bench:
 	$(PYTHON) scripts/make_checker_bench.py benches/checker.sp
+
+# ONE DECISION ON THE INTEGRATOR ALONE, from the same sequence
+packets_bench:
+	$(PYTHON) scripts/make_packets_bench.py benches/packets.sp
 
 # OFFSET BREAKDOWN, outside CI: 30 samples at tt with one block group's mismatch at a time
 offset_breakdown: all

@@ -129,16 +129,18 @@ module freta_search (
   // conversions. Two pairs run at once were each about 0.8 % weaker than one alone, which no
   // ordering cancels. Pairs 1 and 2 stay idle, steered into VD. A triple of one full-scale and
   // two half-scale conversions shares one orientation and ends with no difference at zero signal,
-  // so the plates flip only there. Full scale goes first in the first half of a block and last in
-  // the second, and odd blocks swap the taps' signs and the orientation, which cancels a linear
-  // drift over each block.
+  // so the plates flip only there. The triples run in ABBA order (full scale first, last, last,
+  // first), and odd blocks swap the taps' signs and the orientation. The integrator leaks about
+  // 3 % of the plate difference per conversion at ff_hot, and with full scale first in both
+  // triples of a block's first half the offset each triple leaves grew over the block and cost
+  // one to two code steps; in ABBA order those offsets cancel.
   localparam logic [3:0] PFS = 4'b0001, PHS = 4'b0010, NFS = 4'b0100, NHS = 4'b1000;
 
   function automatic logic [3:0] block_tap(input logic [3:0] index);
     case (index)
-      4'd0, 4'd11:                block_tap = PFS;
-      4'd3, 4'd8:                 block_tap = NFS;
-      4'd1, 4'd2, 4'd9, 4'd10:    block_tap = NHS;
+      4'd0, 4'd8:                 block_tap = PFS;
+      4'd5, 4'd9:                 block_tap = NFS;
+      4'd1, 4'd2, 4'd6, 4'd7:     block_tap = NHS;
       default:                    block_tap = PHS;
     endcase
   endfunction

@@ -47,6 +47,14 @@ module checker_plan;
 endmodule
 """
 
+# Vds of bridge pair 0's devices, the only pair that runs
+VDS = [("source_p_vds", "v(vdd) - v(xinteg.spp0)"), ("source_n_vds", "v(vdd) - v(xinteg.spn0)"),
+       ("cascode_source_p_vds", "v(xinteg.spp0) - v(xinteg.tpp0)"),
+       ("cascode_source_n_vds", "v(xinteg.spn0) - v(xinteg.tpn0)"),
+       ("cascode_sink_p_vds", "v(xinteg.tnp0) - v(xinteg.snp0)"),
+       ("cascode_sink_n_vds", "v(xinteg.tnn0) - v(xinteg.snn0)"),
+       ("sink_p_vds", "v(xinteg.snp0)"), ("sink_n_vds", "v(xinteg.snn0)")]
+
 NAMES = ["cmpclk", "az", "irst", "cms", "orient", "tapsel", "unit_n", "cal", "done"]
 
 
@@ -246,10 +254,18 @@ cdec dec 0 3f
 """)
     last = len(SIGNAL) - 1
     window = (first_of[last], strobes[last])
+    span = (first_of[0] - 4, strobes[last])
+    out.append("""* TIME STEP
+* The residue depends on the step (see the design notes), so it can be set with --at tstep=...
+.param tstep=5p
+.csparam tstep={tstep}
+""")
     out.append(".control")
     out.append("save v(vdd) v(pstep) v(plate) v(pa) v(pb) v(dec) v(ref) v(outp) v(outn) "
-               "v(xinteg.spp0) v(xinteg.snp0) v(xinteg.vd)")
-    out.append(f"tran 5p {end:g}n uic")
+               "v(xinteg.vd) " + " ".join(f"v(xinteg.{node}{bridge})" for node in "sp tp tn sn".split()
+                                         for bridge in "p0 n0".split()))
+    out.append(f"tran $&tstep {end:g}n uic")
+    out.append("write checker.raw")
     out.append("* Each decision: the plates when the comparator's offset storage releases them, just "
                "before the\n* strobe, and DEC 1.8 ns after it.")
     for d, strobe in enumerate(strobes):
@@ -262,9 +278,16 @@ cdec dec 0 3f
     out.append(f"""meas tran vddv find v(vdd) at=100n
 meas tran step_ps find v(pstep) at=100n
 meas tran tlate_ns find v(plate) at=100n
-meas tran sp_max max v(xinteg.spp0) from={window[0]:g}n to={window[1]:g}n
-meas tran sn_min min v(xinteg.snp0) from={window[0]:g}n to={window[1]:g}n
+* Plate extremes and the Vds of each active source, cascode and sink over all six decisions,
+* switching transients included
+meas tran pa_max max v(pa) from={span[0]:g}n to={span[1]:g}n
+meas tran pa_min min v(pa) from={span[0]:g}n to={span[1]:g}n
+meas tran pb_max max v(pb) from={span[0]:g}n to={span[1]:g}n
+meas tran pb_min min v(pb) from={span[0]:g}n to={span[1]:g}n
+""" + "\n".join(f"let {name} = {expression}\nmeas tran {name}_min min {name} from={span[0]:g}n "
+               f"to={span[1]:g}n" for name, expression in VDS) + f"""
 meas tran vd_end find v(xinteg.vd) at={window[1]:g}n
+meas tran vd_reset find v(xinteg.vd) at={window[0] - 4:g}n
 meas tran ref_rise when v(ref)=0.6 rise=1 td={window[0] + 1:g}n
 * The comparator's offset cancellation ends with the plates released, so it reads the change of
 * V(PB) - V(PA) since then.""")
@@ -305,8 +328,13 @@ if dec5 > half
   let zero_decisions_high = zero_decisions_high + 1
 end
 let plate_cm_mv = 1e3 * (va5 + vb5) / 2
-let source_headroom_mv = 1e3 * (vddv - sp_max)
-let sink_headroom_mv = 1e3 * sn_min
+let plate_reset_mv = 1e3 * (sa5 + sb5) / 2
+let plate_max_mv = 1e3 * (pa_max + pb_max + abs(pa_max - pb_max)) / 2
+let plate_min_mv = 1e3 * (pa_min + pb_min - abs(pa_min - pb_min)) / 2
+""" + "\n".join(f"let {name}_mv = 1e3 * {name}_min" for name, _ in VDS) + f"""
+let source_headroom_mv = (source_p_vds_mv + source_n_vds_mv - abs(source_p_vds_mv - source_n_vds_mv)) / 2
+let sink_headroom_mv = (sink_p_vds_mv + sink_n_vds_mv - abs(sink_p_vds_mv - sink_n_vds_mv)) / 2
+let vd_reset_mv = 1e3 * vd_reset
 let vd_mv = 1e3 * vd_end
 let ref_margin_ps = 1e12 * (ref_rise - {window[0]:g}e-9) - 1e3 * tlate_ns
 echo "step_ps = $&step_ps"
@@ -322,8 +350,13 @@ echo "plus_step_right = $&plus_step_right"
 echo "minus_step_right = $&minus_step_right"
 echo "zero_decisions_high = $&zero_decisions_high"
 echo "plate_cm_mv = $&plate_cm_mv"
+echo "plate_reset_mv = $&plate_reset_mv"
+echo "plate_max_mv = $&plate_max_mv"
+echo "plate_min_mv = $&plate_min_mv"
+""" + "\n".join(f'echo "{name}_mv = $&{name}_mv"' for name, _ in VDS) + f"""
 echo "source_headroom_mv = $&source_headroom_mv"
 echo "sink_headroom_mv = $&sink_headroom_mv"
+echo "vd_reset_mv = $&vd_reset_mv"
 echo "vd_mv = $&vd_mv"
 echo "ref_margin_ps = $&ref_margin_ps"
 .endc

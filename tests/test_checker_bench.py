@@ -11,3 +11,9 @@ def test_checker_bench_follows_the_search_logic(tmp_path):
     output = tmp_path / "checker.sp"
     subprocess.run([sys.executable, str(ROOT / "scripts/make_checker_bench.py"), str(output)], check=True)
     assert output.read_text() == (ROOT / "benches/checker.sp").read_text()
+
+
+def test_packets_bench_follows_the_search_logic(tmp_path):
+    output = tmp_path / "packets.sp"
+    subprocess.run([sys.executable, str(ROOT / "scripts/make_packets_bench.py"), str(output)], check=True)
+    assert output.read_text() == (ROOT / "benches/packets.sp").read_text()
