@@ -152,11 +152,11 @@ given, and are the project's own checks of the design review's findings.
      - 329 ps, 316 ps
      - 438 ps, 625 ps
      - timing bench
-   * - Checker residue of a zero-signal decision, M = 2 / M = 8 (limit 0.5 step)
-     - +2.16 / +1.07 steps (trtol 1), +0.52 / +0.19 (trtol 7)
-     - +1.40 / +0.37 steps (trtol 7)
-     - -3.12 / -1.63 steps (trtol 7)
-     - checker bench, not converged
+   * - Checker residue of a zero-signal decision, M = 2 / M = 8, 5 ps and 2.5 ps steps (limit 0.5 step)
+     - +1.14 / +0.64, +2.04 / +1.16 steps
+     - +0.49 / +0.35, +1.04 / +0.65 steps
+     - +0.42 / +0.16, -0.36 / -0.18 steps
+     - checker bench, trtol 7
    * - StrongARM residual offset, no mismatch / 30 samples
      - 0.0006 mV / sigma 1.11 mV before the outputs were buffered
      - not run

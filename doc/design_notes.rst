@@ -679,7 +679,64 @@ Source headroom at ss_cold
    So the shortfall comes from switching dips and not from VCP or VCN: a longer VCP diode adds only
    83 mV to the sources, and a longer VCN diode, which adds 66 mV to the sinks, would push the tt
    sink cascode into triode. The larger drivers and cascodes of the cut above give 203 and 199 mV
-   at ss_cold (bar 200 mV); the two changes were not separated.
+   at ss_cold (bar 200 mV); the two changes were not separated. Over the six decisions the plates
+   now span 460 to 607 mV from a 470 mV reset, and the sources still keep only 105 mV and the sinks
+   128 mV (source cascodes 18 mV, sink cascodes 7 mV). At a packet's start the kit nor2_1 takes about
+   250 ps to turn the dummy switch off while the working switch turns on one inverter later, so the
+   node between them rises to about 1.0 V and the source leaves saturation; the sinks see the same
+   gap at the packet's end.
+
+Leak and triple order
+   The checker bench at ff_hot converges near -3 steps: at trtol 7 the M = 2, M = 2 with no signal,
+   M = 4 and M = 8 decisions give -1.54, +3.02, +3.38 and +2.04 steps at a 10 ps step (the step is
+   lost there), -3.12, -3.30, -2.58 and -1.63 at 5 ps, and -3.27, -3.42, -2.65 and -1.66 at 2.5 ps
+   (``signoff sim signoff/freta.toml checker --corner ff_hot --at tstep=2.5p``, 1347 CPU s), with
+   the +1 step case wrong in each. So that residue belongs to the design. A script that splits a run
+   into conversions (``scripts/checker_conversions.py``) fits a fixed time error per conversion, whose
+   sign follows the conversion's charge, and a loss in proportion to the plate difference before each
+   conversion. At 2.5 ps it gives -1.27 steps of leak, -1.23 of the fixed error and -0.40 of rest.
+
+   The leak comes from the nodes between the cascodes and the steering switches, which swing between
+   VD and a plate at each packet and take 3.0, 1.4 and 0.7 % of the plate difference per conversion
+   at ff_hot, tt and ss_cold. With full scale first in both triples of a block's first half, the
+   offset that each triple left was leaked by the ones after it. The triples now run in ABBA order
+   (full scale first, last, last, first), with the signs, orientations, counts and DONE unchanged:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner, step
+        - Residues (M = 2 one-step pair, M = 2, M = 4, M = 8)
+        - One-step cases
+      * - ff_hot, 5 ps
+        - +0.51, +0.42, +0.35, +0.16
+        - both right
+      * - ff_hot, 2.5 ps
+        - -0.28, -0.36, -0.23, -0.18
+        - both right
+      * - tt, 5 ps
+        - +1.29, +1.14, +0.92, +0.64
+        - -1 wrong
+      * - tt, 2.5 ps
+        - +2.19, +2.04, +1.65, +1.16
+        - -1 wrong
+      * - ss_cold, 5 ps
+        - +0.92, +0.49, +0.41, +0.35
+        - both right
+      * - ss_cold, 2.5 ps
+        - +1.39, +1.04, +0.86, +0.65
+        - -1 wrong
+
+   What is left is a positive fixed error per conversion that grows as the step shrinks, +0.21 to
+   +0.38 ps at tt and +0.11 to +0.25 ps at ss_cold, so the tt and ss_cold residues have not converged
+   at 2.5 ps either. The release of the comparator's offset storage also kicks the plates by +0.003
+   to +0.005 mV in every decision, about +0.2 step at ff_hot. Six integrator changes were tried on a
+   bench of the M = 4 decision alone (``packets``, about 2 CPU minutes, which gives +0.42 steps
+   against the checker bench's +0.35 at ff_hot) and none was kept: 2 um steering switches with shared
+   diffusion (leak 3.0 to 2.1 %, +1.04 steps per set against -1.39), plates of 0.8 pF (-0.51, but the
+   gain fell from 0.084 to 0.055 mV/ps), make-before-break steering (-7.75, because the current
+   splits while both switches conduct), break-before-make (-1.74), kit nor2_2 and inv_4 drivers
+   (+1.03 at ss_cold, sources 139 mV) and complementary switch halves (-1.11 at ss_cold).
 
 Calibration landing with one sampling path and the replica-biased lines
    With every path onto C_S the same freta_boot, the replica-biased delay lines and the trips held

@@ -323,10 +323,11 @@ and a CI rerun in a fresh clone), and the revised plan was reviewed once more ag
      - At ss_cold a plate can't rise above about 0.64 V, so a 0.7 V reset leaves no swing.
      - minor
      - Plates and dummies reset near 0.5 V.
-     - ``checker`` bench at ss_cold: reset at 503 mV, plates between 482 and 549 mV over the
-       decisions, but the sources keep only 105 mV against 0.2 V; a cut with larger steering drivers
-       and cascodes gives 203 mV and is not in the design yet (design notes, Source headroom at
-       ss_cold).
+     - ``checker`` bench at ss_cold, which now prints them: reset at 470 mV, plates between 460
+       and 607 mV over the six decisions, but the sources keep only 105 mV and the sinks 128 mV
+       against 0.2 V, because the steering switches leave a gap at each packet's start and end; a
+       cut with larger steering drivers and cascodes gives 203 mV and is not in the design yet
+       (design notes, Source headroom at ss_cold).
    * - 39
      - At M = 2 the full-scale side holds 4 conversions and the half-scale side 8, where the
        specification asks for equal numbers so that per-pulse edge errors cancel.
