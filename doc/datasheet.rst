@@ -70,8 +70,8 @@ Ports
 Performance
 -----------
 
-All figures are from schematic simulations. "CI run" is the sign-off run of commit bac907c in a
-fresh clone. Block figures come from each block's bench, run with ``signoff sim`` at the corner
+All figures are from schematic simulations at trtol 7 with KLU and a 5 ps step. "CI run" is the
+sign-off run of commit 54b715c in a fresh clone. Block figures come from each block's bench, run with ``signoff sim`` at the corner
 given, and are the project's own checks of the design review's findings.
 
 .. list-table::
@@ -83,27 +83,27 @@ given, and are the project's own checks of the design review's findings.
      - ff_hot
      - Run
    * - Calibrated code, cycles from release to DONE
-     - 15, 147
+     - 17, 147
      - 20, 147
-     - 0, 147
+     - 17, 147
      - CI run, calibrate
    * - Nonlinearity at the calibrated code (limit 0.3 %)
-     - 0.065 %
-     - 0.193 %
-     - 0.181 %
+     - 0.111 %
+     - 0.225 %
+     - 0.093 %
      - CI run, calibrate
    * - Output span at the calibrated code (limit 80 ps)
-     - 182.2 ps
-     - 325.3 ps
-     - 77.3 ps (missed)
+     - 198.5 ps
+     - 326.0 ps
+     - 133.1 ps
      - CI run, calibrate
    * - Best code of the whole-circuit sweep and its nonlinearity
-     - 15, 0.060 %
-     - 16, 0.045 %
-     - 15, 0.072 %
-     - ``make sweep32`` with ``FRETA_CODES`` near the best, ``results/sweep32_best_*.csv``
+     - 14, 0.020 %
+     - 15, 0.021 %
+     - 15, 0.014 %
+     - ``make sweep32``, all 32 codes on 4fc9562, ``results/sweep32_*.csv``
    * - Output span, nonlinearity, compression and smallest step at code 16 (whole circuit)
-     - 190.6 ps, 0.074 %, -0.34 %, 0.984
+     - 191.4 ps, 0.062 %, -0.29 %, 0.995
      - not run
      - not run
      - CI run, convert
@@ -148,9 +148,9 @@ given, and are the project's own checks of the design review's findings.
      - not run
      - sampling bench (before the MDIS change)
    * - REF after the latest output edge, first clear after REF, codes 0 and 31, ±1.5 FS (limit 150 ps, positive)
-     - 410 ps, 270 ps
-     - 329 ps, 316 ps
-     - 438 ps, 625 ps
+     - 409 ps, 270 ps
+     - 324 ps, 317 ps
+     - 436 ps, 624 ps
      - timing bench
    * - Checker residue of a zero-signal decision, M = 2 / M = 8, 5 ps and 2.5 ps steps (limit 0.5 step)
      - +1.14 / +0.64, +2.04 / +1.16 steps
@@ -163,10 +163,10 @@ given, and are the project's own checks of the design review's findings.
      - not run
      - strongarm bench
 
-Calibration lands on the sweep's best code at tt, four codes above it at ss_cold and at code 0 at
-ff_hot, where the checker decides expansive at every step. The span row is missed at ff_hot for
-that reason, and the offset row is missed at tt. Both stand in ``signoff/pending`` with the
-checker's accuracy, the sampling path's difference at code 16 and the CI budget.
+Calibration lands two to five codes above the sweep's best code, where every row is still met.
+The checker's own residue and the sampling path's difference at code 16 both push it toward
+compression. They stand in ``signoff/pending`` with the offset row, which is missed at tt, and the
+CI budget.
 
 Curves
 ------
@@ -174,13 +174,12 @@ Curves
 .. figure:: plots/transfer_tt.png
 
    The 17-level curve at tt before trim (FORCE at code 16, convert bench) and at the calibrated
-   code (15, calibrate bench), both on the whole circuit, schematic, from the CI run of bac907c,
+   code (17, calibrate bench), both on the whole circuit, schematic, from the CI run of 54b715c,
    with each curve's distance from its best line. Made by ``scripts/plot_transfer.py``.
 
 .. figure:: plots/sweep32.png
 
    Nonlinearity and compression 1 - T(FS)/2T(HS) against the starving code at tt, ss_cold and
    ff_hot, on the whole circuit with FORCE holding each code and the checker attached and idle,
-   schematic, from ``FRETA_CODES=10,12,14,16,18,20,22,24 make sweep32 CORNER=C`` on commit 05c11ad
-   (``results/sweep32_*.csv``). Only the even codes 10 to 24 were run. Made by
-   ``scripts/plot_sweep32.py``.
+   schematic, all 32 codes from ``FRETA_WORKERS=2 make sweep32 CORNER=C`` on commit 4fc9562
+   (``results/sweep32_*.csv``). Made by ``scripts/plot_sweep32.py``.

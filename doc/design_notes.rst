@@ -738,6 +738,16 @@ Leak and triple order
    splits while both switches conduct), break-before-make (-1.74), kit nor2_2 and inv_4 drivers
    (+1.03 at ss_cold, sources 139 mV) and complementary switch halves (-1.11 at ss_cold).
 
+Idle bridge pairs with the ABBA order
+   With the triples in ABBA order the idle pairs were taken out of freta_integ once more (a copy
+   with pairs 1 and 2 deleted, ``checker`` bench at 5 ps, schematic). The no-signal M = 2 residue
+   went to +3.62 steps at tt, +5.67 at ss_cold and -0.38 at ff_hot, against +1.14, +0.49 and +0.42
+   with the pairs, with the -1 step case wrong at tt and ss_cold. The idle pairs steer their current
+   into VD, the dummy node that the working pair also steers into, and without them VD sits at 522
+   mV instead of 487 mV at tt, against plates of 499 to 543 mV. So the idle pairs set VD's level and
+   with it the charge that the working pair's switch nodes carry between VD and a plate. That is
+   where the difference lies, but it was not traced further, and the pairs stay.
+
 Calibration landing with one sampling path and the replica-biased lines
    With every path onto C_S the same freta_boot, the replica-biased delay lines and the trips held
    until REF, calibration in the CI run of bac907c (``calibrate`` at each corner, schematic) gives:
@@ -782,6 +792,47 @@ Calibration landing with one sampling path and the replica-biased lines
    the sampling path's in the whole circuit. At ff_hot code 0 gives a span of 77.3 ps, under the
    80 ps row. With the earlier delay lines code 0 gave 108.7 ps there, so the span row, met before,
    is missed now; it stands in ``signoff/pending``.
+
+   At trtol 7 with KLU (see Numerical settings of the whole-circuit runs) the same design lands at
+   code 16 at tt (0.061 %), 20 at ss_cold (0.225 %) and 6 at ff_hot (0.221 %, span 92.9 ps), and with
+   the triples in ABBA order (see Leak and triple order) at 17, 20 and 17 (``signoff sim
+   signoff/freta.toml calibrate --corner C`` on 731bf35, schematic):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Code, old order
+        - Code, ABBA
+        - Sweep's best (all 32 codes)
+        - From the best line, ABBA
+        - Span, ABBA
+      * - tt
+        - 16
+        - 17
+        - 14 (0.020 %)
+        - 0.111 %
+        - 198.5 ps
+      * - ss_cold
+        - 20
+        - 20
+        - 15 (0.021 %)
+        - 0.225 %
+        - 326.0 ps
+      * - ff_hot
+        - 6
+        - 17
+        - 15 (0.014 %)
+        - 0.093 %
+        - 133.1 ps
+
+   So ABBA order brought ff_hot from nine codes below the best to two above it, and every row is met
+   at every corner, but calibration still lands two to five codes above the best. Both known errors
+   push it that way: the checker bench reads +1.14, +0.49 and +0.42 steps toward compression at 5 ps
+   (tt, ss_cold, ff_hot), and calibration's tap conversions are 0.50 % less expansive than the
+   input's at code 16 at tt (``sampling`` bench), about three steps of 0.16 %. The ss_cold
+   landing (five codes, about 1 % of compression) is more than the two add up to there, and was not
+   split further.
 
 Cascode gates driven to the bias rails
    Switching the cascode gates between bias rails gave 500 ps edges from a weak pull-up, and each
@@ -854,6 +905,16 @@ Simulation cost after the sampling path and the replica lines
    run at tt beside three partial sweeps and the CI run (10 ngspice runs on 8 cores) stopped at the
    bench's former 75-minute limit with 64 CPU minutes used and gave no figure, so the limit is now
    110 minutes, under CI's 120.
+
+   At trtol 7 with KLU (see Numerical settings of the whole-circuit runs) a calibrate corner took
+   37.0 to 38.6 CPU minutes with three corners running at once beside two block benches, and 40.5 to
+   41.8 minutes with the ABBA order while the three sweeps also ran (11 ngspice runs on 8 cores). So
+   the numerical setting nearly halved the cost, and calibrate now sits a few minutes over its 35. In
+   the CI run of 54b715c (``.ci/run`` in a fresh clone, 8 cores) ``make test`` took 2321 s of wall
+   time and 156 CPU minutes, against 275 in that of bac907c. By run folder, calibrate took about 37
+   CPU minutes a corner, the 30 offset samples 30, convert 6.8, power 5.6 and startup 0.7. The whole
+   is inside its 200 CPU minutes, while calibrate (35), offset (15) and convert (5) are each over
+   their share.
 
 Search logic clocked twice per cycle in ngspice
    The first adc_bridge had a band between its low and high thresholds, so every clock edge went
@@ -1170,6 +1231,15 @@ Trim range on the whole circuit
    at the best code is 192, 300 and 130 ps. Before, the optimum sat at code 4 at tt and at codes 0
    to 3 at ff_hot. The sweep runs four codes in one ngspice run, each after four cycles at -FS, so
    it costs about 25 CPU seconds a cycle and 102 cycles a run; the full 32 codes were not run.
+
+   All 32 codes were then run at each corner at trtol 7 with KLU (``FRETA_WORKERS=2 make sweep32
+   CORNER=C`` on commit 4fc9562, two runs of 16 codes per corner, 165 to 174 CPU minutes and about 90
+   minutes of wall time per corner with the three corners sharing 8 cores, ``results/sweep32_*.csv``).
+   The smallest nonlinearity is at code 14 at tt (0.020 %), 15 at ss_cold (0.021 %) and 15 at ff_hot
+   (0.014 %), with spans of 176, 265 and 124 ps there. The nonlinearity stays under 0.3 % from code
+   6 to 21 at tt, 7 to 21 at ss_cold and 0 to 21 at ff_hot, and one code step moves the compression
+   by 0.16 to 0.20 % near the optimum. At this setting the curves are smooth in the code at every
+   corner, where the trtol 1 runs scattered by about 0.3 % at ff_hot.
 
 Idle checker's load on the TA outputs
    With the second checker attached and idle, the convert bench at tt (CI run of ed6ade3) gives a

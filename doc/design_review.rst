@@ -145,8 +145,10 @@ measured facts. Its findings continue the table.
        other, source-and-sink bridges, currents steered and never stopped, balanced signs in an
        ABBA order.
      - ``checker`` bench, now written from the search logic's own sequence, at tt, ss_cold and
-       ff_hot: residue +0.52, +1.40 and -3.12 steps at M = 2 (+0.19, +0.37 and -1.63 at M = 8)
-       against 0.5; both one-step cases right at tt only. In the whole circuit the search first
+       ff_hot with the triples in ABBA order: residue +1.14, +0.49 and +0.42 steps at M = 2
+       (+0.64, +0.35 and +0.16 at M = 8) at a 5 ps step against 0.5, the -1 step case wrong at tt;
+       at 2.5 ps +2.04, +1.04 and -0.36, so tt and ss_cold have not converged (design notes, Leak
+       and triple order). In the whole circuit the search first
        read DEC before the strobe resolved (XSPICE's default bridge delays); with that mended,
        calibration at tt ends at code 9 where the sweep's best is 4, because the
        calibration's own conversions are four to five steps less expansive than the sweep's
@@ -200,8 +202,9 @@ measured facts. Its findings continue the table.
      - The CI log prints the wall and CPU time of ``make test``: 41 minutes and 166.6 CPU minutes
        on 8 cores in the CI run of 6241f8c, and 75 minutes and 267 CPU minutes in that of 20de599,
        which shared the machine with a 32-code sweep for its first 32 minutes, and 74 minutes and
-       275 CPU minutes in that of bac907c, about 70 CPU minutes per calibrate corner (see finding
-       36), so the plan's 35 is not met.
+       275 CPU minutes in that of bac907c, about 70 CPU minutes per calibrate corner, and 156
+       CPU minutes in that of 54b715c, about 37 per calibrate corner (see finding 36), so the
+       plan's 35 is still not met.
    * - 25
      - An ngspice run under d_cosim at ff_hot stopped making progress after its operating point.
      - serious
@@ -270,9 +273,9 @@ and a CI rerun in a fresh clone), and the revised plan was reviewed once more ag
      - ``sampling`` bench at tt: tap against input conversions differ in compression by
        -0.137 % at code 8 and -0.498 % at code 16 (bar 0.1 %), and C_S changes 7.8 mV more through
        the taps in hold, so not met (design notes, One sampling path for the input and
-       the taps). In the CI run of bac907c calibration
-       lands at code 15 at tt, where the sweep's best is 15, at 20 at ss_cold (best 16) and at 0
-       at ff_hot (best 14 to 15), so within one step at tt only (``results/sweep32_best_*.csv``).
+       the taps, which also records bottom-plate sampling, not adopted). Calibration lands at code
+       17 at tt, 20 at ss_cold and 17 at ff_hot, where the 32-code sweeps put the best at 14, 15
+       and 15 (``results/sweep32_*.csv``), so not within one step at any corner.
    * - 32
      - The StrongARM's residual offset is sigma = 1.11 mV over 30 samples against a plate step of
        about 0.06 mV at M = 2, so a real die lands wherever its comparator sends it.
@@ -300,8 +303,8 @@ and a CI rerun in a fresh clone), and the revised plan was reviewed once more ag
      - serious
      - Each trip is held in a set-only latch cleared by REF, so no clear can come before REF.
      - ``timing`` bench (whole circuit, codes 0 and 31, -1.5 FS and +1.5 FS): REF follows the latest
-       output edge by 410, 329 and 438 ps at tt, ss_cold and ff_hot (bar 150 ps), the first clear
-       comes 270, 316 and 625 ps after REF, and at ss_cold the outputs clear at 6.22 ns into the
+       output edge by 409, 324 and 436 ps at tt, ss_cold and ff_hot (bar 150 ps), the first clear
+       comes 270, 317 and 624 ps after REF (trtol 7 and KLU), and at ss_cold the outputs clear at 6.22 ns into the
        cycle, before REF falls at 6.4 ns (design notes, Trips cleared before the latest output edge
        at ss_cold).
    * - 36
@@ -309,9 +312,10 @@ and a CI rerun in a fresh clone), and the revised plan was reviewed once more ag
      - serious
      - Calibration and the sweep at its code in one run, tap switch blocks replaced by copies of
        the input's boot, the delay lines' tails as multi-finger devices, a shorter offset deck.
-     - CI log prints the CPU and wall time of ``make test``: 275 CPU minutes and
-       74 minutes of wall time on 8 cores in the CI run of bac907c, about 70 CPU minutes per
-       calibrate corner. Not met (``signoff/pending``, ci_budget).
+     - CI log prints the CPU and wall time of ``make test``: 156 CPU minutes and 39 minutes of
+       wall time on 8 cores in the CI run of 54b715c (275 in that of bac907c), after every run
+       kept trtol 7 and took KLU. The whole is met; calibrate takes about 37 CPU minutes a corner
+       against 35 and offset 30 against 15 (``signoff/pending``, ci_budget).
    * - 37
      - A replica of the discharge device in each delay line has about 3.8 % current sigma, 3.3 ps
        of offset at code 0.

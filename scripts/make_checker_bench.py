@@ -119,6 +119,18 @@ def pwl(name, changes, end, edge="tq"):
     return lines
 
 
+def output_edges(conversions):
+    """PWL output pulses, one for each (start, signal) conversion, each edge moved by half its signal."""
+    lines = []
+    for name, sign in (("voutp", "+"), ("voutn", "-")):
+        lines.append(f"{name} {name[1:]}src 0 pwl(0 0")
+        for start, signal in conversions:
+            lines.append(f"+ {{{start:g}n+tdel{sign}0.5*{signal}}} 0 {{{start:g}n+tdel+30p{sign}0.5*{signal}}} {{vdd}}"
+                         f" {{{start:g}n+tdel+tout}} {{vdd}} {{{start:g}n+tdel+tout+30p}} 0")
+        lines[-1] += ")"
+    return lines
+
+
 def tap_signal(bits, decision):
     """The differential input of a tap, as an expression of the corner's parameters."""
     # tapsel is written MSB first: -HS, -FS, +HS, +FS
@@ -208,13 +220,7 @@ cdisb disb 0 30f
 
 * OUTPUT EDGES FROM THE TA
 * One conversion a cycle; a cycle whose track phase saw no tap converts no signal.""")
-    for name, sign in (("voutp", "+"), ("voutn", "-")):
-        out.append(f"{name} {name[1:]}src 0 pwl(0 0")
-        for start, bits, decision in starts:
-            x = tap_signal(bits, decision)
-            out.append(f"+ {{{start:g}n+tdel{sign}0.5*{x}}} 0 {{{start:g}n+tdel+30p{sign}0.5*{x}}} {{vdd}}"
-                       f" {{{start:g}n+tdel+tout}} {{vdd}} {{{start:g}n+tdel+tout+30p}} 0")
-        out[-1] += ")"
+    out += output_edges([(start, tap_signal(bits, decision)) for start, bits, decision in starts])
     out.append("""xbop outp outpsrc vdd 0 sg13g2_buf_2
 xbon outn outnsrc vdd 0 sg13g2_buf_2
 cwoutp outp 0 8f

@@ -47,26 +47,6 @@ def plan():
     return conversions
 
 
-def pwl(name, changes, end):
-    """A PWL source with a 30 ps edge tq after each change."""
-    points = ["0 {vdd}" if changes[0][1] else "0 0"]
-    level = changes[0][1]
-    for time, value in changes[1:]:
-        if value == level:
-            continue
-        old, new = ("{vdd}", "0") if level else ("0", "{vdd}")
-        points += [f"{{{time:g}n+tq}} {old}", f"{{{time:g}n+tq+30p}} {new}"]
-        level = value
-    points.append(f"{end:g}n {'{vdd}' if level else '0'}")
-    lines, line = [], f"{name} {name[1:]}src 0 pwl("
-    for point in points:
-        if len(line) + len(point) + 1 > 99:
-            lines.append(line)
-            line = "+"
-        line += ("" if line.endswith("(") else " ") + point
-    return lines + [line + ")"]
-
-
 def main(target):
     conversions = plan()
     end = START + PERIOD * (len(conversions) + 1) + 1
@@ -102,13 +82,7 @@ vpstep pstep 0 {step*1e12}
 vptfs ptfs 0 {tfs*1e12}
 
 * OUTPUT EDGES"""]
-    for name, sign in (("voutp", "+"), ("voutn", "-")):
-        out.append(f"{name} {name[1:]}src 0 pwl(0 0")
-        for k, (signal, _) in enumerate(conversions):
-            start = START + PERIOD * k
-            out.append(f"+ {{{start:g}n+tdel{sign}0.5*{signal}}} 0 {{{start:g}n+tdel+30p{sign}0.5*{signal}}}"
-                       f" {{vdd}} {{{start:g}n+tdel+tout}} {{vdd}} {{{start:g}n+tdel+tout+30p}} 0")
-        out[-1] += ")"
+    out += checker.output_edges([(START + PERIOD * k, signal) for k, (signal, _) in enumerate(conversions)])
     out.append("""xbop outp outpsrc vdd 0 sg13g2_buf_2
 xbon outn outnsrc vdd 0 sg13g2_buf_2
 cwoutp outp 0 8f
@@ -118,16 +92,16 @@ cwoutn outn 0 8f
 * The plates are reset until a cycle before the first conversion, CMS runs as in a calibration,
 * and the orientation changes at the falling CLK edge before each conversion that needs it.""")
     out.append(f"ven ensrc 0 pwl(0 0 {FIRST_RISE:g}n 0 {FIRST_RISE + 0.03:g}n {{vdd}})")
-    out += pwl("virst", [(0, 1), (START - 2, 0)], end)
-    out += pwl("vaz", [(0, 1), (START - 2, 0)], end)
+    out += checker.pwl("virst", [(0, 1), (START - 2, 0)], end)
+    out += checker.pwl("vaz", [(0, 1), (START - 2, 0)], end)
     cms, time = [(0, 1)], FIRST_RISE
     while time < end:
         cms += [(time, 0), (time + 2, 1)]
         time += PERIOD
-    out += pwl("vcms", cms, end)
-    out += pwl("vorient", [(0, 0)] + [(START + PERIOD * k + 2, orientation)
+    out += checker.pwl("vcms", cms, end)
+    out += checker.pwl("vorient", [(0, 0)] + [(START + PERIOD * k + 2, orientation)
                                       for k, (_, orientation) in enumerate(conversions)], end)
-    out += pwl("vun0", [(0, 1), (START - 2, 0)], end)
+    out += checker.pwl("vun0", [(0, 1), (START - 2, 0)], end)
     out.append("""xben en ensrc vdd 0 sg13g2_buf_1
 xbirst irst irstsrc vdd 0 sg13g2_buf_1
 xbaz az azsrc vdd 0 sg13g2_buf_1

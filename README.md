@@ -33,65 +33,59 @@ output with twice the half-scale output, and a successive-approximation search p
 ## Results
 
 Every figure below comes from schematic simulations (junction areas and estimated wire loads, no
-layout). "CI run" is `.ci/run` (that is `make test`, with `signoff run signoff/freta.toml`) on commit
-bac907c in a fresh clone, which ended SIGNOFF FAIL on one row, span at ff_hot. That row now stands in `signoff/pending`
-with its figure. The commits after bac907c change only documents, plots, two scripts that CI
-does not run (the transfer plot and the offset breakdown), `results/` and `signoff/pending`, and
-CI was not rerun on them. The block figures come from the benches named, run with
-`signoff sim` at the corner given, and doc/datasheet.rst has them all.
+layout), at trtol 7 with KLU and a 5 ps step in every run. "CI run" is `.ci/run` (that is `make
+test`, with `signoff run signoff/freta.toml`) on commit 54b715c in a fresh clone, which ended
+SIGNOFF OPEN (exit 0): every failing item stands in `signoff/pending`. The block figures come from the benches named, run with `signoff sim` at the corner
+given, and doc/datasheet.rst has them all.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run | Status |
 |---|---|---|---|---|---|---|
-| convert: smallest step over mean step, code 16 | at least 0.5 | 0.984 | | | CI run | met |
+| convert: smallest step over mean step, code 16 | at least 0.5 | 0.995 | | | CI run | met |
 | calibration done | done | done | done | done | CI run | met |
 | cycles from release to done | at most 150 | 147 | 147 | 147 | CI run | met |
-| nonlinearity after calibration | at most 0.3 % | 0.065 % (code 15) | 0.193 % (code 20) | 0.181 % (code 0) | CI run | met |
-| span at the calibrated code | at least 80 ps | 182.2 ps | 325.3 ps | 77.3 ps | CI run | missed at ff_hot |
-| offset, untrimmed, 3 sigma of span | within 8 % | mean +5.2 %, sigma 17.8 % (30 samples) | | | CI run | missed |
+| nonlinearity after calibration | at most 0.3 % | 0.111 % (code 17) | 0.225 % (code 20) | 0.093 % (code 17) | CI run | met |
+| span at the calibrated code | at least 80 ps | 198.5 ps | 326.0 ps | 133.1 ps | CI run | met |
+| offset, untrimmed, 3 sigma of span | within 8 % | -48.1 to +58.5 % (30 samples) | | | CI run | missed |
 | power while converting | at most 2 mW | 1.209 mW | | | CI run | met |
 | startup: cycles to boosted gate drive | at most 5 | 1 | 1 | 1 | CI run | met |
-| nonlinearity after calibration, stretch | at most 0.15 % | 0.065 % | 0.193 % | 0.181 % | CI run | printed |
+| nonlinearity after calibration, stretch | at most 0.15 % | 0.111 % | 0.225 % | 0.093 % | CI run | printed |
 | model span, SNDR | 5 %, 40 dB | | | | model not built | open |
 | logic bench, reset test, flow | 0, 0, 0, 0 ns | | | | not built | open |
 
-Calibration against the whole-circuit sweep (`make sweep32` with `FRETA_CODES`: the even codes 10
-to 24 on the design of commit 05c11ad in `results/sweep32_*.csv`, and four codes near the best on
-that of 2b99b9c, the design of the CI run, in `results/sweep32_best_*.csv`; the two differ only in
-one boot device):
+Calibration against the whole-circuit sweep of all 32 codes (`FRETA_WORKERS=2 make sweep32
+CORNER=C` on commit 4fc9562, whose analog cells are those of the CI run; the search order changed
+after it, which a sweep with FORCE does not use), `results/sweep32_*.csv` and
+doc/plots/sweep32.png:
 
-| Corner | Calibrated code (CI run) | Sweep's best code | Nonlinearity there |
-|---|---|---|---|
-| tt | 15 (search 16, 8, 12, 14, 16, 15) | 15 (0.060 %), codes 12 to 17 run | 0.065 % |
-| ss_cold | 20 (search 16, 24, 20, 22, 20, 21, 20) | 16 (0.045 %), codes 14 to 19 run | 0.193 % |
-| ff_hot | 0 (search 16, 8, 4, 2, 0) | 15 (0.072 %), codes 12 to 17 run | 0.181 % |
+| Corner | Calibrated code (CI run) | Sweep's best code | Nonlinearity there | Codes under 0.3 % |
+|---|---|---|---|---|
+| tt | 17 | 14 (0.020 %) | 0.111 % | 6 to 21 |
+| ss_cold | 20 | 15 (0.021 %) | 0.225 % | 7 to 21 |
+| ff_hot | 17 | 15 (0.014 %) | 0.093 % | 0 to 21 |
 
-So calibration lands on the sweep's best code at tt, four codes above it at ss_cold and at the
-bottom of the range at ff_hot, where the checker decides expansive at every step although the
-converter is compressive up to about code 12. Codes 12 and 13 (14 and 15 at ss_cold) were run
-separately after the CI run, on the same design, and are given in doc/design_notes.rst. At ff_hot
-the compression of neighbouring codes scatters by about 0.3 % between runs, so the best code there
-is known to about two codes.
-
-The delay lines now take their starving current from one replica of the discharge device, so the
-trim range follows the converter over the corners: on the final design the compression crosses
-zero near code 14 at tt and ff_hot and near 16 at ss_cold (`results/sweep32_best_*.csv`), where the
-optimum sat at code 4 at tt before. Every path onto C_S is now
-the same bootstrapped switch (the input and four taps per half), which brought calibration's own
-conversions to within 0.14 % of the input's in compression at code 8 but left 0.50 % at code 16
-(`sampling` bench at tt, against 0.1 %). The trips are held until REF, so nothing clears the
-time amplifier before REF at ss_cold, and the boot's protection device stays under the kit's 1.5 V
-rating. The checker's own residue is about one code step of simulation error at the whole
-circuit's numerical settings, so its bar can't be judged yet. Each of these stands in
-`signoff/pending` where it is missed, and doc/design_notes.rst has every attempt with its run.
+The trim range is centred at every corner, and every row of the calibration is met, but
+calibration lands two to five codes above the sweep's best. The checker's conversions now run in
+ABBA order, which cancels the integrator's leak from triple to triple and brought ff_hot from code
+6 to 17 (best 15). What is left comes from two known errors, both toward compression: the checker
+bench reads +1.14, +0.49 and +0.42 steps with no signal at tt, ss_cold and ff_hot (bar 0.5 step)
+and has not converged at tt and ss_cold, and calibration's tap conversions are 0.50 % less
+expansive than the input's at code 16 at tt (`sampling` bench, bar 0.1 %), about three codes.
+Bottom-plate sampling, the fourth design tried for the sampling path, cut that C_S difference but
+not the compression difference and pulled the converter's compression under its 2 % floor, so it
+was not adopted. The trips are held until REF, so REF follows the latest output edge by 324 ps or
+more and comes 270 ps or more before any clear at every corner (`timing` bench). Each of these
+stands in `signoff/pending` where it is missed, and doc/design_notes.rst has every attempt with its
+run.
 
 The offset row is missed. A breakdown by block group (`make offset_breakdown`) puts most of it in
 the TA's kit latches, then the converter, then the delay lines (doc/design_notes.rst).
 
-The CI run of bac907c took 4446 s of wall time and 275 CPU minutes (16443 s user, 53 s system) on
-8 cores, over the 200 CPU-minute budget. Each calibrate corner simulates about 180 cycles of the
-whole circuit in one ngspice run, about 70 CPU minutes, against a budget of 35; the 30 offset
-samples took about 30 CPU minutes and convert and power about 12 each. For the first half hour
-three partial sweeps and a calibrate run shared the machine with it.
+The CI run of 54b715c took 2321 s of wall time and 156 CPU minutes (9336 s user, 26 s system)
+for `make test` on 8 cores, inside the 200 CPU-minute budget, which on two cores would come to about 80
+minutes of wall time (not run). By run folder, calibrate took about 37 CPU minutes a corner (budget 35), the 30 offset
+samples 30 (budget 15), convert 6.8 (budget 5), and power and startup 6.3 together (budget 7).
+Keeping trtol at 7 in runs with the search logic, and KLU, halved the calibrate bench's cost at the
+same 5 ps step (doc/design_notes.rst, Numerical settings of the whole-circuit runs).
 
 ## Using it
 
@@ -100,7 +94,7 @@ Two commands do all the set-up on a fresh machine with the PDK and the tools bel
 | Command | What it does |
 |---|---|
 | `make convert` | Builds the netlists and the search logic, then runs the conversion bench at typical and prints the 17-level curve (t_00_ps to t_16_ps), its span, nonlinearity and smallest step. |
-| `make test` | Builds everything, runs the unit tests of the measurement code, then `signoff run signoff/freta.toml` with every bench at every corner (about 75 minutes on 8 cores). CI runs it through `.ci/run`, which also checks the tools, prints `signoff/pending` and prints the wall and CPU time of `make test`. |
+| `make test` | Builds everything, runs the unit tests of the measurement code, then `signoff run signoff/freta.toml` with every bench at every corner (about 40 minutes and 156 CPU minutes on 8 cores). CI runs it through `.ci/run`, which also checks the tools, prints `signoff/pending` and prints the wall and CPU time of `make test`. |
 
 The project needs `signoff`, the sign-off command installed on the machine, together with ngspice
 (with its vlnggen script), xschem, Verilator and a C++ compiler (the search runs inside ngspice
@@ -120,6 +114,7 @@ the codes listed. It writes `results/sweep32_tt.csv`. Other targets outside CI:
 | `make checker_mismatch` | The checker bench at ss_cold on a copy with a deliberate 5 % source-sink mismatch (`tests/cases/checker_mismatch.patch`) |
 | `make sampler_bench` | Regenerates `benches/sampler.sp` from its device table |
 | `make checker_bench` | Regenerates `benches/checker.sp` from the search logic's own sequence under Icarus |
+| `make packets_bench` | Regenerates `benches/packets.sp`, the checker's M = 4 decision on the integrator alone |
 
 
 ## Layout of the project
