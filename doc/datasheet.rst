@@ -70,9 +70,10 @@ Ports
 Performance
 -----------
 
-All figures are from schematic simulations at trtol 7 with KLU and a 5 ps step. "CI run" is the
-sign-off run of commit 54b715c in a fresh clone. Block figures come from each block's bench, run with ``signoff sim`` at the corner
-given, and are the project's own checks of the design review's findings.
+All figures are from schematic simulations, the whole-circuit ones at trtol 7 with KLU and a 5 ps
+step. "CI run" is the sign-off run of commit 54b715c in a fresh clone. Block figures come from each
+block's bench, run with ``signoff sim`` at the corner given, and are the project's own checks of the
+design review's findings.
 
 .. list-table::
    :header-rows: 1

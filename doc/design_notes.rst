@@ -914,7 +914,9 @@ Simulation cost after the sampling path and the replica lines
    time and 156 CPU minutes, against 275 in that of bac907c. By run folder, calibrate took about 37
    CPU minutes a corner, the 30 offset samples 30, convert 6.8, power 5.6 and startup 0.7. The whole
    is inside its 200 CPU minutes, while calibrate (35), offset (15) and convert (5) are each over
-   their share.
+   their share. A second CI run, on ee587ff with the same circuit, gave the same figures in 2632 s
+   and 178 CPU minutes (calibrate about 42 a corner, offset 34), so the CPU figure moves by about
+   15 % between identical runs here.
 
 Search logic clocked twice per cycle in ngspice
    The first adc_bridge had a band between its low and high thresholds, so every clock edge went

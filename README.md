@@ -33,10 +33,11 @@ output with twice the half-scale output, and a successive-approximation search p
 ## Results
 
 Every figure below comes from schematic simulations (junction areas and estimated wire loads, no
-layout), at trtol 7 with KLU and a 5 ps step in every run. "CI run" is `.ci/run` (that is `make
-test`, with `signoff run signoff/freta.toml`) on commit 54b715c in a fresh clone, which ended
-SIGNOFF OPEN (exit 0): every failing item stands in `signoff/pending`. The block figures come from the benches named, run with `signoff sim` at the corner
-given, and doc/datasheet.rst has them all.
+layout), the whole-circuit ones at trtol 7 with KLU and a 5 ps step. "CI run" is `.ci/run` (that
+is `make test`, with `signoff run signoff/freta.toml`) on commit 54b715c in a fresh clone, which
+ended SIGNOFF OPEN (exit 0), with every failing item in `signoff/pending`. The block figures come
+from the benches named, run with `signoff sim` at the corner given, and doc/datasheet.rst has them
+all.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run | Status |
 |---|---|---|---|---|---|---|
@@ -81,9 +82,13 @@ The offset row is missed. A breakdown by block group (`make offset_breakdown`) p
 the TA's kit latches, then the converter, then the delay lines (doc/design_notes.rst).
 
 The CI run of 54b715c took 2321 s of wall time and 156 CPU minutes (9336 s user, 26 s system)
-for `make test` on 8 cores, inside the 200 CPU-minute budget, which on two cores would come to about 80
-minutes of wall time (not run). By run folder, calibrate took about 37 CPU minutes a corner (budget 35), the 30 offset
-samples 30 (budget 15), convert 6.8 (budget 5), and power and startup 6.3 together (budget 7).
+for `make test` on 8 cores, inside the 200 CPU-minute budget, which on two cores would come to
+about 80 minutes of wall time (not run). By run folder, calibrate took about 37 CPU minutes a
+corner (budget 35), the 30 offset samples 30 (budget 15), convert 6.8 (budget 5), and power and
+startup 6.3 together (budget 7). A second CI run, on ee587ff (the same design, with documents and
+the packets bench generator changed), gave the same figures in 2632 s and 178 CPU minutes
+(10620 s user, 31 s system), calibrate about 42 CPU minutes a corner, so the CPU figure varies by
+about 15 % between identical runs on this machine.
 Keeping trtol at 7 in runs with the search logic, and KLU, halved the calibrate bench's cost at the
 same 5 ps step (doc/design_notes.rst, Numerical settings of the whole-circuit runs).
 
