@@ -79,6 +79,8 @@ def main(folder, corner):
     rows = []
     for decision, (release, strobe) in enumerate(zip(releases, strobes)):
         own = [c for c in conversions if release - 4 < c[0] < strobe]
+        if not own:
+            raise SystemExit(f"checker_conversions: decision {decision} of {deck_path} has no conversion")
         first = at(own[0][0] + tdel - 0.3)
         last = at(own[-1][0] + 4 + tdel - 0.3)
         print(f"{decision:8d}  {len(own):11d}  {at(release + 0.5) - at(release):+12.4f}  "
@@ -89,6 +91,8 @@ def main(folder, corner):
                 charge = at(start + 4 + tdel - 0.3) - before
                 rows.append((decision, "tfs" in signal, charge, before - first))
 
+    if not rows:
+        raise SystemExit(f"checker_conversions: {deck_path} has no zero-signal decision to fit")
     decisions, full, charge, before = (np.array(column) for column in zip(*rows))
     sign = np.sign(charge)
     matrix = np.c_[sign * np.where(full, tfs, tfs / 2), sign, before]
